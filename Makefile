@@ -1,0 +1,43 @@
+TOP := comparator_conventional
+TOPOLOGY := conventional
+SIZES := sizes/$(TOPOLOGY).tcl
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all lock schematic netlist layout signoff test clean
+
+all: netlist layout signoff
+
+# the locked specification and pending list, from the shared lock beside the project
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+schematic: cells/$(TOP).sch
+
+cells/$(TOP).sch: $(SIZES) sizer/write.tcl sizer/sizes.tcl sizer/topology.tcl
+	tclsh sizer/searchsizer.tcl schematic -sizes $(SIZES) -out $@
+
+netlist: build/netlist/$(TOP).spice
+
+# xschem runs started in the same second can clash, hence the undo setting
+build/netlist/$(TOP).spice: cells/$(TOP).sch
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/netlist -N $(TOP).spice $<
+	test -s $@
+
+layout: build/layout/$(TOP).gds
+
+build/layout/$(TOP).gds: $(SIZES) layout/comparator.tcl sizer/sizes.tcl sizer/topology.tcl
+	mkdir -p build/layout
+	SIZES=$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl
+	test -s $@
+
+signoff: netlist layout
+	signoff run signoff/comparator.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+* comparator delay at 1 mV of each sign, in steady clocking and after a stopped clock
+
+.param vin=1m
+.param tidle=10u
+.param tedge=50p
+
+* supplies and clock
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vclock clk 0 pwl(0 0 5n 0 {5n+tedge} {vdd} 10n {vdd} {10n+tedge} 0 15n 0 {15n+tedge} {vdd}
++ 20n {vdd} {20n+tedge} 0 25n 0 {25n+tedge} {vdd} 30n {vdd} {30n+tedge} 0
++ {30n+tidle} 0 {30n+tidle+tedge} {vdd} {35n+tidle} {vdd} {35n+tidle+tedge} 0)
+
+* inputs about half the supply
+vplus inhigh 0 {vdd/2+vin/2}
+vminus inlow 0 {vdd/2-vin/2}
+
+* the judged evaluation phases are stepped at 10 ps at most
+vstep_steady step_steady 0 pulse(0 1m 25n 5p 5p 5p 20p 250)
+rstep_steady step_steady 0 1meg
+vstep_idle step_idle 0 pulse(0 1m {30n+tidle} 5p 5p 5p 20p 250)
+rstep_idle step_idle 0 1meg
+
+* devices under test, one for each sign
+xpositive clk inhigh inlow outp_positive outn_positive vdd vss comparator_conventional
+xnegative clk inlow inhigh outp_negative outn_negative vdd vss comparator_conventional
+
+* loads
+cload_pp outp_positive 0 20f
+cload_np outn_positive 0 20f
+cload_pn outp_negative 0 20f
+cload_nn outn_negative 0 20f
+
+.control
+set num_threads=1
+tran 1n 10.045u
+let half = v(vdd)[0]/2
+let period = 10n
+let window = 5n
+
+* the output difference must reach half the supply with the sign of the input
+let decision_positive = v(outp_positive)-v(outn_positive)
+let decision_negative = v(outn_negative)-v(outp_negative)
+
+meas tran clock_steady when v(clk)=half rise=3
+meas tran clock_idle when v(clk)=half rise=4
+
+* times are taken as differences, because a measured time near 10 us keeps only 10 ps
+let delay_steady_positive = -1
+let delay_steady_negative = -1
+let delay_idle_positive = -1
+let delay_idle_negative = -1
+meas tran delay_steady_positive trig v(clk) val=$&half rise=3 targ decision_positive val=$&half rise=1 td=$&clock_steady
+meas tran delay_steady_negative trig v(clk) val=$&half rise=3 targ decision_negative val=$&half rise=1 td=$&clock_steady
+meas tran delay_idle_positive trig v(clk) val=$&half rise=4 targ decision_positive val=$&half rise=1 td=$&clock_idle
+meas tran delay_idle_negative trig v(clk) val=$&half rise=4 targ decision_negative val=$&half rise=1 td=$&clock_idle
+
+* an undecided or wrongly decided cycle counts the whole half period
+foreach case steady_positive steady_negative idle_positive idle_negative
+  let delay = delay_{$case}
+  if delay > 0 and delay < window
+    let delay_ns = delay*1e9
+    let resolved = 1
+  else
+    let delay_ns = window*1e9
+    let resolved = 0
+  end
+  echo "case $case"
+  print delay_ns
+  print resolved
+end
+.endc
+
+.end

@@ -1,0 +1,96 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+lappend auto_path [file join [testhelpers::root] sizer]
+package require searchsizer::sizes
+
+proc case {name} {
+    return [file join [testhelpers::root] tests cases $name]
+}
+
+# reader
+test sizes-1.1 {the committed sizes file gives the nine devices of the conventional latch} -body {
+    set sizes [searchsizer::sizes::load [file join [testhelpers::root] sizes conventional.tcl]]
+    lsort [dict keys [dict get $sizes devices]]
+} -result {M1 M2 M3 M4 M5 M6 M7 M8 Mtail}
+
+test sizes-1.2 {a missing sizes file is an error} -body {
+    searchsizer::sizes::load [case no_such_sizes.tcl]
+} -returnCodes error -match glob -result {sizes: *no_such_sizes.tcl: file not found}
+
+test sizes-1.3 {a garbled sizes file is an error} -body {
+    searchsizer::sizes::load [case sizes_garbled.tcl]
+} -returnCodes error -match glob -result {sizes: *sizes_garbled.tcl: not a dict*}
+
+test sizes-1.4 {a missing device is an error} -body {
+    searchsizer::sizes::load [case sizes_missing_device.tcl]
+} -returnCodes error -match glob -result {sizes: *: device M8 is missing}
+
+test sizes-1.5 {a width that is not a number is an error} -body {
+    searchsizer::sizes::load [case sizes_bad_width.tcl]
+} -returnCodes error -match glob -result {sizes: *: device M1 has w '16.0u', not a positive number}
+
+test sizes-1.6 {a length just under 0.35 um is an error} -body {
+    searchsizer::sizes::load [case sizes_short_length.tcl]
+} -returnCodes error -match glob -result {sizes: *: device M3 has l 0.34, under 0.35 um}
+
+test sizes-1.7 {a finger just under 0.42 um is an error} -body {
+    searchsizer::sizes::load [case sizes_narrow_finger.tcl]
+} -returnCodes error -match glob -result {sizes: *: device M3 has fingers under 0.42 um}
+
+test sizes-1.8 {a length of 0.35 um and fingers of 0.42 um are allowed} -body {
+    dict get [searchsizer::sizes::load [case sizes_at_limits.tcl]] devices M3
+} -result {model nfet_01v8_lvt w 0.84 l 0.35 nf 2}
+
+test sizes-1.9 {an n device in a p position is an error} -body {
+    searchsizer::sizes::load [case sizes_wrong_kind.tcl]
+} -returnCodes error -match glob -result {sizes: *: device M5 needs a pfet model, not nfet_01v8_lvt}
+
+# netlist step
+proc write_schematic {sizes output} {
+    set root [testhelpers::root]
+    exec tclsh [file join $root sizer searchsizer.tcl] schematic -sizes $sizes -out $output 2>@1
+}
+
+test sizes-2.1 {the schematic writer stops on a missing sizes file and writes nothing} -setup {
+    set output [file join [temporaryDirectory] missing.sch]
+    file delete $output
+} -body {
+    list [catch {write_schematic [case no_such_sizes.tcl] $output} message] \
+        [string match {*sizes: *file not found*} $message] [file exists $output]
+} -result {1 1 0}
+
+test sizes-2.2 {the schematic writer stops on a garbled sizes file and writes nothing} -setup {
+    set output [file join [temporaryDirectory] garbled.sch]
+    file delete $output
+} -body {
+    list [catch {write_schematic [case sizes_garbled.tcl] $output} message] \
+        [string match {*sizes: *not a dict*} $message] [file exists $output]
+} -result {1 1 0}
+
+test sizes-2.3 {the netlist from the written schematic holds the sizes of the sizes file} -setup {
+    set directory [file join [testhelpers::root] build tests netlist]
+    file mkdir $directory
+    set schematic [file join $directory comparator_conventional.sch]
+    file mkdir [file join $::env(HOME) .xschem]
+} -body {
+    set sizes [file join [testhelpers::root] sizes conventional.tcl]
+    write_schematic $sizes $schematic
+    exec xschem -n -s -q -x --rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
+        --tcl {set undo_type memory; set top_is_subckt 1} -o $directory -N comparator_conventional.spice $schematic
+    set channel [open [file join $directory comparator_conventional.spice] r]
+    set netlist [read $channel]
+    close $channel
+    set mismatches {}
+    dict for {name device} [dict get [searchsizer::sizes::load $sizes] devices] {
+        set pattern "\nX$name \[^\n\]* sky130_fd_pr__[dict get $device model] L=(\\S+) W=(\\S+) nf=(\\S+)"
+        if {![regexp $pattern $netlist -> l w nf]} {
+            lappend mismatches "$name not found"
+        } elseif {$l != [dict get $device l] || $w != [dict get $device w] || $nf != [dict get $device nf]} {
+            lappend mismatches "$name $l $w $nf"
+        }
+    }
+    set mismatches
+} -result {}
+
+cleanupTests

@@ -1,0 +1,43 @@
+# searchsizer
+
+searchsizer sizes clocked regenerative comparators for the SkyWater sky130 process. It is proved on one block, `comparator_conventional`, a dynamic latch comparator for a 1.2 V SAR front end that must hold its figures from 1.0 V to 1.4 V and from -40 C to 125 C. The block is drawn as an xschem schematic from a sizes file, laid out by a Magic script, extracted, and simulated at the nine corners of the specification by the sign-off command `signoff`.
+
+Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Writes the schematic from the sizes file, netlists it, draws the layout and runs `signoff run signoff/comparator.toml` |
+| `make test` | Runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
+
+`bash .ci/run` installs the Debian packages it needs, runs `make test`, builds the netlist and the layout, runs `signoff` whole and prints `signoff/pending`.
+
+## Tools
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice | 45 | every simulation |
+| xschem | 3.4 | schematic and batch netlisting, with the kit's `xschemrc` |
+| Magic | 8.3 | layout, with the kit's device generators |
+| netgen | 1.5 | layout against schematic, through `signoff` |
+| Tcl | 8.6, with tcllib | the sizing tool and the tests |
+| sky130A | under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`) and layout rules |
+| signoff | as installed | DRC, LVS, extraction and the specification over corners |
+
+xschem needs `$HOME/.xschem` to exist before it netlists in batch. `.ci/run` creates it.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| sizer/ | the Tcl package: sizes reader, topology table, schematic writer and the command line |
+| sizes/ | sizes of each topology |
+| cells/ | xschem schematics, written from the sizes files |
+| benches/ | ngspice benches judged by `signoff` |
+| layout/ | the Magic layout script |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | hand sizing, design review table and CI time budget |
+| tests/ | tcltest files, test inputs in `tests/cases/`, the list of known misses in `tests/misses` |
+
+The limits file `signoff/comparator.limits.toml` and the starting pending list are copies of the project's lock and are never edited here. `make lock` copies the limits again.
