@@ -4,7 +4,7 @@ SIZES := sizes/$(TOPOLOGY).tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lock schematic netlist layout signoff test clean
+.PHONY: all lock schematic netlist layout signoff hand-sizing test clean
 
 all: netlist layout signoff
 
@@ -35,6 +35,14 @@ build/layout/$(TOP).gds: $(SIZES) layout/comparator.tcl sizer/sizes.tcl sizer/to
 
 signoff: netlist layout
 	signoff run signoff/comparator.toml
+
+# the operating point behind the hand sizing, in a run folder of its own
+hand-sizing: netlist
+	mkdir -p build/hand_sizing
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/hand_sizing/.spiceinit
+	sed 's#LIBRARY#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#; s#NETLIST#../netlist/$(TOP).spice#' \
+		doc/hand_sizing_op.sp > build/hand_sizing/run.sp
+	cd build/hand_sizing && ngspice -b run.sp | tee run.out | grep ' = '
 
 test:
 	tclsh tests/all.tcl
