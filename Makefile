@@ -4,7 +4,7 @@ SIZES := sizes/$(TOPOLOGY).tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lock schematic netlist layout signoff hand-sizing test clean
+.PHONY: all lock schematic netlist layout signoff hand-sizing p-leakage test clean
 
 all: netlist layout signoff
 
@@ -43,6 +43,16 @@ hand-sizing: netlist
 	sed 's#LIBRARY#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#; s#NETLIST#../netlist/$(TOP).spice#' \
 		doc/hand_sizing_op.sp > build/hand_sizing/run.sp
 	cd build/hand_sizing && ngspice -b run.sp | tee run.out | grep ' = '
+
+# p off current at fs_1v4_125 and on current at sf_1v0_m40, per um, against length
+p-leakage:
+	mkdir -p build/p_leakage
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/p_leakage/.spiceinit
+	sed 's#LIBRARY#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#; s#CORNER#fs#; s#TEMP#125#; s#SUPPLY#1.4#; s#GATE#1#' \
+		doc/p_leakage.sp > build/p_leakage/off.sp
+	sed 's#LIBRARY#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#; s#CORNER#sf#; s#TEMP#-40#; s#SUPPLY#1.0#; s#GATE#0#' \
+		doc/p_leakage.sp > build/p_leakage/on.sp
+	cd build/p_leakage && echo "off, uA/um:" && ngspice -b off.sp | grep '^current' && echo "on, uA/um:" && ngspice -b on.sp | grep '^current'
 
 test:
 	tclsh tests/all.tcl
