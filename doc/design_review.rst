@@ -1,0 +1,113 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, and a second review of the plan added three cases later. Each finding is listed with its severity, the change it made, and the test, bench or run that covers it. Where the part is not built yet, the pending row that stands for it is named instead. Test names refer to ``make test``, and rows of the form ``comparator:...`` or ``unbuilt:...`` are rows of ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 1
+     - Timing one output crossing half the supply times the common-mode fall, not a decision
+     - high
+     - The delay bench times the output difference reaching half the supply with the sign the input sets, on the third cycle, for both signs
+     - ``benches/delay.sp``; test benches-1.2 (outputs that fall together without deciding) and benches-1.1 (known delay)
+   * - 2
+     - A halved input device cannot fail the sigma row, because a sigma is taken about the mean
+     - high
+     - Locked row offset_systematic, two fault entries, ramp over at least ±50 mV
+     - not built: ``comparator:spec:offset_systematic*``, ``unbuilt:bench:offset_ramp``, ``unbuilt:fault:input_half_width_lvs``, ``unbuilt:fault:input_half_width_offset``
+   * - 3
+     - Noise fitted at one fixed input is biased by offset and reads zero when all decisions agree
+     - high
+     - Trip point first, decisions at several levels, mean and sigma fitted together, identical outcomes fail
+     - not built: ``comparator:spec:noise_rms*``, ``unbuilt:bench:noise_transient``
+   * - 4
+     - The first variant's static tail current and latch offset break energy, offset and noise
+     - high
+     - The variant is the conventional stack with delayed feet on x and y
+     - not built: ``unbuilt:cell:comparator_dualfoot``
+   * - 5
+     - Operating-point capacitances are near zero, and x, y and the tail were left out
+     - high
+     - Capacitances from AC or charge runs, x, y and tail in t0 and energy
+     - The hand sizing takes the output node capacitance from an AC run (Hand sizing of comparator_conventional, Delay at tt). The tables are not built: ``unbuilt:tool:operating_point_tables``
+   * - 6
+     - No size of the conventional latch meets both the ss_1v0_125 delay and the hot 1.2 V energy
+     - high
+     - None in the plan, the conventional latch is the reference topology
+     - Measured at every corner by ``signoff run``. The hand-sized block meets the energy row with margin but misses the delay row at ss_1v0_125 (``comparator:spec:delay_1mv*``). The sizing study is not built: ``unbuilt:cell:comparator_conventional``
+   * - 7
+     - An undecided cycle prints no delay, so an out-of-reach row has no value
+     - medium
+     - An undecided cycle prints the half period and ``resolved = 0``
+     - ``benches/delay.sp``; tests benches-1.2 and benches-1.3
+   * - 8
+     - The clock stopped high was not covered by the 1 uA row
+     - medium
+     - The leakage bench prints ``idd_ua`` for both clock levels and both are judged
+     - ``benches/leakage.sp`` at the nine corners; test benches-3.1 (both levels, in order)
+   * - 9
+     - The variant's delay model used the wrong current, added the feet in parallel and copied a unit error
+     - medium
+     - Model rewritten with degenerated gm and a unit check in every model test
+     - not built: ``unbuilt:tool:sizing_core``
+   * - 10
+     - The model's Vth readout for the p device does not track turn-on and goes negative at ff_1v4_125
+     - medium
+     - Vth by a constant-current criterion at the latch's Vds
+     - The hand sizing takes |Vthp| by constant current (``doc/hand_sizing_op.sp``). The tables are not built: ``unbuilt:tool:operating_point_tables``
+   * - 11
+     - Offset and noise were evaluated only at tt
+     - medium
+     - Both at every corner in the tool, sigma row at tt and fs_1v0_m40, ``make mc`` for the rest
+     - not built: ``comparator:spec:offset_sigma*``, ``unbuilt:run:montecarlo_500``
+   * - 12
+     - CI time does not close on two cores at the first budgets
+     - medium
+     - Tighter budgets, bench times measured on two cores and set as ``minutes``
+     - CI time budget (``doc/ci_budget.md``), measured for the three benches built so far
+   * - 13
+     - The kickback stretch row conflicts with the offset row
+     - low
+     - None, a stretch row printed with its figure
+     - not built: ``unbuilt:bench:kickback``
+   * - 14
+     - The variant decided with the wrong sign at ss_1v0_125
+     - medium
+     - Every delay run checks the sign, for inputs of both signs
+     - ``benches/delay.sp`` at every corner; test benches-1.3 (a stand-in that decides with the wrong sign)
+
+Second review
+-------------
+
+The three cases were found by reading the plan. Each was checked with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 58
+
+   * - #
+     - Case
+     - State
+     - What was run and what covers it
+   * - 1
+     - The allowed p devices leak more than the 1 uA row permits with the clock stopped high
+     - fixed for the conventional latch
+     - ``make p-leakage`` gave 1.28 uA per um of off current at L = 0.35 um at fs, 1.4 V, 125 C, and 0.35 uA and 0.12 uA per um at 0.5 um and 0.7 um. The hand-sized block uses L = 0.5 um for M5 and M6 and 0.7 um for M7 and M8, and the leakage bench measured 0.526 uA with the clock high at fs_1v4_125 on the schematic, the highest of the nine corners. The row stays pending until it passes after extraction (``comparator:spec:idd_stopped*``). A leakage model in the search, and the variant's Mdp1, belong to ``unbuilt:tool:sizing_core`` and ``unbuilt:cell:comparator_dualfoot``, and the search must hold idd_stopped as a binding row
+   * - 2
+     - The first decision after the clock was stopped low is slower and was never judged
+     - still open, listed
+     - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. On the schematic it adds 0.11 ns at tt and 1.7 ns at ss_1v0_125 (Hand sizing of comparator_conventional, Simulated figures). The row stays in ``comparator:spec:delay_1mv*`` with its figure. Clocked p devices that reset x and y would change the topology table and add off p devices with the clock high, so they are left to the sizing study
+   * - 3
+     - The trnoise sources of the noise bench are sized from a static state in which the variant's input pair does not integrate
+     - not built yet
+     - The noise bench must take each device's noise at its bias during integration, from a copy frozen with clk high, clkd low and the internal nodes at their transient voltages, inject it at that device, and check the sigma against an independent calculation. The bench stands in ``unbuilt:bench:noise_transient`` and ``comparator:spec:noise_rms*``

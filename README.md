@@ -11,6 +11,8 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `make` | Writes the schematic from the sizes file, netlists it, draws the layout and runs `signoff run signoff/comparator.toml` |
 | `make test` | Runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
 
+Other targets: `make schematic` writes the xschem schematic from `sizes/conventional.tcl`, `make netlist` netlists it into `build/netlist/`, `make layout` draws the layout into `build/layout/`, `make hand-sizing` and `make p-leakage` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
+
 `bash .ci/run` installs the Debian packages it needs, runs `make test`, builds the netlist and the layout, runs `signoff` whole and prints `signoff/pending`.
 
 ## Tools
@@ -40,4 +42,4 @@ xschem needs `$HOME/.xschem` to exist before it netlists in batch. `.ci/run` cre
 | doc/ | hand sizing, design review table and CI time budget |
 | tests/ | tcltest files, test inputs in `tests/cases/`, the list of known misses in `tests/misses` |
 
-The limits file `signoff/comparator.limits.toml` and the starting pending list are copies of the project's lock and are never edited here. `make lock` copies the limits again.
+The limits file `signoff/comparator.limits.toml` is a copy of the project's lock and is never edited here. `signoff/pending` started as the locked pending list and only loses rows as parts are built, or has them narrowed. It is the one list of unmet figures and unbuilt parts, and CI prints it. Tests that fail today stay in the suite and are named in `tests/misses`, where they are run and printed but do not fail `make test`.
