@@ -8,17 +8,22 @@ namespace eval ::comparator {
     # clearances and widths in um, on top of the kit's device rules
     variable rules {
         grid 0.005
-        li_space 0.17
         m1_space 0.14
         poly_space 0.21
         poly_tap_space 0.075
+        contact_tap_space 0.235
+        contact_diff_space 0.19
         diff_space 0.27
-        ndiff_nwell_space 0.34
         tap_nwell_space 0.13
         nwell_surround 0.18
         contact 0.17
+        mcon_enclosure 0.03
+        li_end 0.08
         wire 0.23
+        via1 0.26
+        via2 0.28
         via_pad 0.36
+        track 0.26
         rail 0.34
         tap 0.41
         clock_wire 0.3
@@ -27,9 +32,11 @@ namespace eval ::comparator {
         track_offset 0.1
         track_pitch 0.5
         port_overhang 0.3
+        label_inset 0.15
     }
 
-    # p gates sit further from the diffusion than the kit's ruleset says
+    # gate contact row from the channel edge; the kit's p generators set 0.32,
+    # not the 0.275 of their ruleset
     variable pad_offset {n 0.275 p 0.32}
 
     # gate contact rows of each device: top, bottom
@@ -41,9 +48,9 @@ namespace eval ::comparator {
     # left half, right half
     variable pairs {{M1 M2} {M3 M4} {M5 M6} {M7 M8}}
 
+    variable topology
     variable cell
     variable devices
-    variable shapes
 }
 
 proc ::comparator::rule {name} {
@@ -61,7 +68,11 @@ proc ::comparator::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# the centre goes on the grid first, so the box keeps its full size
 proc ::comparator::centred_box {x y width height} {
+    set grid [rule grid]
+    set x [* [round [/ $x $grid]] $grid]
+    set y [* [round [/ $y $grid]] $grid]
     set hw [/ $width 2.0]
     set hh [/ $height 2.0]
     box values [um [- $x $hw]] [um [- $y $hh]] [um [+ $x $hw]] [um [+ $y $hh]]
@@ -73,12 +84,12 @@ proc ::comparator::mcon {x y {direction horz}} {
 }
 
 proc ::comparator::via1 {x y} {
-    centred_box $x $y 0.26 0.26
+    centred_box $x $y [rule via1] [rule via1]
     sky130::via1_draw
 }
 
 proc ::comparator::via2 {x y} {
-    centred_box $x $y 0.28 0.28
+    centred_box $x $y [rule via2] [rule via2]
     sky130::via2_draw
 }
 
@@ -89,16 +100,9 @@ proc ::comparator::stack {x y} {
     via2 $x $y
 }
 
-proc ::comparator::load_sizes {path} {
-    if {[catch {searchsizer::sizes::load $path} sizes]} {
-        puts stderr $sizes
-        exit 1
-    }
-    return $sizes
-}
-
 proc ::comparator::net {name terminal} {
-    set table [searchsizer::topology::devices conventional]
+    variable topology
+    set table [searchsizer::topology::devices $topology]
     set index [lsearch {d g s b} $terminal]
     return [lindex [dict get $table $name] [+ $index 1]]
 }
@@ -122,7 +126,7 @@ proc ::comparator::geometry {device} {
     }
     set poly_pad [+ [/ [dict get $ruleset contact_size] 2.0] [dict get $ruleset poly_surround]]
     return [dict create kind $kind nf $nf l $l finger $finger \
-        contacts $contacts gates $gates \
+        contacts $contacts gates $gates reach [lindex $contacts end] \
         half_width [+ [lindex $contacts end] [/ [dict get $ruleset contact_size] 2.0] \
             [dict get $ruleset diff_surround]] \
         half_height [/ $finger 2.0] \
@@ -154,22 +158,40 @@ proc ::comparator::draw_device {name device} {
     lassign [generator_parameters $name $device] model parameters
     cellname create $device_cell
     load $device_cell
-    puts "DEBUG $name $parameters"
     sky130::${model}_draw $parameters
     return $device_cell
 }
 
+# the generator centres the outline with its gate rows, not the channel,
+# so the channel centre is measured on the drawn gate
+proc ::comparator::channel_offset {device_cell} {
+    lassign [extent $device_cell nfet,nfetlvt,pfet,pfetlvt] x1 y1 x2 y2
+    return [list [/ [+ $x1 $x2] 2.0] [/ [+ $y1 $y2] 2.0]]
+}
+
+# bounding box of some layers in a device cell, in um
+proc ::comparator::extent {device_cell layers} {
+    load $device_cell
+    box values -100um -100um 100um 100um
+    select area $layers
+    set result [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $result
+}
+
 proc ::comparator::check_floorplan {sizes} {
-    variable pairs
-    foreach pair $pairs {
-        foreach name $pair {
-            if {$name ne "M1" && $name ne "M2" && [dict get $sizes devices $name nf] != 1} {
-                error "layout: $name has nf [dict get $sizes devices $name nf], the latch rows take one finger only"
-            }
+    if {[dict get $sizes topology] ne "conventional"} {
+        error "layout: only the conventional topology is drawn, not [dict get $sizes topology]"
+    }
+    foreach name {M3 M4 M5 M6 M7 M8} {
+        set nf [dict get $sizes devices $name nf]
+        if {$nf != 1} {
+            error "layout: $name has nf $nf, the latch and reset rows take one finger only"
         }
     }
-    if {[dict get $sizes devices Mtail nf] % 2 != 0} {
-        error "layout: Mtail needs an even nf to sit on the centre line"
+    set nf [dict get $sizes devices Mtail nf]
+    if {$nf % 2 != 0} {
+        error "layout: Mtail has nf $nf, it needs an even count to sit on the centre line"
     }
 }
 
@@ -182,14 +204,15 @@ proc ::comparator::floorplan {} {
         lassign $pair left right
         set a [dict get $devices $left geometry]
         set b [dict get $devices $right geometry]
-        foreach key {half_width half_height pad pad_reach} {
+        foreach key {half_width half_height pad pad_reach reach} {
             dict set size $left $key [max [dict get $a $key] [dict get $b $key]]
         }
     }
     set plan [dict create]
 
     # tail row
-    set clock_pad [+ [/ [rule rail] 2.0] [rule m1_space] [/ [rule via_pad] 2.0]]
+    set clock_pad [max [+ [/ [rule rail] 2.0] [rule m1_space] [/ [rule via_pad] 2.0]] \
+        [+ [/ [rule tap] 2.0] [rule contact_tap_space] [/ [rule contact] 2.0]]]
     dict set plan clock_pad $clock_pad
     set y_tail [+ $clock_pad [dict get $tail pad]]
     dict set plan Mtail [list 0 $y_tail]
@@ -198,15 +221,15 @@ proc ::comparator::floorplan {} {
     # input pair
     set y_pair [+ $tail_top [dict get $sky130::ruleset gate_extension] [rule poly_space] \
         [dict get $size M1 pad_reach]]
-    set x_pair [- [+ [/ [rule pair_gap] 2.0] [dict get $size M1 half_width]]]
+    set x_pair [- [max [+ [/ [rule pair_gap] 2.0] [dict get $size M1 half_width]] \
+        [+ [dict get $size M1 reach] [rule via_pad] [rule m1_space]]]]
     dict set plan M1 [list $x_pair $y_pair]
     set stage_bar [+ $y_pair [dict get $size M1 half_height] [rule m1_space] [/ [rule wire] 2.0]]
     dict set plan stage_bar $stage_bar
 
     # reset and latch columns, from the centre line out
-    set reset [dict get $devices M7 geometry]
     set x_reset [- [max \
-        [+ [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule wire] 2.0] [lindex [dict get $reset contacts] end]] \
+        [+ [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule wire] 2.0] [dict get $size M7 reach]] \
         [+ [/ [rule diff_space] 2.0] [dict get $size M7 half_width]]]]
     set x_latch [- $x_reset [dict get $size M7 half_width] [rule diff_space] [dict get $size M5 half_width]]
 
@@ -216,14 +239,24 @@ proc ::comparator::floorplan {} {
     set latch_top [+ $y_latch [dict get $size M3 half_height]]
 
     # tap bar between the n and p rows, then the p row
-    set ring_top [+ $latch_top [dict get $size M3 pad_reach] [- [dict get $size M3 half_height]] \
-        [rule poly_tap_space] [/ [rule tap] 2.0]]
+    set ring_top [+ $latch_top [max \
+        [+ [dict get $size M3 pad_reach] [- [dict get $size M3 half_height]] [rule poly_tap_space]] \
+        [+ [dict get $size M3 pad] [- [dict get $size M3 half_height]] [/ [rule contact] 2.0] \
+            [rule contact_tap_space]]] [/ [rule tap] 2.0]]
     dict set plan ring_top $ring_top
     set track [+ $latch_top [- [dict get $size M3 pad] [dict get $size M3 half_height]] [rule track_offset]]
     dict set plan tracks [list $track [+ $track [rule track_pitch]]]
+    set well_below 0
+    foreach name {M5 M6 M7 M8} {
+        set bottom [lindex [dict get $devices $name well] 1]
+        set well_below [max $well_below [- [- $bottom] [dict get $devices $name geometry half_height]]]
+    }
     set p_bottom [+ $ring_top [/ [rule tap] 2.0] [max \
         [+ [rule poly_tap_space] [- [dict get $size M5 pad_reach] [dict get $size M5 half_height]]] \
-        [+ [rule tap_nwell_space] [rule nwell_surround]]]]
+        [+ [rule contact_tap_space] [/ [rule contact] 2.0] \
+            [- [dict get $size M5 pad] [dict get $size M5 half_height]]] \
+        [+ [rule tap_nwell_space] $well_below]]]
+    dict set plan well_bottom [- $p_bottom $well_below]
     dict set plan p_bottom $p_bottom
     dict set plan M5 [list $x_latch [+ $p_bottom [dict get $size M5 half_height]]]
     dict set plan M7 [list $x_reset [+ $p_bottom [dict get $size M7 half_height]]]
@@ -231,11 +264,28 @@ proc ::comparator::floorplan {} {
     # clock contact row above the reset devices, then the n-well tap bar
     set clock_top [+ $p_bottom [dict get $size M7 half_height] [dict get $size M7 pad]]
     dict set plan clock_top $clock_top
-    dict set plan n_tap [+ $clock_top [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule rail] 2.0]]
+    set p_top [+ $p_bottom [* 2 [max [dict get $size M5 half_height] [dict get $size M7 half_height]]]]
+    dict set plan n_tap [max \
+        [+ $clock_top [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule rail] 2.0]] \
+        [+ $clock_top [/ [rule contact] 2.0] [rule contact_diff_space] [/ [rule tap] 2.0]] \
+        [+ $p_top [rule diff_space] [/ [rule tap] 2.0]] \
+        [+ $p_top [dict get $sky130::ruleset gate_extension] [rule poly_tap_space] [/ [rule tap] 2.0]] \
+        [+ $p_top [rule m1_space] [/ [rule rail] 2.0]]]
 
     # outline of the tap ring and the n-well
-    dict set plan ring_side [+ [- $x_pair] [dict get $size M1 half_width] [rule tap_clearance] [/ [rule tap] 2.0]]
-    dict set plan well_side [+ [- $x_latch] [dict get $size M5 half_width]]
+    set n_side [max [dict get $tail half_width] \
+        [+ [- $x_pair] [dict get $size M1 half_width]] [+ [- $x_latch] [dict get $size M3 half_width]]]
+    dict set plan ring_side [+ $n_side [rule tap_clearance] [/ [rule tap] 2.0]]
+    dict set plan tap_side [+ [- $x_latch] [dict get $size M5 half_width]]
+    set well_side 0
+    foreach pair {{M5 M6} {M7 M8}} {
+        set x [lindex [dict get $plan [lindex $pair 0]] 0]
+        foreach name $pair {
+            lassign [dict get $devices $name well] x1 y1 x2 y2
+            set well_side [max $well_side [+ [abs $x] [abs $x1]] [+ [abs $x] [abs $x2]]]
+        }
+    }
+    dict set plan well_side $well_side
     return $plan
 }
 
@@ -284,8 +334,9 @@ proc ::comparator::dimension {name key} {
 proc ::comparator::place {name x y side} {
     variable devices
     set orient [expr {$side > 0 ? "0" : "h"}]
+    lassign [dict get $devices $name offset] dx dy
     box values 0 0 0 0
-    getcell [dict get $devices $name cell] $orient child 0 0 parent [um $x] [um $y]
+    getcell [dict get $devices $name cell] $orient child [um $dx] [um $dy] parent [um $x] [um $y]
     dict set devices $name centre [list $x $y]
     dict set devices $name side $side
 }
@@ -302,16 +353,17 @@ proc ::comparator::place_devices {plan} {
     }
 }
 
-# tap strip along a contact row from x1 y1 to x2 y2, one of the two is a line
+# tap strip along a contact row from x1 y1 to x2 y2, level or upright;
+# an upright one keeps its contacts between low and high, clear of the
+# contacts of the level strips it meets
 proc ::comparator::tap_bar {diff contact x1 y1 x2 y2 {reach {}}} {
     set half [/ [rule contact] 2.0]
     set enclose [/ [- [rule tap] [rule contact]] 2.0]
+    rect $diff [- $x1 $half $enclose] [- $y1 $half $enclose] [+ $x2 $half $enclose] [+ $y2 $half $enclose]
     if {$y1 == $y2} {
-        rect $diff [- $x1 $half $enclose] [- $y1 $half $enclose] [+ $x2 $half $enclose] [+ $y2 $half $enclose]
         rect $contact [- $x1 $half] [- $y1 $half] [+ $x2 $half] [+ $y2 $half]
-        rect li [- $x1 $half 0.08] [- $y1 $half] [+ $x2 $half 0.08] [+ $y2 $half]
+        rect li [- $x1 $half [rule li_end]] [- $y1 $half] [+ $x2 $half [rule li_end]] [+ $y2 $half]
     } else {
-        rect $diff [- $x1 $half $enclose] [- $y1 $half $enclose] [+ $x2 $half $enclose] [+ $y2 $half $enclose]
         lassign $reach low high
         rect $contact [- $x1 $half] $low [+ $x2 $half] $high
         rect li [- $x1 $half] [- $y1 $half] [+ $x2 $half] [+ $y2 $half]
@@ -328,26 +380,25 @@ proc ::comparator::rail {x1 x2 y} {
 proc ::comparator::substrate_ring {plan} {
     set side [dict get $plan ring_side]
     set top [dict get $plan ring_top]
-    set gap [+ [rule contact] [rule contact]]
+    set gap [* 2 [rule contact]]
     tap_bar psd psc [- $side] 0 $side 0
     tap_bar psd psc [- $side] $top $side $top
     foreach x [list [- $side] $side] {
-        tap_bar psd psc $x 0 $x $top [list [+ 0 $gap] [- $top $gap]]
+        tap_bar psd psc $x 0 $x $top [list $gap [- $top $gap]]
     }
     rail [- $side] $side 0
 }
 
 # n-well over the p row, with its tap bar and the vdd rail on top
 proc ::comparator::well {plan} {
-    set side [dict get $plan well_side]
+    set side [dict get $plan tap_side]
     set y [dict get $plan n_tap]
-    set bottom [- [dict get $plan p_bottom] [rule nwell_surround]]
     set top [+ $y [/ [rule tap] 2.0] [rule nwell_surround]]
-    set half [/ [rule contact] 2.0]
-    set outer [+ $side [rule nwell_surround]]
-    rect nwell [- $outer] $bottom $outer $top
-    tap_bar nsd nsc [+ [- $side] $half 0.12] $y [- $side $half 0.12] $y
-    rail [+ [- $side] 0.12] [- $side 0.12] $y
+    set inset [/ [rule tap] 2.0]
+    set outer [max [dict get $plan well_side] [+ $side [rule nwell_surround]]]
+    rect nwell [- $outer] [dict get $plan well_bottom] $outer $top
+    tap_bar nsd nsc [+ [- $side] $inset] $y [- $side $inset] $y
+    rail [+ [- $side] $inset] [- $side $inset] $y
 }
 
 proc ::comparator::vertical {layer x y1 y2 {width {}}} {
@@ -383,8 +434,8 @@ proc ::comparator::gate_strip {name row {reach {}}} {
 
 # tail: sources of the input pair on met2, down the centre line to Mtail
 proc ::comparator::route_tail {} {
-    lassign [centre Mtail] x_tail y_tail
-    lassign [centre M1] x_pair y_pair
+    set y_tail [lindex [centre Mtail] 1]
+    set y_pair [lindex [centre M1] 1]
     set tail_contacts [contacts Mtail]
     set joined [alternate $tail_contacts [% [/ [llength $tail_contacts] 2] 2]]
     set tail_top [+ $y_tail [dimension Mtail half_height]]
@@ -403,14 +454,13 @@ proc ::comparator::route_tail {} {
             lappend ends $x
         }
     }
-    horizontal m2 [min {*}$ends] [max {*}$ends] $y_pair 0.26
+    horizontal m2 [min {*}$ends] [max {*}$ends] $y_pair [rule track]
 }
 
 # vss: outer contacts of Mtail down to the bottom rail
 proc ::comparator::route_ground {} {
-    lassign [centre Mtail] x y
     set tail_contacts [contacts Mtail]
-    set bottom [- $y [dimension Mtail half_height]]
+    set bottom [- [lindex [centre Mtail] 1] [dimension Mtail half_height]]
     foreach x [alternate $tail_contacts [- 1 [% [/ [llength $tail_contacts] 2] 2]]] {
         vertical m1 $x 0 $bottom
     }
@@ -432,7 +482,7 @@ proc ::comparator::route_clock {plan} {
 proc ::comparator::route_stage {name latch plan} {
     variable devices
     set side [dict get $devices $name side]
-    lassign [centre $name] x y
+    set y [lindex [centre $name] 1]
     set drains [alternate [contacts $name] 0]
     set outer [lindex $drains 0]
 
@@ -447,7 +497,7 @@ proc ::comparator::route_stage {name latch plan} {
     set y_bar [dict get $plan stage_bar]
     foreach x_drain $drains {vertical m1 $x_drain $top $y_bar}
     set x_source [lindex [contacts $latch] 0]
-    lassign [centre $latch] x_latch y_latch
+    set y_latch [lindex [centre $latch] 1]
     vertical m1 $x_source $y_bar [- $y_latch [dimension $latch half_height]]
     set ends [concat $drains $x_source]
     set half [/ [rule wire] 2.0]
@@ -458,9 +508,9 @@ proc ::comparator::route_stage {name latch plan} {
 # one latch half: drain link and gate link between the n and p rows,
 # the reset drain strapped to the latch drain, sources up to the vdd rail
 proc ::comparator::route_latch_half {n_device p_device reset plan} {
-    lassign [centre $n_device] x_n y_n
-    lassign [centre $p_device] x_p y_p
-    lassign [centre $reset] x_r y_r
+    set y_n [lindex [centre $n_device] 1]
+    set y_p [lindex [centre $p_device] 1]
+    set y_r [lindex [centre $reset] 1]
     set half [/ [rule wire] 2.0]
 
     # drain link
@@ -474,9 +524,9 @@ proc ::comparator::route_latch_half {n_device p_device reset plan} {
     set p_source [lindex [contacts $p_device] 0]
     set y_low [gate_strip $n_device top $n_source]
     set y_high [gate_strip $p_device bottom $p_source]
-    mcon $n_source $y_low vert
-    mcon $p_source $y_high vert
-    set edge [+ [/ [rule contact] 2.0] 0.03]
+    mcon $n_source $y_low
+    mcon $p_source $y_high
+    set edge [+ [/ [rule contact] 2.0] [rule mcon_enclosure]]
     rect m1 [- [min $n_source $p_source] $half] [- $y_low $edge] \
         [+ [max $n_source $p_source] $half] [+ $y_high $edge]
 
@@ -501,15 +551,17 @@ proc ::comparator::route_cross {left right plan} {
     foreach {from to y} [list $left_drain $right_gate $low $right_drain $left_gate $high] {
         via1 $from $y
         via1 $to $y
-        horizontal m2 $from $to $y 0.26
+        horizontal m2 $from $to $y [rule track]
     }
     return [list $left_drain $low $right_drain $high]
 }
 
-proc ::comparator::pin {name layer x y} {
+proc ::comparator::pin {name layer x y class {use signal}} {
     centred_box $x $y 0.1 0.1
     label $name c $layer
     port make
+    port class $class
+    port use $use
 }
 
 proc ::comparator::label_ports {plan inputs outputs clock_bottom} {
@@ -517,14 +569,15 @@ proc ::comparator::label_ports {plan inputs outputs clock_bottom} {
     lassign $inputs left right
     lassign $outputs left_drain low right_drain high
     set side [dict get $plan ring_side]
+    set inset [rule label_inset]
     set places [dict create \
-        [net Mtail g] [list metal3 0 [+ $clock_bottom 0.15]] \
-        [net M1 g] [list metal1 [+ [lindex $left 0] 0.15] [lindex $left 1]] \
-        [net M2 g] [list metal1 [- [lindex $right 0] 0.15] [lindex $right 1]] \
-        [net M3 d] [list metal2 $left_drain $low] \
-        [net M4 d] [list metal2 $right_drain $high] \
-        [net M5 s] [list metal1 0 [dict get $plan n_tap]] \
-        [net Mtail s] [list metal1 [- $side] 0]]
+        [net Mtail g] [list metal3 0 [+ $clock_bottom $inset] input] \
+        [net M1 g] [list metal1 [+ [lindex $left 0] $inset] [lindex $left 1] input] \
+        [net M2 g] [list metal1 [- [lindex $right 0] $inset] [lindex $right 1] input] \
+        [net M3 d] [list metal2 $left_drain $low output] \
+        [net M4 d] [list metal2 $right_drain $high output] \
+        [net M5 s] [list metal1 0 [dict get $plan n_tap] inout power] \
+        [net Mtail s] [list metal1 [+ [- $side] $inset] 0 inout ground]]
     foreach name $wanted {
         if {![dict exists $places $name]} {
             error "layout: no place to label port $name"
@@ -534,20 +587,27 @@ proc ::comparator::label_ports {plan inputs outputs clock_bottom} {
 }
 
 proc ::comparator::build {path} {
+    variable topology
     variable cell
     variable devices
-    set sizes [load_sizes $path]
+    set sizes [searchsizer::sizes::load $path]
+    check_floorplan $sizes
+    set topology [dict get $sizes topology]
     set cell [dict get $sizes cell]
-    if {[catch {check_floorplan $sizes} message]} {
-        puts stderr $message
-        exit 1
-    }
 
     # devices from the kit's generators, one cell each
     set devices [dict create]
     dict for {name device} [dict get $sizes devices] {
         dict set devices $name geometry [geometry $device]
-        dict set devices $name cell [draw_device $name $device]
+        set device_cell [draw_device $name $device]
+        dict set devices $name cell $device_cell
+        set offset [channel_offset $device_cell]
+        dict set devices $name offset $offset
+        if {[dict get $devices $name geometry kind] eq "p"} {
+            lassign [extent $device_cell nwell] x1 y1 x2 y2
+            lassign $offset dx dy
+            dict set devices $name well [list [- $x1 $dx] [- $y1 $dy] [- $x2 $dx] [- $y2 $dy]]
+        }
     }
 
     cellname create $cell
@@ -593,10 +653,11 @@ if {[info exists env(SIZES)] && $env(SIZES) ne ""} {
 } else {
     set sizes_path sizes/conventional.tcl
 }
-# any fault stops the run with a failing status, before anything is written
+
+# Magic ends a failed script with status 0, so every fault is caught here and
+# ends the run with status 1; nothing is written before the drawing is complete
 if {[catch {comparator::write [comparator::build $sizes_path]} message]} {
     puts stderr $message
-    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt
