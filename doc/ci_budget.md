@@ -1,0 +1,29 @@
+# CI time budget
+
+CI must finish within 60 minutes on two cores. Every time in this note was taken under `taskset -c 0,1` on a clone of commit a6e97ea, so that at most two cores served each run.
+
+## Benches on the extracted netlist
+
+Each bench was run once at five of the nine corners with `taskset -c 0,1 signoff sim signoff/comparator.toml BENCH --corner CORNER`, which extracts the layout, writes the deck and runs ngspice once. The times include the extraction and the set-up by `signoff`.
+
+| Bench | tt (s) | ss_1v0_m40 (s) | ss_1v0_125 (s) | ff_1v4_125 (s) | fs_1v4_125 (s) | Budget per run in the plan (s) | minutes |
+|---|---|---|---|---|---|---|---|
+| delay | 4.7 | 6.2 | 5.2 | 4.9 | 6.6 | 10 | 1 |
+| energy | 2.7 | 3.2 | 2.4 | 2.9 | 3.1 | 10 | 1 |
+| leakage | 2.1 | 2.1 | 2.4 | 2.3 | 2.2 | 10 | 1 |
+
+The delay bench carries two copies of the block and a 10 us stopped clock, and is the slowest. Each bench's `minutes` in `signoff/comparator.toml` is set to 1, about nine times the slowest run, so that a run which hangs is stopped without failing a slow but sound one.
+
+## The whole CI run
+
+`CI=true taskset -c 0,1 bash .ci/run`, with HOME set to a new empty folder, took 36 s on a fresh clone and exited 0. The steps were then timed one by one in the same clone, each under `taskset -c 0,1`.
+
+| Step | Time (s) |
+|---|---|
+| `make test` | 8.5 |
+| `make netlist layout` | 0.6 |
+| `signoff run signoff/comparator.toml` | 27.8 |
+
+The specification over nine corners takes most of the `signoff` run. The Debian packages were already installed, so no install time is included.
+
+The benches that are not built yet (offset, noise, kickback), the 80 mismatch samples and the fault runs will add to this. The plan's estimate for all of them is about 35 minutes of wall time on two cores.
