@@ -18,8 +18,10 @@ xdut clk inp inn outp outn vdd 0 comparator_conventional
 .control
 set num_threads=1
 op
-let itail = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8_lvt[id]
-let gm1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+* the schematic has one instance a finger, two for Mtail and four for M1
+let itail = @m.xdut.xmtail_1.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xdut.xmtail_2.msky130_fd_pr__nfet_01v8_lvt[id]
+let gm1 = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm]+@m.xdut.xm1_2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm1 = gm1+@m.xdut.xm1_3.msky130_fd_pr__nfet_01v8_lvt[gm]+@m.xdut.xm1_4.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm3 = @m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm5 = @m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
 let m5_ratio = @m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[w]/@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[l]

@@ -68,7 +68,7 @@ test sizes-2.2 {the schematic writer stops on a garbled sizes file and writes no
         [string match {*sizes: *not a dict*} $message] [file exists $output]
 } -result {1 1 0}
 
-test sizes-2.3 {the netlist from the written schematic holds the sizes of the sizes file} -setup {
+test sizes-2.3 {the netlist from the written schematic holds the fingers and widths of the sizes file} -setup {
     set directory [file join [testhelpers::root] build tests netlist]
     file mkdir $directory
     set schematic [file join $directory comparator_conventional.sch]
@@ -83,11 +83,19 @@ test sizes-2.3 {the netlist from the written schematic holds the sizes of the si
     close $channel
     set mismatches {}
     dict for {name device} [dict get [searchsizer::sizes::load $sizes] devices] {
-        set pattern "\nX$name \[^\n\]* sky130_fd_pr__[dict get $device model] L=(\\S+) W=(\\S+) nf=(\\S+)"
-        if {![regexp $pattern $netlist -> l w nf]} {
-            lappend mismatches "$name not found"
-        } elseif {$l != [dict get $device l] || $w != [dict get $device w] || $nf != [dict get $device nf]} {
-            lappend mismatches "$name $l $w $nf"
+        set pattern "\nX${name}(_\\d+)? \[^\n\]* sky130_fd_pr__[dict get $device model] L=(\\S+) W=(\\S+) nf=1 "
+        set instances [regexp -all -inline $pattern $netlist]
+        set width 0.0
+        set count 0
+        foreach {match finger l w} $instances {
+            set width [expr {$width + $w}]
+            incr count
+            if {$l != [dict get $device l]} {
+                lappend mismatches "$name length $l"
+            }
+        }
+        if {$count != [dict get $device nf] || abs($width - [dict get $device w]) > 1e-6} {
+            lappend mismatches "$name $count fingers of $width um in all"
         }
     }
     set mismatches
