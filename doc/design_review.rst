@@ -44,7 +44,7 @@ First review
      - No size of the conventional latch meets both the ss_1v0_125 delay and the hot 1.2 V energy
      - high
      - None in the plan, the conventional latch is the reference topology
-     - Measured at every corner by ``signoff run``. The hand-sized block meets the energy row with margin but misses the delay row at ss_1v0_125 (``comparator:spec:delay_1mv*``). The sizing study is not built: ``unbuilt:cell:comparator_conventional``
+     - Measured at every corner by ``signoff run``. The hand-sized block meets the energy row after extraction (208 fJ at ff_1v4_125) but misses the delay row at ss_1v0_125 (``comparator:spec:delay_1mv*``). The sizing study is not built: ``unbuilt:cell:comparator_conventional``
    * - 7
      - An undecided cycle prints no delay, so an out-of-reach row has no value
      - medium
@@ -102,11 +102,11 @@ The three cases were found by reading the plan. Each was checked with the shorte
    * - 1
      - The allowed p devices leak more than the 1 uA row permits with the clock stopped high
      - fixed for the conventional latch
-     - ``make p-leakage`` gave 1.28 uA per um of off current at L = 0.35 um at fs, 1.4 V, 125 C, and 0.35 uA and 0.12 uA per um at 0.5 um and 0.7 um. The hand-sized block uses L = 0.5 um for M5 and M6 and 0.7 um for M7 and M8, and the leakage bench measured 0.526 uA with the clock high at fs_1v4_125 on the schematic, the highest of the nine corners. The row stays pending until it passes after extraction (``comparator:spec:idd_stopped*``). A leakage model in the search, and the variant's Mdp1, belong to ``unbuilt:tool:sizing_core`` and ``unbuilt:cell:comparator_dualfoot``, and the search must hold idd_stopped as a binding row
+     - ``make p-leakage`` gave 1.28 uA per um of off current at L = 0.35 um at fs, 1.4 V, 125 C, and 0.35 uA and 0.12 uA per um at 0.5 um and 0.7 um. The hand-sized block uses L = 0.5 um for M5 and M6 and 0.7 um for M7 and M8, and the leakage bench measured 0.526 uA with the clock high at fs_1v4_125 after extraction, the highest of the nine corners, so the row is met and has left the pending list (``signoff run signoff/comparator.toml`` at commit cc521f1). A leakage model in the search, and the variant's Mdp1, belong to ``unbuilt:tool:sizing_core`` and ``unbuilt:cell:comparator_dualfoot``, and the search must hold idd_stopped as a binding row
    * - 2
      - The first decision after the clock was stopped low is slower and was never judged
      - still open, listed
-     - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. On the schematic it adds 0.11 ns at tt and 1.7 ns at ss_1v0_125 (Hand sizing of comparator_conventional, Simulated figures). The row stays in ``comparator:spec:delay_1mv*`` with its figure. Clocked p devices that reset x and y would change the topology table and add off p devices with the clock high, so they are left to the sizing study
+     - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. After extraction it adds 0.83 ns at tt (1.72 ns against 0.89 ns) and 2.5 ns at ss_1v0_125, and the first decision misses the 1.5 ns row at tt (Hand sizing of comparator_conventional, Simulated figures). The row stays in ``comparator:spec:delay_1mv*`` with its figure. Clocked p devices that reset x and y would change the topology table and add off p devices with the clock high, so they are left to the sizing study
    * - 3
      - The trnoise sources of the noise bench are sized from a static state in which the variant's input pair does not integrate
      - not built yet

@@ -29,7 +29,7 @@ The kit's mismatch coefficient for nfet_01v8_lvt is 5.456 mV um (`sw_mm_vth0_sky
 
 ## Delay at tt
 
-The operating point comes from `make hand-sizing` at commit 24c5a4d, which runs `doc/hand_sizing_op.sp` on the netlist of the sized schematic. The block is held in the evaluation phase with both outputs at 0.85 V, where the p side starts to conduct. The output node capacitance is the AC current into `outn` at 1 MHz, and |Vthp| is the gate voltage at which M5 carries 100 nA times W/L with |Vds| at half the supply.
+The operating point comes from `make hand-sizing` at commit cc521f1, which runs `doc/hand_sizing_op.sp` on the netlist of the sized schematic. The block is held in the evaluation phase with both outputs at 0.85 V, where the p side starts to conduct. The output node capacitance is the AC current into `outn` at 1 MHz, and |Vthp| is the gate voltage at which M5 carries 100 nA times W/L with |Vds| at half the supply.
 
 | Quantity | Value |
 |---|---|
@@ -37,13 +37,13 @@ The operating point comes from `make hand-sizing` at commit 24c5a4d, which runs 
 | gm1 | 538.4 uS |
 | gm3 | 307.0 uS |
 | gm5 | 3.65 uS |
-| output node capacitance | 10.83 fF |
-| CL, with the 20 fF load | 30.83 fF |
+| output node capacitance | 11.08 fF |
+| CL, with the 20 fF load | 31.08 fF |
 | \|Vthp\| | 0.354 V |
 
 The integration time is
 
-t0 = CL |Vthp| / (Itail / 2) = 30.83 fF x 0.354 V / 36.23 uA = 0.301 ns.
+t0 = CL |Vthp| / (Itail / 2) = 31.08 fF x 0.354 V / 36.23 uA = 0.303 ns.
 
 The initial imbalance for a 1 mV input is
 
@@ -51,26 +51,28 @@ dV0 = 2 |Vthp| gm1 dVin / Itail = 2 x 0.354 V x 538.4 uS x 1 mV / 72.47 uA = 5.2
 
 The latch transconductance is gm,L = gm3 + gm5 = 310.6 uS, so
 
-tlatch = (CL / gm,L) ln(VDD / (2 dV0)) = 99.3 ps x ln(1.2 V / 10.5 mV) = 99.3 ps x 4.74 = 0.470 ns.
+tlatch = (CL / gm,L) ln(VDD / (2 dV0)) = 100.1 ps x ln(1.2 V / 10.5 mV) = 100.1 ps x 4.74 = 0.474 ns.
 
-The model gives t0 + tlatch = 0.77 ns, inside the 1.5 ns row and close to the 0.8 ns stretch row at tt.
+The model gives t0 + tlatch = 0.78 ns, inside the 1.5 ns row and just inside the 0.8 ns stretch row at tt.
 
-## Simulated figures of the schematic
+## Simulated figures
 
-`signoff sim signoff/comparator.toml delay --schematic` (and likewise `energy` and `leakage`) was run on the schematic at commit 6ba1d75, whose sizes equal the table above. The delay bench judges a steady cycle and the first decision after the clock was stopped low for 10 us.
+The schematic was simulated with `signoff sim signoff/comparator.toml delay --schematic` (and likewise `energy` and `leakage`), and the extracted layout with `signoff run signoff/comparator.toml`, both at commit cc521f1. The delay bench judges the third cycle of steady clocking and the first decision after the clock was stopped low for 10 us, each for inputs of both signs. A cycle that does not decide within the half period prints 5 ns and `resolved = 0`, shown here as not resolved.
 
-| Corner | Delay, steady (ns) | Delay, after the stopped clock (ns) | Energy at 1.2 V (fJ) | Current, clock low (nA) | Current, clock high (nA) |
+| Corner | Delay, steady, schematic (ns) | Delay, steady, extracted (ns) | Delay after the stopped clock, extracted (ns) | Energy at 1.2 V, extracted (fJ) | Current with the clock low and high, extracted (nA) |
 |---|---|---|---|---|---|
-| tt | 1.387 | 1.498 | 147.9 | 0.014 | 0.403 |
-| ss_1v0_m40 | not resolved | not resolved | 122.3 | 0.006 | 0.004 |
-| ss_1v0_125 | 1.820 | 3.535 | 167.2 | 1.02 | 7.63 |
-| ff_1v4_m40 | 0.698 | 0.716 | 136.7 | 0.009 | 0.044 |
-| ff_1v4_125 | 0.884 | 0.989 | 186.9 | 1.96 | 237.5 |
-| sf_1v0_m40 | 3.123 | not resolved | 129.2 | 0.006 | 0.004 |
-| fs_1v0_m40 | not resolved | not resolved | 127.1 | 0.006 | 0.220 |
-| sf_1v4_125 | 0.780 | 0.973 | 170.8 | 2.32 | 3.76 |
-| fs_1v4_125 | 1.059 | 1.063 | 180.2 | 0.96 | 525.8 |
+| tt | 0.894 | 0.879, 0.890 | 1.588, 1.719 | 163.8 | 0.02, 0.40 |
+| ss_1v0_m40 | not resolved | not resolved | not resolved | 132.6 | 0.01, 0.003 |
+| ss_1v0_125 | 1.551 | 1.603, 1.618 | 3.849, 4.134 | 176.1 | 1.02, 7.63 |
+| ff_1v4_m40 | 0.496 | 0.522, 0.537 | 0.738, 0.824 | 149.4 | 0.02, 0.04 |
+| ff_1v4_125 | 0.836 | 0.579, 0.593 | 0.909, 1.050 | 208.0 | 1.99, 237.6 |
+| sf_1v0_m40 | 4.578 | not resolved | not resolved | 136.6 | 0.01, 0.004 |
+| fs_1v0_m40 | not resolved | not resolved | not resolved | 138.0 | 0.01, 0.22 |
+| sf_1v4_125 | 0.565 | 0.737, 0.779 | 0.994, 1.205 | 175.6 | 2.37, 3.75 |
+| fs_1v4_125 | 0.735 | 0.711, 0.722 | 1.110, 1.223 | 200.9 | 0.97, 526.4 |
 
-A corner that is not resolved prints the half period (5 ns) with `resolved = 0`.
+The two extracted delays in each cell are the two input signs. The layout decides a little later for one sign than for the other, while the schematic gives both signs the same delay. The two cross-coupling tracks of the layout run at different heights, which may leave a small systematic offset; the offset bench will measure it.
 
-The simulated steady delay at tt is 1.8 times the model's. The model leaves out the charge of x, y and the tail node, which must fall before the outputs do, and the degeneration of M3 and M4 by the input pair, both of which the sizing tool's model adds. At the cold 1.0 V corners the block does not resolve within the half period, as the design review expected. The first decision after a stopped clock is slower than the steady one at every corner, by up to 1.7 ns at ss_1v0_125, because x and y keep rising through M3 and M4 while the clock is low.
+The energy and clock-stopped current rows are met at every corner after extraction. The delay row is met in steady clocking at tt, at the fast corners and at the 1.4 V skewed corners. It is missed at the cold 1.0 V corners, where the block does not resolve within the half period, as the design review expected, and at ss_1v0_125. The first decision after a stopped clock is slower than the steady one at every corner, by up to 2.5 ns at ss_1v0_125, because x and y keep rising through M3 and M4 while the clock is low. It also misses the row at tt (1.72 ns).
+
+The model's 0.78 ns lies 12% under the extracted steady delay at tt. An earlier schematic that gave each multi-finger device as one instance with nf fingers simulated 1.39 ns at tt for the same sizes, against 0.89 ns with one instance a finger (commit 6ba1d75 against cc521f1), so the schematic writer now gives every finger its own instance, as the layout draws it.
