@@ -35,7 +35,6 @@ cload_nn outn_negative 0 20f
 set num_threads=1
 tran 1n 10.045u
 let half = v(vdd)[0]/2
-let period = 10n
 let window = 5n
 
 * the output difference must reach half the supply with the sign of the input
