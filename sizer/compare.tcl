@@ -1,0 +1,415 @@
+package provide searchsizer::compare 0.1
+package require csv
+
+namespace eval ::searchsizer::compare {
+    namespace export report misses
+
+    variable figures {
+        delay_steady_ns delay_stop_ns energy_supply_fj energy_clock_fj energy_fj
+        idd_low_ua idd_high_ua offset_sigma_mv noise_mv
+    }
+    variable delay_figures {delay_steady_ns delay_stop_ns}
+    variable delay_cases {steady_positive steady_negative idle_positive idle_negative}
+    variable clock_states {low high}
+    variable energy_vdd 1.2
+
+    # compared figures in table order
+    variable compared {
+        delay_steady_ns {name "steady delay" unit ns format %.3f}
+        delay_stop_ns {name "delay after a stopped clock" unit ns format %.3f}
+        energy_supply_fj {name "supply energy at 1.2 V" unit fJ format %.1f}
+        idd_low_ua {name "supply current with the clock stopped low" unit uA format %.3g}
+        idd_high_ua {name "supply current with the clock stopped high" unit uA format %.3g}
+    }
+
+    # bounds on the error in percent
+    variable typical_corner tt
+    variable typical_bound 30
+    variable other_bound 50
+}
+
+proc ::searchsizer::compare::fail {path message} {
+    return -code error "compare: $path: $message"
+}
+
+# Only plain decimal numbers are taken, because Tcl would read 010 as octal.
+proc ::searchsizer::compare::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+proc ::searchsizer::compare::to_number {value} {
+    scan $value %g number
+    return $number
+}
+
+proc ::searchsizer::compare::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail $path "file not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Returns a dict of corner, figure and value, the value being a number or
+# unresolved.
+proc ::searchsizer::compare::predictions {path} {
+    variable figures
+    variable delay_figures
+
+    set text [read_text $path]
+    set lines [split [string map {\r\n \n} $text] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[string trim [join $lines ""]] eq ""} {
+        fail $path "empty file"
+    }
+
+    set table [dict create]
+    set number 0
+    set header ""
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} continue
+
+        # csv::split reads an unbalanced quote without complaint, so every
+        # line must be a whole record by itself
+        if {![csv::iscomplete $line]} {
+            fail $path "line $number: unbalanced quote"
+        }
+        set fields [csv::split $line]
+        if {$header eq ""} {
+            set header $fields
+            if {$header ne {corner figure value}} {
+                fail $path "line $number: header '$line', not 'corner,figure,value'"
+            }
+            continue
+        }
+        if {[llength $fields] != 3} {
+            fail $path "line $number: [llength $fields] columns, not 3"
+        }
+        lassign $fields corner figure value
+        if {$corner eq ""} {
+            fail $path "line $number: no corner"
+        }
+        if {$figure ni $figures} {
+            fail $path "line $number: unknown figure '$figure'"
+        }
+        if {[dict exists $table $corner $figure]} {
+            fail $path "line $number: a second $figure at corner $corner"
+        }
+        if {$value eq "unresolved" && $figure in $delay_figures} {
+            dict set table $corner $figure unresolved
+        } elseif {[is_number $value]} {
+            dict set table $corner $figure [to_number $value]
+        } else {
+            fail $path "line $number: $figure at $corner has value '$value', not a number"
+        }
+    }
+    if {[dict size $table] == 0} {
+        fail $path "no predictions below the header"
+    }
+    return $table
+}
+
+# Reads the figures of a run log, which are grouped under section lines that
+# start with prefix (case, clock stopped) and must come in the given order. An
+# empty prefix reads the whole log as one section. Returns a dict of section,
+# figure name and number.
+proc ::searchsizer::compare::read_log {path prefix sections names} {
+    set text [read_text $path]
+    set sections [lrange $sections 0 end]
+    set prefix_words [regexp -all -inline {\S+} $prefix]
+    set depth [llength $prefix_words]
+
+    set found [dict create]
+    set order {}
+    set section ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trimright $line \r]
+        set words [regexp -all -inline {\S+} $line]
+
+        # section line
+        if {$depth > 0 && [llength $words] == $depth + 1
+                && [lrange $words 0 end-1] eq $prefix_words} {
+            set section [lindex $words end]
+            if {$section ni $sections} {
+                fail $path "line $number: unknown section '$prefix $section'"
+            }
+            if {$section in $order} {
+                fail $path "line $number: a second '$prefix $section'"
+            }
+            lappend order $section
+            dict set found $section [dict create]
+            continue
+        }
+
+        # figure line, in the exact form name = number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> name] || $name ni $names} {
+            continue
+        }
+        if {![regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*(\S+)\s*$} $line -> value]
+                || ![is_number $value]} {
+            fail $path "line $number: garbled figure '[string trim $line]'"
+        }
+        if {$depth > 0 && $section eq ""} {
+            fail $path "line $number: $name before the first '$prefix' line"
+        }
+        if {[dict exists $found $section $name]} {
+            fail $path "line $number: a second $name in [describe $prefix $section]"
+        }
+        dict set found $section $name [to_number $value]
+    }
+
+    if {$depth == 0} {
+        set order [list ""]
+        if {![dict exists $found ""]} {
+            dict set found "" [dict create]
+        }
+    }
+    foreach section $sections {
+        if {$section ni $order} {
+            fail $path "no line '$prefix $section'"
+        }
+    }
+    if {$order ne $sections} {
+        fail $path "sections in the order '[join $order {, }]', not '[join $sections {, }]'"
+    }
+    foreach section $sections {
+        foreach name $names {
+            if {![dict exists $found $section $name]} {
+                fail $path "no $name in [describe $prefix $section]"
+            }
+        }
+    }
+    return $found
+}
+
+proc ::searchsizer::compare::describe {prefix section} {
+    if {$prefix eq ""} {
+        return "the log"
+    }
+    return "'$prefix $section'"
+}
+
+# Returns the measured figures at one corner, keyed by the predicted figure
+# they are compared with. A delay is a dict of value and the two signs.
+proc ::searchsizer::compare::measured {run_folder corner} {
+    variable delay_cases
+    variable clock_states
+    variable energy_vdd
+
+    set path [file join $run_folder delay $corner run.log]
+    set cases [read_log $path case $delay_cases {delay_ns resolved}]
+    set delays [dict create]
+    foreach case $delay_cases {
+        set resolved [dict get $cases $case resolved]
+        if {$resolved != 0 && $resolved != 1} {
+            fail $path "case $case has resolved = $resolved, not 0 or 1"
+        }
+        if {$resolved == 1} {
+            dict set delays $case [dict get $cases $case delay_ns]
+        } else {
+            dict set delays $case unresolved
+        }
+    }
+
+    set result [dict create]
+    foreach {figure kind} {delay_steady_ns steady delay_stop_ns idle} {
+        set positive [dict get $delays ${kind}_positive]
+        set negative [dict get $delays ${kind}_negative]
+        if {$positive eq "unresolved" || $negative eq "unresolved"} {
+            set value unresolved
+        } else {
+            set value [expr {max($positive, $negative)}]
+        }
+        dict set result $figure [dict create value $value positive $positive negative $negative]
+    }
+
+    set path [file join $run_folder energy ${corner}_vdd_$energy_vdd run.log]
+    set energy [read_log $path "" [list ""] energy_fj]
+    dict set result energy_supply_fj [dict create value [dict get $energy "" energy_fj]]
+
+    set path [file join $run_folder leakage $corner run.log]
+    set currents [read_log $path "clock stopped" $clock_states idd_ua]
+    foreach state $clock_states {
+        dict set result idd_${state}_ua [dict create value [dict get $currents $state idd_ua]]
+    }
+    return $result
+}
+
+# Returns one dict per compared figure and corner, in table order.
+proc ::searchsizer::compare::rows {predictions_csv run_folder corners} {
+    variable compared
+    variable typical_corner
+    variable typical_bound
+    variable other_bound
+
+    if {[llength $corners] == 0} {
+        return -code error "compare: no corners given"
+    }
+    if {[llength [lsort -unique $corners]] != [llength $corners]} {
+        return -code error "compare: a corner is given twice in '$corners'"
+    }
+    set predicted [predictions $predictions_csv]
+    set measured [dict create]
+    foreach corner $corners {
+        foreach figure [dict keys $compared] {
+            if {![dict exists $predicted $corner $figure]} {
+                fail $predictions_csv "no $figure at corner $corner"
+            }
+        }
+        dict set measured $corner [measured $run_folder $corner]
+    }
+
+    set rows {}
+    foreach figure [dict keys $compared] {
+        foreach corner $corners {
+            set bound [expr {$corner eq $typical_corner ? $typical_bound : $other_bound}]
+            set prediction [dict get $predicted $corner $figure]
+            set measurement [dict get $measured $corner $figure]
+            set value [dict get $measurement value]
+            set error ""
+            if {$prediction eq "unresolved" && $value eq "unresolved"} {
+                set agreement within
+            } elseif {$prediction eq "unresolved" || $value eq "unresolved" || $value == 0} {
+                set agreement miss
+            } else {
+                set error [expr {($prediction - $value) / $value * 100.0}]
+
+                # a value exactly at the bound can come out a few ulp past it
+                # (1.3 against 1.0 gives 30.000000000000004), so the bound has
+                # a margin far below the one decimal shown
+                set agreement [expr {abs($error) > $bound + 1e-9 ? "miss" : "within"}]
+            }
+            lappend rows [dict create figure $figure corner $corner bound $bound \
+                predicted $prediction measured $measurement error $error agreement $agreement]
+        }
+    }
+    return $rows
+}
+
+proc ::searchsizer::compare::value_text {format value} {
+    if {$value eq "unresolved"} {
+        return "not resolved"
+    }
+    return [format $format $value]
+}
+
+proc ::searchsizer::compare::measured_text {format measurement} {
+    set text [value_text $format [dict get $measurement value]]
+    if {[dict exists $measurement positive]} {
+        append text " (positive [value_text $format [dict get $measurement positive]],\
+            negative [value_text $format [dict get $measurement negative]])"
+    }
+    return $text
+}
+
+proc ::searchsizer::compare::error_text {row} {
+    set predicted [dict get $row predicted]
+    set measured [dict get $row measured value]
+    if {$predicted eq "unresolved" && $measured eq "unresolved"} {
+        return "both not resolved"
+    }
+    if {$predicted eq "unresolved" || $measured eq "unresolved"} {
+        return "one not resolved"
+    }
+    if {[dict get $row error] eq ""} {
+        return "undefined"
+    }
+    return [format %+.1f [dict get $row error]]
+}
+
+proc ::searchsizer::compare::miss_sentence {row} {
+    variable compared
+
+    set figure [dict get $row figure]
+    set format [dict get $compared $figure format]
+    set unit [dict get $compared $figure unit]
+    set predicted [dict get $row predicted]
+    set measured [dict get $row measured value]
+    set opening "At [dict get $row corner], the [dict get $compared $figure name]"
+    if {$predicted eq "unresolved"} {
+        return "$opening is predicted not to resolve but measured as [format $format $measured] $unit."
+    }
+    set predicted_text "[format $format $predicted] $unit"
+    if {$measured eq "unresolved"} {
+        return "$opening is predicted as $predicted_text but did not resolve in the measurement."
+    }
+    if {[dict get $row error] eq ""} {
+        return "$opening is predicted as $predicted_text and measured as zero, so its error is undefined."
+    }
+    return "$opening is predicted as $predicted_text and measured as [format $format $measured] $unit,\
+        an error of [format %+.1f [dict get $row error]]% against a bound of [dict get $row bound]%."
+}
+
+# Returns the markdown text of the model agreement report.
+proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name} {
+    variable compared
+    variable typical_corner
+    variable typical_bound
+    variable other_bound
+
+    set rows [rows $predictions_csv $run_folder $corners]
+
+    set lines [list "# Model agreement" ""]
+    lappend lines "The figures predicted by the sizing models are compared with those measured by $run_name.\
+        The error is (predicted - measured) / measured, and a figure agrees when the error is at most\
+        $typical_bound% at $typical_corner and at most $other_bound% at every other corner."
+
+    dict for {figure properties} $compared {
+        set name [dict get $properties name]
+        set format [dict get $properties format]
+        lappend lines "" "## [string toupper [string index $name 0]][string range $name 1 end]\
+            ([dict get $properties unit])" ""
+        switch -- $figure {
+            delay_steady_ns {
+                lappend lines "Each measured delay, here and after a stopped clock, is the greater of the delays\
+                    for the two input signs, which are given in parentheses. A sign that did not resolve leaves\
+                    the measured delay not resolved." ""
+            }
+            energy_supply_fj {
+                lappend lines "The energy bench measures the charge drawn from the supply only, so the supply share\
+                    of the prediction is compared. Both are taken at 1.2 V with the corner's process and temperature." ""
+            }
+        }
+        lappend lines "| Corner | Predicted | Measured | Error (%) | Agreement |" "|---|---|---|---|---|"
+        foreach row $rows {
+            if {[dict get $row figure] ne $figure} continue
+            lappend lines "| [dict get $row corner] | [value_text $format [dict get $row predicted]]\
+                | [measured_text $format [dict get $row measured]] | [error_text $row]\
+                | [dict get $row agreement] |"
+        }
+    }
+
+    lappend lines "" "## Misses" ""
+    set sentences {}
+    foreach row $rows {
+        if {[dict get $row agreement] eq "miss"} {
+            lappend sentences [miss_sentence $row]
+        }
+    }
+    if {[llength $sentences] == 0} {
+        lappend lines "Every compared figure agrees within its bound."
+    } else {
+        foreach sentence $sentences {
+            lappend lines "- $sentence"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# Returns the {figure corner} pairs that miss, in table order.
+proc ::searchsizer::compare::misses {predictions_csv run_folder corners run_name} {
+    set pairs {}
+    foreach row [rows $predictions_csv $run_folder $corners] {
+        if {[dict get $row agreement] eq "miss"} {
+            lappend pairs [list [dict get $row figure] [dict get $row corner]]
+        }
+    }
+    return $pairs
+}

@@ -1,0 +1,257 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+lappend auto_path [file join [testhelpers::root] sizer]
+package require searchsizer::compare
+
+proc case {name} {
+    return [file join [testhelpers::root] tests cases compare $name]
+}
+
+set run_name "signoff run signoff/comparator.toml at commit abc1234"
+
+proc compare_report {predictions {corners {tt ss_1v0_125 ss_1v0_m40}} {run run}} {
+    searchsizer::compare::report [case $predictions] [case $run] $corners $::run_name
+}
+
+proc compare_misses {predictions {corners {tt ss_1v0_125 ss_1v0_m40}} {run run}} {
+    searchsizer::compare::misses [case $predictions] [case $run] $corners $::run_name
+}
+
+# the lines of one section of the report, up to the next heading
+proc section {report heading} {
+    set lines [split $report \n]
+    set start [lsearch -exact $lines "## $heading"]
+    if {$start < 0} {
+        return -code error "no heading '$heading'"
+    }
+    set body {}
+    foreach line [lrange $lines $start+1 end] {
+        if {[string match "## *" $line]} break
+        lappend body $line
+    }
+    return $body
+}
+
+# the cells of one corner's row in the table under a heading
+proc table_row {report heading corner} {
+    foreach line [section $report $heading] {
+        if {[string match "| $corner |*" $line]} {
+            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        }
+    }
+    return -code error "no row for $corner under '$heading'"
+}
+
+proc table_corners {report heading} {
+    set corners {}
+    foreach line [section $report $heading] {
+        if {[regexp {^\| (\S+) \|} $line -> corner] && $corner ni {Corner ---}} {
+            lappend corners $corner
+        }
+    }
+    return $corners
+}
+
+# error in percent
+test compare-1.1 {a prediction above the measured delay gives the hand-computed positive error} -body {
+    set expected [format %+.1f [expr {(1.250 - 1.000) / 1.000 * 100}]]
+    list [table_row [compare_report predictions.csv] "Steady delay (ns)" tt] $expected
+} -result {{tt 1.250 {1.000 (positive 0.800, negative 1.000)} +25.0 within} +25.0}
+
+test compare-1.2 {a prediction below the measured delay gives the hand-computed negative error} -body {
+    set expected [format %+.1f [expr {(1.500 - 2.000) / 2.000 * 100}]]
+    list [lindex [table_row [compare_report predictions.csv] "Delay after a stopped clock (ns)" tt] 3] $expected
+} -result {-25.0 -25.0}
+
+test compare-1.3 {energy is compared with the supply share and shown with one decimal} -body {
+    table_row [compare_report predictions.csv] "Supply energy at 1.2 V (fJ)" ss_1v0_125
+} -result {ss_1v0_125 150.0 200.0 -25.0 within}
+
+test compare-1.4 {currents are shown with three significant digits} -body {
+    set report [compare_report predictions.csv]
+    list [table_row $report "Supply current with the clock stopped low (uA)" ss_1v0_125] \
+        [table_row $report "Supply current with the clock stopped high (uA)" tt]
+} -result {{ss_1v0_125 0.6 0.5 +20.0 within} {tt 0.5 0.4 +25.0 within}}
+
+# bounds
+test compare-2.1 {an error just past 30% at tt is a miss} -body {
+    set row [table_row [compare_report predictions_past.csv {tt ss_1v0_125}] "Supply energy at 1.2 V (fJ)" tt]
+    list [lrange $row 3 4] [expr {{energy_supply_fj tt} in [compare_misses predictions_past.csv {tt ss_1v0_125}]}]
+} -result {{+30.1 miss} 1}
+
+test compare-2.2 {an error just under 30% at tt is within} -body {
+    set row [table_row [compare_report predictions_under.csv {tt ss_1v0_125}] "Supply energy at 1.2 V (fJ)" tt]
+    list [lrange $row 3 4] [expr {{energy_supply_fj tt} in [compare_misses predictions_under.csv {tt ss_1v0_125}]}]
+} -result {{+29.9 within} 0}
+
+test compare-2.3 {an error just past 50% at another corner is a miss} -body {
+    set row [table_row [compare_report predictions_past.csv {tt ss_1v0_125}] "Supply energy at 1.2 V (fJ)" ss_1v0_125]
+    list [lrange $row 3 4] \
+        [expr {{energy_supply_fj ss_1v0_125} in [compare_misses predictions_past.csv {tt ss_1v0_125}]}]
+} -result {{-50.1 miss} 1}
+
+test compare-2.4 {an error just under 50% at another corner is within} -body {
+    set row [table_row [compare_report predictions_under.csv {tt ss_1v0_125}] "Supply energy at 1.2 V (fJ)" ss_1v0_125]
+    list [lrange $row 3 4] \
+        [expr {{energy_supply_fj ss_1v0_125} in [compare_misses predictions_under.csv {tt ss_1v0_125}]}]
+} -result {{-49.9 within} 0}
+
+test compare-2.5 {an error of exactly 30% at tt and exactly 50% elsewhere is within} -body {
+    set report [compare_report predictions_at_bound.csv {tt ss_1v0_125}]
+    list [lrange [table_row $report "Steady delay (ns)" tt] 3 4] \
+        [lrange [table_row $report "Steady delay (ns)" ss_1v0_125] 3 4]
+} -result {{+30.0 within} {-50.0 within}}
+
+# greater of the two signs
+test compare-3.1 {the steady delay takes the negative sign when it is the slower} -body {
+    lindex [table_row [compare_report predictions.csv] "Steady delay (ns)" tt] 2
+} -result {1.000 (positive 0.800, negative 1.000)}
+
+test compare-3.2 {the steady delay takes the positive sign when it is the slower} -body {
+    lindex [table_row [compare_report predictions.csv] "Steady delay (ns)" ss_1v0_125] 2
+} -result {1.600 (positive 1.600, negative 1.200)}
+
+test compare-3.3 {the delay after a stopped clock takes the positive sign when it is the slower} -body {
+    lindex [table_row [compare_report predictions.csv] "Delay after a stopped clock (ns)" tt] 2
+} -result {2.000 (positive 2.000, negative 1.600)}
+
+test compare-3.4 {the delay after a stopped clock takes the negative sign when it is the slower} -body {
+    lindex [table_row [compare_report predictions.csv] "Delay after a stopped clock (ns)" ss_1v0_125] 2
+} -result {2.000 (positive 1.500, negative 2.000)}
+
+test compare-3.5 {one sign that did not resolve leaves the measured delay not resolved} -body {
+    lindex [table_row [compare_report predictions.csv] "Delay after a stopped clock (ns)" ss_1v0_m40] 2
+} -result {not resolved (positive 3.000, negative not resolved)}
+
+# unresolved delays
+test compare-4.1 {a predicted unresolved delay agrees with a measured unresolved one} -body {
+    list [table_row [compare_report predictions.csv] "Steady delay (ns)" ss_1v0_m40] \
+        [expr {{delay_steady_ns ss_1v0_m40} in [compare_misses predictions.csv]}]
+} -result {{ss_1v0_m40 {not resolved} {not resolved (positive not resolved, negative not resolved)} {both not resolved} within} 0}
+
+test compare-4.2 {a predicted unresolved delay against a measured number is a miss} -body {
+    list [lrange [table_row [compare_report predictions.csv] "Delay after a stopped clock (ns)" ss_1v0_125] 3 4] \
+        [expr {{delay_stop_ns ss_1v0_125} in [compare_misses predictions.csv]}]
+} -result {{{one not resolved} miss} 1}
+
+test compare-4.3 {a predicted delay against a measured unresolved one is a miss} -body {
+    list [lrange [table_row [compare_report predictions.csv] "Delay after a stopped clock (ns)" ss_1v0_m40] 3 4] \
+        [expr {{delay_stop_ns ss_1v0_m40} in [compare_misses predictions.csv]}]
+} -result {{{one not resolved} miss} 1}
+
+# report
+test compare-5.1 {the report opens with its heading and names the run and the bounds} -body {
+    set report [compare_report predictions.csv]
+    list [lindex [split $report \n] 0] [string match "*$run_name*" $report] \
+        [string match {*at most 30% at tt and at most 50% at every other corner*} $report]
+} -result {{# Model agreement} 1 1}
+
+test compare-5.2 {the report has one table per compared figure and ends with the misses} -body {
+    regexp -all -inline -line {^## .*$} [compare_report predictions.csv]
+} -result {{## Steady delay (ns)} {## Delay after a stopped clock (ns)} {## Supply energy at 1.2 V (fJ)} {## Supply current with the clock stopped low (uA)} {## Supply current with the clock stopped high (uA)} {## Misses}}
+
+test compare-5.3 {corners are listed in the order given} -body {
+    set report [compare_report predictions.csv {ss_1v0_m40 tt ss_1v0_125}]
+    list [table_corners $report "Steady delay (ns)"] [table_corners $report "Supply current with the clock stopped high (uA)"]
+} -result {{ss_1v0_m40 tt ss_1v0_125} {ss_1v0_m40 tt ss_1v0_125}}
+
+test compare-5.4 {each miss is a sentence in the misses section} -body {
+    lsearch -all -inline -glob [section [compare_report predictions.csv] Misses] {- *}
+} -result {{- At ss_1v0_125, the delay after a stopped clock is predicted not to resolve but measured as 2.000 ns.} {- At ss_1v0_m40, the delay after a stopped clock is predicted as 2.500 ns but did not resolve in the measurement.}}
+
+test compare-5.5 {a miss by a number names the error and the bound} -body {
+    lsearch -inline -glob [section [compare_report predictions_past.csv {tt ss_1v0_125}] Misses] {- At tt,*}
+} -result {- At tt, the supply energy at 1.2 V is predicted as 208.2 fJ and measured as 160.0 fJ, an error of +30.1% against a bound of 30%.}
+
+test compare-5.6 {the misses section says so when every figure agrees} -body {
+    string trim [join [section [compare_report predictions.csv tt] Misses] \n]
+} -result {Every compared figure agrees within its bound.}
+
+test compare-5.7 {misses returns the figure and corner of each miss in table order} -body {
+    compare_misses predictions_past.csv {tt ss_1v0_125}
+} -result {{delay_stop_ns ss_1v0_125} {energy_supply_fj tt} {energy_supply_fj ss_1v0_125}}
+
+# run folder faults
+test compare-6.1 {a missing run log is an error naming the file} -body {
+    compare_report predictions.csv tt run_missing_log
+} -returnCodes error -match glob -result {compare: *run_missing_log/leakage/tt/run.log: file not found}
+
+test compare-6.2 {a garbled measured number is an error naming the file} -body {
+    compare_report predictions.csv tt run_garbled_number
+} -returnCodes error -match glob -result {compare: *run_garbled_number/delay/tt/run.log: line 16: garbled figure 'delay_ns = 1.6.000000000e+00'}
+
+test compare-6.3 {a missing delay case is an error naming the file} -body {
+    compare_report predictions.csv tt run_missing_case
+} -returnCodes error -match glob -result {compare: *run_missing_case/delay/tt/run.log: no line 'case idle_negative'}
+
+test compare-6.4 {delay cases in another order are an error naming the file} -body {
+    compare_report predictions.csv tt run_case_order
+} -returnCodes error -match glob -result {compare: *run_case_order/delay/tt/run.log: sections in the order 'idle_positive, *}
+
+test compare-6.5 {a case without its resolved figure is an error naming the file} -body {
+    compare_report predictions.csv tt run_missing_figure
+} -returnCodes error -match glob -result {compare: *run_missing_figure/delay/tt/run.log: no resolved in 'case idle_positive'}
+
+test compare-6.6 {a resolved figure other than 0 or 1 is an error naming the file} -body {
+    compare_report predictions.csv tt run_bad_resolved
+} -returnCodes error -match glob -result {compare: *run_bad_resolved/delay/tt/run.log: case steady_positive has resolved = 0.5, not 0 or 1}
+
+test compare-6.7 {an energy log without energy_fj is an error naming the file} -body {
+    compare_report predictions.csv tt run_missing_energy
+} -returnCodes error -match glob -result {compare: *run_missing_energy/energy/tt_vdd_1.2/run.log: no energy_fj in the log}
+
+test compare-6.8 {a leakage log without the clock stopped high is an error naming the file} -body {
+    compare_report predictions.csv tt run_missing_state
+} -returnCodes error -match glob -result {compare: *run_missing_state/leakage/tt/run.log: no line 'clock stopped high'}
+
+# prediction faults
+test compare-7.1 {a CSV line with an unbalanced quote is an error} -body {
+    compare_report predictions_unbalanced_quote.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_unbalanced_quote.csv: line 3: unbalanced quote}
+
+test compare-7.2 {a prediction that is not a number is an error} -body {
+    compare_report predictions_not_number.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_not_number.csv: line 4: energy_supply_fj at tt has value '200 fJ', not a number}
+
+test compare-7.3 {unresolved is taken for delays only} -body {
+    compare_report predictions_unresolved_energy.csv tt
+} -returnCodes error -match glob -result {compare: *: line 4: energy_supply_fj at tt has value 'unresolved', not a number}
+
+test compare-7.4 {a missing column is an error} -body {
+    compare_report predictions_missing_column.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_missing_column.csv: line 3: 2 columns, not 3}
+
+test compare-7.5 {a second prediction of the same figure at the same corner is an error} -body {
+    compare_report predictions_duplicate.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_duplicate.csv: line 11: a second delay_steady_ns at corner tt}
+
+test compare-7.6 {an empty predictions file is an error} -body {
+    compare_report predictions_empty.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_empty.csv: empty file}
+
+test compare-7.7 {a predictions file with only its header is an error} -body {
+    compare_report predictions_header_only.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_header_only.csv: no predictions below the header}
+
+test compare-7.8 {a predictions file without its header is an error} -body {
+    compare_report predictions_no_header.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_no_header.csv: line 1: header 'tt,delay_steady_ns,1.250', not 'corner,figure,value'}
+
+test compare-7.9 {an unknown figure is an error} -body {
+    compare_report predictions_unknown_figure.csv tt
+} -returnCodes error -match glob -result {compare: *predictions_unknown_figure.csv: line 8: unknown figure 'idd_hgh_ua'}
+
+test compare-7.10 {a corner without predictions is an error} -body {
+    compare_report predictions.csv {tt ff_1v4_125}
+} -returnCodes error -match glob -result {compare: *predictions.csv: no delay_steady_ns at corner ff_1v4_125}
+
+test compare-7.11 {a missing predictions file is an error} -body {
+    compare_report no_such_predictions.csv tt
+} -returnCodes error -match glob -result {compare: *no_such_predictions.csv: file not found}
+
+test compare-7.12 {an empty corner list is an error} -body {
+    compare_report predictions.csv {}
+} -returnCodes error -result {compare: no corners given}
+
+cleanupTests
