@@ -4,7 +4,7 @@ SIZES := sizes/$(TOPOLOGY).tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lock schematic netlist layout signoff hand-sizing p-leakage test clean
+.PHONY: all lock schematic netlist layout signoff tables predict compare hand-sizing p-leakage test clean
 
 all: netlist layout signoff
 
@@ -54,7 +54,20 @@ p-leakage:
 		doc/p_leakage.sp > build/p_leakage/on.sp
 	cd build/p_leakage && echo "off, uA/um:" && ngspice -b off.sp | grep '^current' && echo "on, uA/um:" && ngspice -b on.sp | grep '^current'
 
-test:
+# operating-point tables of the kit's devices, cached in build/optables
+tables:
+	tclsh sizer/searchsizer.tcl tables
+
+predict: tables
+	tclsh sizer/searchsizer.tcl predict --sizes $(SIZES) --out build/predict/$(TOPOLOGY).csv
+
+# the predictions against the figures of the last signoff run, which must be of this commit
+RUN ?= signoff run signoff/comparator.toml at commit $(shell git describe --always --dirty)
+compare: predict
+	tclsh sizer/searchsizer.tcl compare --predictions build/predict/$(TOPOLOGY).csv \
+		--run build/signoff/comparator/spec --name "$(RUN)" --out doc/model_agreement.md
+
+test: tables
 	tclsh tests/all.tcl
 
 clean:

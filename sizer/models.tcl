@@ -1,0 +1,463 @@
+package provide searchsizer::models 0.1
+package require searchsizer::optable
+
+namespace eval ::searchsizer::models {
+    namespace export conventional
+
+    variable load_capacitance 20e-15
+    variable half_period 5e-9
+    variable stop_time 10e-6
+    variable input_step 1e-3
+    variable boltzmann 1.380649e-23
+
+    # thermal noise factor of the input pair, between 2/3 in strong inversion
+    # and about n/2 below threshold; the larger value is taken
+    variable noise_gamma 1.0
+
+    # largest change of a node in one step of the reset-phase integration, V
+    variable reset_step 0.002
+
+    # output voltages at which the integration current is sampled
+    variable fall_points 8
+
+    # the kit's diffusion extension beside a finger, um
+    variable diffusion 0.29
+}
+
+# equations, each on plain SI numbers so that the tests can check their units
+
+# time to move a charge with a current
+proc ::searchsizer::models::integration_time {charge current} {
+    return [expr {$charge / $current}]
+}
+
+# output difference after integration, section 2.6 of the first reference
+proc ::searchsizer::models::imbalance {vthp gm1 input itail} {
+    return [expr {2.0 * $vthp * $gm1 * $input / $itail}]
+}
+
+# regeneration from an imbalance to half the supply; equation 18 of the first
+# reference puts |Vthp| in the numerator, which is not a time, so it is left out
+proc ::searchsizer::models::regeneration_time {cl gml vdd dv0} {
+    if {$dv0 >= $vdd / 2.0} {
+        return 0.0
+    }
+    return [expr {$cl / $gml * log($vdd / (2.0 * $dv0))}]
+}
+
+# threshold mismatch of a pair, sqrt(2) Avt / sqrt(W L)
+proc ::searchsizer::models::pair_sigma {avt w l} {
+    return [expr {sqrt(2.0) * $avt / sqrt($w * $l)}]
+}
+
+# input pair, latch n pair and latch p pair in quadrature, the latch pairs
+# referred to the input by their transconductance over the input pair's
+proc ::searchsizer::models::offset_sigma {sigma1 gm1 sigma3 gm3 sigma5 gm5} {
+    set latch_n [expr {$gm3 / $gm1 * $sigma3}]
+    set latch_p [expr {$gm5 / $gm1 * $sigma5}]
+    return [expr {sqrt($sigma1 ** 2 + $latch_n ** 2 + $latch_p ** 2)}]
+}
+
+# The pair's drain noise integrated over the integration time, 4 k T gamma /
+# (gm1 t), plus the latch's kT/C noise on both outputs referred to the input
+# through the integration gain.
+proc ::searchsizer::models::noise_sigma {kt gamma gm1 time cl gain} {
+    set pair [expr {4.0 * $kt * $gamma / ($gm1 * $time)}]
+    set latch [expr {2.0 * $kt / $cl / $gain ** 2}]
+    return [expr {sqrt($pair + $latch)}]
+}
+
+proc ::searchsizer::models::charge_energy {charge vdd} {
+    return [expr {$charge * $vdd}]
+}
+
+proc ::searchsizer::models::leakage_energy {current vdd time} {
+    return [expr {$current * $vdd * $time}]
+}
+
+# devices
+
+proc ::searchsizer::models::device {sizes name} {
+    return [dict get $sizes devices $name]
+}
+
+proc ::searchsizer::models::table {context model} {
+    return [dict get $context tables $model]
+}
+
+proc ::searchsizer::models::quantity {context sizes name what vgs vds vsb} {
+    set device [device $sizes $name]
+    set model [dict get $device model]
+    set value [searchsizer::optable::lookup [table $context $model] $what \
+        [dict get $device l] $vgs $vds $vsb]
+    return [expr {$value * [dict get $device w]}]
+}
+
+proc ::searchsizer::models::current {context sizes name vgs vds vsb} {
+    return [quantity $context $sizes $name id $vgs $vds $vsb]
+}
+
+# off current of a device with its gate at its source and vds across it
+proc ::searchsizer::models::off {context sizes name vds} {
+    set device [device $sizes $name]
+    set finger [expr {[dict get $device w] / double([dict get $device nf])}]
+    set value [searchsizer::optable::off_current [table $context [dict get $device model]] \
+        [dict get $device l] $finger $vds]
+    return [expr {$value * [dict get $device w]}]
+}
+
+# Junction area and perimeter of one terminal as the layout draws nf fingers:
+# drain and source strips alternate, the drain takes the inner strips, and a
+# strip is shared by the fingers on both sides of it.
+proc ::searchsizer::models::junction {device terminal} {
+    variable diffusion
+    set nf [dict get $device nf]
+    set finger [expr {[dict get $device w] / double($nf)}]
+    if {$terminal eq "d"} {
+        set strips [expr {($nf + 1) / 2}]
+    } else {
+        set strips [expr {$nf / 2 + 1}]
+    }
+    set area [expr {$strips * $finger * $diffusion}]
+    set perimeter [expr {2.0 * $strips * ($finger + $diffusion)}]
+    return [list $area $perimeter]
+}
+
+proc ::searchsizer::models::capacitance {context sizes name terminal vgs vds vsb} {
+    set device [device $sizes $name]
+    if {$terminal eq "g"} {
+        set area 0.0
+        set perimeter 0.0
+    } else {
+        lassign [junction $device $terminal] area perimeter
+    }
+    return [searchsizer::optable::capacitance [table $context [dict get $device model]] \
+        $terminal [dict get $device l] [dict get $device w] $area $perimeter $vgs $vds $vsb]
+}
+
+proc ::searchsizer::models::bisect {command low high {steps 32}} {
+    # command is increasing in its argument; returns where it crosses zero
+    for {set i 0} {$i < $steps} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$command $middle] < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# the conventional latch
+
+# Tail voltage at which the tail device carries what the pair passes with x at vx.
+proc ::searchsizer::models::tail_balance {context sizes vdd vx vt} {
+    set vcm [expr {$vdd / 2.0}]
+    set itail [current $context $sizes Mtail $vdd $vt 0.0]
+    set pair [current $context $sizes M1 [expr {$vcm - $vt}] [expr {max($vx - $vt, 0.0)}] $vt]
+    return [expr {$itail - 2.0 * $pair}]
+}
+
+proc ::searchsizer::models::stack_balance {context sizes vdd vo vx} {
+    set vcm [expr {$vdd / 2.0}]
+    set vt [bisect [list ::searchsizer::models::tail_balance $context $sizes $vdd $vx] 0.0 $vx]
+    set pair [current $context $sizes M1 [expr {$vcm - $vt}] [expr {$vx - $vt}] $vt]
+    set latch [current $context $sizes M3 [expr {$vo - $vx}] [expr {$vo - $vx}] $vx]
+    return [expr {$pair - $latch}]
+}
+
+# Operating point in evaluation with both outputs held at vo: the tail device,
+# one input device and one latch n device in series.
+proc ::searchsizer::models::evaluation_point {context sizes vdd vo} {
+    set vcm [expr {$vdd / 2.0}]
+    set vx [bisect [list ::searchsizer::models::stack_balance $context $sizes $vdd $vo] 0.0 $vo]
+    set vt [bisect [list ::searchsizer::models::tail_balance $context $sizes $vdd $vx] 0.0 $vx]
+    set itail [current $context $sizes Mtail $vdd $vt 0.0]
+    set gm1 [quantity $context $sizes M1 gm [expr {$vcm - $vt}] [expr {$vx - $vt}] $vt]
+    set gm3 [quantity $context $sizes M3 gm [expr {$vo - $vx}] [expr {$vo - $vx}] $vx]
+    set i3 [current $context $sizes M3 [expr {$vo - $vx}] [expr {$vo - $vx}] $vx]
+    return [dict create vo $vo vx $vx vt $vt itail $itail gm1 $gm1 gm3 $gm3 i3 $i3]
+}
+
+# Voltages of x and the tail after the clock has been low for a time, from zero:
+# x charges through M3 from the reset outputs, the tail through the input pair
+# from x, and the tail device's off current drains the tail.
+proc ::searchsizer::models::reset_levels {context sizes vdd duration cx ctail} {
+    variable reset_step
+    set vcm [expr {$vdd / 2.0}]
+    set vx 0.0
+    set vt 0.0
+    set time 0.0
+    set steps 0
+    while {$time < $duration} {
+        set i3 [current $context $sizes M3 [expr {$vdd - $vx}] [expr {$vdd - $vx}] $vx]
+        set i1 [current $context $sizes M1 [expr {$vcm - $vt}] [expr {max($vx - $vt, 0.0)}] $vt]
+        set ioff [off $context $sizes Mtail $vt]
+        set rate_x [expr {($i3 - $i1) / $cx}]
+        set rate_t [expr {(2.0 * $i1 - $ioff) / $ctail}]
+        set fastest [expr {max(abs($rate_x), abs($rate_t), 1e-30)}]
+        set step [expr {min($reset_step / $fastest, $duration - $time)}]
+        set vx [expr {min(max($vx + $rate_x * $step, 0.0), $vdd)}]
+        set vt [expr {min(max($vt + $rate_t * $step, 0.0), $vx)}]
+        set time [expr {$time + $step}]
+        if {[incr steps] > 100000} {
+            return -code error "models: the reset phase did not settle in 100000 steps"
+        }
+    }
+    return [list $vx $vt]
+}
+
+# Node capacitances of the conventional latch. The outputs are taken at the
+# crossing point; x, y and the tail at the start of evaluation, because at the
+# crossing the input pair is in triode and its drain carries half the channel,
+# which x does not see while it falls.
+proc ::searchsizer::models::node_capacitances {context sizes vdd start cross} {
+    variable load_capacitance
+    set vcm [expr {$vdd / 2.0}]
+
+    # output: drains of M3, M5 and M7, gates of M4 and M6, and the load
+    dict with cross {}
+    set vthp [expr {$vdd - $vo}]
+    set output $load_capacitance
+    set output [expr {$output + [capacitance $context $sizes M3 d [expr {$vo - $vx}] [expr {$vo - $vx}] $vx]}]
+    set output [expr {$output + [capacitance $context $sizes M5 d $vthp $vthp 0.0]}]
+    set output [expr {$output + [capacitance $context $sizes M7 d 0.0 $vthp 0.0]}]
+    set output [expr {$output + [capacitance $context $sizes M4 g [expr {$vo - $vx}] [expr {$vo - $vx}] $vx]}]
+    set output [expr {$output + [capacitance $context $sizes M6 g $vthp $vthp 0.0]}]
+
+    # x: drain of M1 and source of M3
+    dict with start {}
+    set x [capacitance $context $sizes M1 d [expr {$vcm - $vt}] [expr {$vx - $vt}] $vt]
+    set x [expr {$x + [capacitance $context $sizes M3 s [expr {$vo - $vx}] [expr {$vo - $vx}] $vx]}]
+
+    # tail: drain of Mtail and the sources of both input devices
+    set tail [capacitance $context $sizes Mtail d $vdd $vt 0.0]
+    set tail [expr {$tail + 2.0 * [capacitance $context $sizes M1 s [expr {$vcm - $vt}] [expr {$vx - $vt}] $vt]}]
+
+    # clocked gates, which the clock input drives, at half the clock swing
+    set clock [capacitance $context $sizes Mtail g $vcm $vt 0.0]
+    foreach name {M7 M8} {
+        set clock [expr {$clock + [capacitance $context $sizes $name g $vcm 0.0 0.0]}]
+    }
+    return [dict create output $output x $x tail $tail clock $clock]
+}
+
+# Time for both outputs to fall from the supply to vcross while each carries
+# the current of its half of the stack, integrated over the fall.
+proc ::searchsizer::models::fall_time {context sizes vdd vcross cl} {
+    variable fall_points
+    set total 0.0
+    set previous ""
+    for {set i 0} {$i <= $fall_points} {incr i} {
+        set vo [expr {$vdd - ($vdd - $vcross) * $i / double($fall_points)}]
+        set point [evaluation_point $context $sizes $vdd $vo]
+        set inverse [expr {1.0 / [dict get $point i3]}]
+        if {$previous ne ""} {
+            set total [expr {$total + ($previous + $inverse) / 2.0 * $cl * ($vdd - $vcross) / $fall_points}]
+        }
+        set previous $inverse
+    }
+    return $total
+}
+
+# One decision of the conventional latch at a supply, with x and the tail
+# starting from the levels that a reset of the given length leaves.
+proc ::searchsizer::models::decision {context sizes vdd reset nodes} {
+    variable half_period
+    variable input_step
+    set vthp [dict get $context vthp]
+    set vcross [expr {$vdd - $vthp}]
+    set cl [dict get $nodes output]
+    set cx [dict get $nodes x]
+    set ctail [dict get $nodes tail]
+    lassign [reset_levels $context $sizes $vdd $reset $cx $ctail] vx0 vt0
+
+    set start [evaluation_point $context $sizes $vdd $vdd]
+    set cross [evaluation_point $context $sizes $vdd $vcross]
+    set result [dict create vx0 $vx0 vt0 $vt0]
+
+    # The outputs settle above vcross when the p devices pull up harder than M3
+    # pulls down there, so the latch never switches.
+    set pull_up [expr {[current $context $sizes M5 $vthp $vthp 0.0] + [off $context $sizes M7 $vthp]}]
+    if {[dict get $cross i3] <= $pull_up} {
+        dict set result delay unresolved
+        dict set result reason "outputs settle above vdd - |Vthp|"
+        return $result
+    }
+
+    # charge of x, y and the tail above their evaluation levels, then the outputs
+    set excess [expr {2.0 * $cx * max($vx0 - [dict get $start vx], 0.0) + $ctail * max($vt0 - [dict get $start vt], 0.0)}]
+    set precharge [integration_time $excess [dict get $start itail]]
+    set fall [fall_time $context $sizes $vdd $vcross $cl]
+    set t0 [expr {$precharge + $fall}]
+
+    set gm1 [dict get $cross gm1]
+    set itail [dict get $cross itail]
+    set dv0 [imbalance $vthp $gm1 $input_step $itail]
+    set gm5 [quantity $context $sizes M5 gm $vthp $vthp 0.0]
+    set gml [expr {[dict get $cross gm3] + $gm5}]
+    set tlatch [regeneration_time $cl $gml $vdd $dv0]
+    set delay [expr {$t0 + $tlatch}]
+    dict set result t0 $t0
+    dict set result precharge $precharge
+    dict set result dv0 $dv0
+    dict set result tlatch $tlatch
+    dict set result gml $gml
+    if {$delay >= $half_period} {
+        dict set result delay unresolved
+        dict set result reason "[format %.2f [expr {$delay * 1e9}]] ns is past the half period"
+        return $result
+    }
+    dict set result delay $delay
+    return $result
+}
+
+proc ::searchsizer::models::context {root corner sizes} {
+    set tables [dict create]
+    foreach model [lsort -unique [lmap {name device} [dict get $sizes devices] {dict get $device model}]] {
+        dict set tables $model [searchsizer::optable::load $root $model \
+            [dict get $corner process] [dict get $corner temp]]
+    }
+    return [dict create tables $tables]
+}
+
+# Every figure of the conventional latch at one process and temperature, the
+# delay, offset, noise and stopped current at the corner's supply and the
+# energy at energy_vdd.
+proc ::searchsizer::models::conventional {root corner sizes {energy_vdd 1.2}} {
+    variable half_period
+    variable stop_time
+    variable boltzmann
+    variable noise_gamma
+    variable input_step
+
+    if {[dict get $sizes topology] ne "conventional"} {
+        return -code error "models: sizes are of the [dict get $sizes topology] topology, not conventional"
+    }
+    set context [context $root $corner $sizes]
+    set vdd [dict get $corner vdd]
+    set result [dict create]
+
+    set figures [supply_figures $context $sizes $vdd]
+    set steady [dict get $figures steady]
+    set stopped [dict get $figures stopped]
+    set cross [dict get $figures cross]
+    set nodes [dict get $figures nodes]
+
+    dict set result delay_steady_ns [nanoseconds [dict get $steady delay]]
+    dict set result delay_stop_ns [nanoseconds [dict get $stopped delay]]
+
+    # offset from the kit's Pelgrom coefficients
+    set sigma {}
+    foreach name {M1 M3 M5} {
+        set device [device $sizes $name]
+        lappend sigma [pair_sigma [searchsizer::optable::pelgrom [dict get $device model]] \
+            [dict get $device w] [dict get $device l]]
+    }
+    set vthp [dict get $figures vthp]
+    set gm5 [quantity $context $sizes M5 gm $vthp $vthp 0.0]
+    lassign $sigma sigma1 sigma3 sigma5
+    dict set result offset_sigma_mv [expr {1e3 * [offset_sigma $sigma1 [dict get $cross gm1] \
+        $sigma3 [dict get $cross gm3] $sigma5 $gm5]}]
+
+    # noise over the integration, with the gain of the integration
+    set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
+    if {[dict exists $steady dv0]} {
+        set gain [expr {[dict get $steady dv0] / $input_step}]
+        dict set result noise_mv [expr {1e3 * [noise_sigma $kt $noise_gamma [dict get $cross gm1] \
+            [dict get $steady t0] [dict get $nodes output] $gain]}]
+    } else {
+        dict set result noise_mv unresolved
+    }
+
+    # stopped current with the clock low: the tail device's off current at the
+    # tail level that a long stop leaves
+    set low [off $context $sizes Mtail [dict get $stopped vt0]]
+    # with the clock high: M5 and M7 on the low output and M4 on the high one
+    # hold the full supply
+    set high [expr {[off $context $sizes M5 $vdd] + [off $context $sizes M7 $vdd] + [off $context $sizes M4 $vdd]}]
+    dict set result idd_low_ua [expr {$low * 1e6}]
+    dict set result idd_high_ua [expr {$high * 1e6}]
+
+    # energy at the energy row's supply
+    if {abs($energy_vdd - $vdd) < 1e-9} {
+        set energy_figures $figures
+    } else {
+        set energy_figures [supply_figures $context $sizes $energy_vdd]
+    }
+    lassign [energy $context $sizes $energy_vdd $energy_figures] supply clock
+    dict set result energy_supply_fj [expr {$supply * 1e15}]
+    dict set result energy_clock_fj [expr {$clock * 1e15}]
+    dict set result energy_fj [expr {($supply + $clock) * 1e15}]
+
+    # quantities behind the figures, for the study
+    dict set result itail_ua [expr {[dict get $cross itail] * 1e6}]
+    dict set result gm1_us [expr {[dict get $cross gm1] * 1e6}]
+    dict set result gm3_us [expr {[dict get $cross gm3] * 1e6}]
+    dict set result vthp_v $vthp
+    dict set result cl_ff [expr {[dict get $nodes output] * 1e15}]
+    dict set result cx_ff [expr {[dict get $nodes x] * 1e15}]
+    dict set result ctail_ff [expr {[dict get $nodes tail] * 1e15}]
+    dict set result clock_ff [expr {[dict get $nodes clock] * 1e15}]
+    if {[dict exists $steady t0]} {
+        dict set result t0_ns [expr {[dict get $steady t0] * 1e9}]
+        dict set result fall_ns [expr {([dict get $steady t0] - [dict get $steady precharge]) * 1e9}]
+        dict set result tlatch_ns [expr {[dict get $steady tlatch] * 1e9}]
+        dict set result dv0_mv [expr {[dict get $steady dv0] * 1e3}]
+    } else {
+        foreach name {t0_ns fall_ns tlatch_ns dv0_mv} {
+            dict set result $name unresolved
+        }
+    }
+    dict set result vtail_steady_v [dict get $steady vt0]
+    dict set result vx_steady_v [dict get $steady vx0]
+    dict set result vx_stop_v [dict get $stopped vx0]
+    dict set result vtail_stop_v [dict get $stopped vt0]
+    return $result
+}
+
+proc ::searchsizer::models::nanoseconds {delay} {
+    if {$delay eq "unresolved"} {
+        return unresolved
+    }
+    return [expr {$delay * 1e9}]
+}
+
+# the steady decision and the one after a stop, at one supply
+proc ::searchsizer::models::supply_figures {context sizes vdd} {
+    variable half_period
+    variable stop_time
+    set p5 [device $sizes M5]
+    set vthp [searchsizer::optable::vth [table $context [dict get $p5 model]] [dict get $p5 l] [expr {$vdd / 2.0}]]
+    if {$vthp >= $vdd} {
+        return -code error "models: |Vthp| of $vthp V is not below the supply of $vdd V"
+    }
+    dict set context vthp $vthp
+    set start [evaluation_point $context $sizes $vdd $vdd]
+    set cross [evaluation_point $context $sizes $vdd [expr {$vdd - $vthp}]]
+    set nodes [node_capacitances $context $sizes $vdd $start $cross]
+    set steady [decision $context $sizes $vdd $half_period $nodes]
+    set stopped [decision $context $sizes $vdd $stop_time $nodes]
+    return [dict create vthp $vthp cross $cross nodes $nodes steady $steady stopped $stopped]
+}
+
+# Supply and clock energy of one decision. The supply recharges the output that
+# fell, the dip of the other output, and x, y and the tail to their reset
+# levels, and feeds the p devices' off current on the low output for the rest
+# of the evaluation. The clock input charges the clocked gates.
+proc ::searchsizer::models::energy {context sizes vdd figures} {
+    variable half_period
+    set nodes [dict get $figures nodes]
+    set steady [dict get $figures steady]
+    set vthp [dict get $figures vthp]
+    set charge [expr {[dict get $nodes output] * ($vdd + $vthp)}]
+    set charge [expr {$charge + 2.0 * [dict get $nodes x] * [dict get $steady vx0] + [dict get $nodes tail] * [dict get $steady vt0]}]
+    set delay [dict get $steady delay]
+    if {$delay eq "unresolved"} {
+        set delay $half_period
+    }
+    set leak [expr {[off $context $sizes M5 $vdd] + [off $context $sizes M7 $vdd]}]
+    set supply [expr {[charge_energy $charge $vdd] + [leakage_energy $leak $vdd [expr {$half_period - $delay}]]}]
+    set clock [charge_energy [expr {[dict get $nodes clock] * $vdd}] $vdd]
+    return [list $supply $clock]
+}

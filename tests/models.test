@@ -1,0 +1,170 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+lappend auto_path [file join [testhelpers::root] sizer]
+package require searchsizer::sizes
+package require searchsizer::models
+
+set root [testhelpers::root]
+searchsizer::optable::build $root {tt ss fs} {-40 27 125} {apply {{line} {}}}
+set sizes [searchsizer::sizes::load [file join $root sizes conventional.tcl]]
+
+proc close_to {value expected fraction} {
+    return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
+}
+
+# Units by rescaling: each argument is given in seconds, amperes, volts and um
+# and again in ns, uA, mV and mm; a consistent equation scales its result by the
+# conversion of its own unit. Dimensions are exponents of {s A V um}.
+proc scale {dimension} {
+    set factor 1.0
+    foreach exponent $dimension conversion {1e9 1e6 1e3 1e-3} {
+        set factor [expr {$factor * $conversion ** $exponent}]
+    }
+    return $factor
+}
+
+proc consistent {equation arguments dimensions result} {
+    set plain [$equation {*}$arguments]
+    set scaled [$equation {*}[lmap value $arguments dimension $dimensions {
+        expr {$value * [scale $dimension]}
+    }]]
+    return [close_to $scaled [expr {$plain * [scale $result]}] 1e-9]
+}
+
+set charge {1 1 0 0}
+set current {0 1 0 0}
+set voltage {0 0 1 0}
+set time {1 0 0 0}
+set conductance {0 1 -1 0}
+set capacitance {1 1 -1 0}
+set length {0 0 0 1}
+set none {0 0 0 0}
+set energy {1 1 1 0}
+
+test models-1.1 {each equation is consistent in its units} -body {
+    list \
+        [consistent searchsizer::models::integration_time {10e-15 30e-6} [list $charge $current] $time] \
+        [consistent searchsizer::models::imbalance {0.35 500e-6 1e-3 70e-6} \
+            [list $voltage $conductance $voltage $current] $voltage] \
+        [consistent searchsizer::models::regeneration_time {30e-15 300e-6 1.2 5e-3} \
+            [list $capacitance $conductance $voltage $voltage] $time] \
+        [consistent searchsizer::models::pair_sigma {5.456e-3 24 0.5} \
+            [list {0 0 1 1} $length $length] $voltage] \
+        [consistent searchsizer::models::offset_sigma {2e-3 500e-6 9e-3 300e-6 18e-3 4e-6} \
+            [list $voltage $conductance $voltage $conductance $voltage $conductance] $voltage] \
+        [consistent searchsizer::models::noise_sigma {4.14e-21 1.0 500e-6 0.3e-9 30e-15 5.0} \
+            [list $energy $none $conductance $time $capacitance $none] $voltage] \
+        [consistent searchsizer::models::charge_energy {90e-15 1.2} [list $charge $voltage] $energy] \
+        [consistent searchsizer::models::leakage_energy {1e-6 1.2 4e-9} [list $current $voltage $time] $energy]
+} -result {1 1 1 1 1 1 1 1}
+
+test models-1.2 {the unit check rejects equation 18 of the first reference, which has |Vthp| in the numerator of a time} -setup {
+    proc equation_18 {cl vthp gml vdd dv0} {
+        return [expr {$cl * $vthp / $gml * log($vdd / (2.0 * $dv0))}]
+    }
+} -body {
+    consistent equation_18 {30e-15 0.35 300e-6 1.2 5e-3} \
+        [list $capacitance $voltage $conductance $voltage $voltage] $time
+} -cleanup {
+    rename equation_18 {}
+} -result 0
+
+# hand calculation at tt from the operating point of the hand sizing (Hand
+# sizing of comparator_conventional, Delay at tt): Itail 72.47 uA, gm1
+# 538.4 uS, gm3 307.0 uS, gm5 3.65 uS, CL 31.08 fF, |Vthp| 0.354 V
+test models-1.3 {each equation against the hand sizing's numbers} -body {
+    list \
+        [close_to [searchsizer::models::integration_time [expr {31.08e-15 * 0.354}] [expr {72.47e-6 / 2}]] 0.3037e-9 0.002] \
+        [close_to [searchsizer::models::imbalance 0.354 538.4e-6 1e-3 72.47e-6] 5.26e-3 0.002] \
+        [close_to [searchsizer::models::regeneration_time 31.08e-15 310.65e-6 1.2 5.26e-3] 0.4743e-9 0.002] \
+        [close_to [searchsizer::models::pair_sigma 5.456e-3 24 0.5] 2.2274e-3 0.001] \
+        [close_to [searchsizer::models::offset_sigma 2.2274e-3 538.4e-6 9.2226e-3 307.0e-6 17.784e-3 3.65e-6] 5.7135e-3 0.002] \
+        [close_to [searchsizer::models::charge_energy 100e-15 1.2] 120e-15 1e-9] \
+        [close_to [searchsizer::models::leakage_energy 0.5e-6 1.2 4e-9] 2.4e-15 1e-9]
+} -result {1 1 1 1 1 1 1}
+
+test models-1.4 {an imbalance past half the supply leaves no regeneration time} -body {
+    searchsizer::models::regeneration_time 30e-15 300e-6 1.2 0.7
+} -result 0.0
+
+# the conventional latch at a corner
+proc predict {process vdd temp {energy_vdd 1.2}} {
+    global root sizes
+    return [searchsizer::models::conventional $root [dict create process $process vdd $vdd temp $temp] $sizes $energy_vdd]
+}
+
+test models-2.1 {delay at tt: output fall and regeneration against the hand sizing's 0.304 ns and 0.474 ns} -body {
+    set figures [predict tt 1.2 27]
+    list [close_to [dict get $figures fall_ns] 0.3037 0.15] [close_to [dict get $figures tlatch_ns] 0.4743 0.15] \
+        [expr {[dict get $figures delay_steady_ns] > [dict get $figures fall_ns] + [dict get $figures tlatch_ns]}]
+} -result {1 1 1}
+
+test models-2.2 {offset sigma at tt against a hand calculation from the hand sizing's transconductances} -body {
+    # sqrt(2) Avt / sqrt(W L) for M1 (24 x 0.5), M3 (2 x 0.35) and M5 (1.5 x 0.5)
+    set sigma1 [expr {sqrt(2) * 5.456 / sqrt(12.0)}]
+    set sigma3 [expr {sqrt(2) * 5.456 / sqrt(0.7)}]
+    set sigma5 [expr {sqrt(2) * 10.89 / sqrt(0.75)}]
+    set hand [expr {sqrt($sigma1 ** 2 + (307.0 / 538.4 * $sigma3) ** 2 + (3.65 / 538.4 * $sigma5) ** 2)}]
+    close_to [dict get [predict tt 1.2 27] offset_sigma_mv] $hand 0.10
+} -result 1
+
+test models-2.3 {energy at tt is the charge of the outputs, x, y, the tail and the clocked gates, by hand from the model's nodes} -body {
+    set f [predict tt 1.2 27]
+    set vdd 1.2
+    set supply [expr {(([dict get $f cl_ff] * ($vdd + [dict get $f vthp_v])) \
+        + 2 * [dict get $f cx_ff] * [dict get $f vx_steady_v] \
+        + [dict get $f ctail_ff] * [dict get $f vtail_steady_v]) * $vdd}]
+    set clock [expr {[dict get $f clock_ff] * $vdd * $vdd}]
+    list [close_to [dict get $f energy_supply_fj] $supply 0.01] [close_to [dict get $f energy_clock_fj] $clock 1e-6] \
+        [close_to [dict get $f energy_fj] [expr {$supply + $clock}] 0.01] [close_to [dict get $f cl_ff] 31.08 0.10]
+} -result {1 1 1 1}
+
+test models-2.4 {stopped current with the clock high at fs, 1.4 V, 125 C against a direct run of M4, M5 and M7 off} -body {
+    set folder [file join $root build tests models stopped]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* M5, M7 and M4 off with the full supply across them
+.lib \"[searchsizer::optable::library]\" fs
+.temp 125
+v5 d5 0 -1.4
+x5 d5 0 0 0 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+v7 d7 0 -1.4
+x7 d7 0 0 0 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+v4 d4 0 1.4
+x4 d4 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+set num_threads=1
+op
+let idd_ua = (i(v5) + i(v7) - i(v4)) * 1e6
+print idd_ua
+.endc
+.end"
+    close $channel
+    exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"
+    set hand [testhelpers::figure [testhelpers::figures_from_log [file join $folder run.log]] idd_ua]
+    close_to [dict get [predict fs 1.4 125] idd_high_ua] $hand 0.03
+} -result 1
+
+test models-2.5 {at ss, 1.0 V, -40 C the latch does not resolve, and no delay is given} -body {
+    set figures [predict ss 1.0 -40]
+    list [dict get $figures delay_steady_ns] [dict get $figures delay_stop_ns]
+} -result {unresolved unresolved}
+
+test models-2.6 {the first decision after a 10 us stop is slower than a steady one at tt} -body {
+    set figures [predict tt 1.2 27]
+    expr {[dict get $figures delay_stop_ns] > [dict get $figures delay_steady_ns]}
+} -result 1
+
+test models-2.7 {the energy of a 1.4 V corner is taken at the energy row's 1.2 V} -body {
+    set hot [predict fs 1.4 125 1.2]
+    set typical [predict fs 1.2 125 1.2]
+    close_to [dict get $hot energy_fj] [dict get $typical energy_fj] 1e-9
+} -result 1
+
+test models-2.8 {sizes of another topology are refused} -body {
+    searchsizer::models::conventional $root {process tt vdd 1.2 temp 27} {topology dualfoot devices {}}
+} -returnCodes error -result {models: sizes are of the dualfoot topology, not conventional}
+
+cleanupTests

@@ -11,7 +11,15 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `make` | Writes the schematic from the sizes file, netlists it, draws the layout and runs `signoff run signoff/comparator.toml` |
 | `make test` | Runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
 
-Other targets: `make schematic` writes the xschem schematic from `sizes/conventional.tcl`, `make netlist` netlists it into `build/netlist/`, `make layout` draws the layout into `build/layout/`, `make hand-sizing` and `make p-leakage` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
+Other targets: `make schematic` writes the xschem schematic from `sizes/conventional.tcl`, `make netlist` netlists it into `build/netlist/`, `make layout` draws the layout into `build/layout/`, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
+
+| Sizing target | What it does |
+|---|---|
+| `make tables` | Runs the operating-point sweeps of the kit's devices at every process and temperature into `build/optables/`, keyed by a checksum of the kit's model files. A table that is current is not run again |
+| `make predict` | Predicts every figure of the sized block at the nine corners of the limits file, prints the worst corner of each binding row and writes `build/predict/conventional.csv` |
+| `make compare` | Compares the predictions with the figures of the last `signoff run` in `build/signoff/` and writes `doc/model_agreement.md`. Run `make signoff` first, on a clean tree, so that the named commit is the one that was measured |
+
+`make test` builds the tables first. The first build takes about a minute on eight cores and a few minutes on two.
 
 `bash .ci/run` installs the Debian packages it needs, runs `make test`, builds the netlist and the layout, runs `signoff` whole and prints `signoff/pending`.
 
@@ -33,13 +41,13 @@ xschem needs `$HOME/.xschem` to exist before it netlists in batch. `.ci/run` cre
 
 | Folder | Contents |
 |---|---|
-| sizer/ | the Tcl package: sizes reader, topology table, schematic writer and the command line |
+| sizer/ | the Tcl package `searchsizer`: specification reader, operating-point tables, models of the conventional latch, worst-corner selector, predictions, model comparison, sizes reader, topology table, schematic writer and the command line `sizer/searchsizer.tcl` (verbs `schematic`, `tables`, `predict`, `compare`) |
 | sizes/ | sizes of each topology |
 | cells/ | xschem schematics, written from the sizes files |
 | benches/ | ngspice benches judged by `signoff` |
 | layout/ | the Magic layout script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | hand sizing, design review table and CI time budget |
-| tests/ | tcltest files, test inputs in `tests/cases/`, the list of known misses in `tests/misses` |
+| doc/ | hand sizing, design review table, model agreement and CI time budget |
+| tests/ | tcltest files, test inputs in `tests/cases/`, fault patches in `tests/faults/`, the list of known misses in `tests/misses` |
 
 The limits file `signoff/comparator.limits.toml` is a copy of the project's lock and is never edited here. `signoff/pending` started as the locked pending list and only loses rows as parts are built, or has them narrowed. It is the one list of unmet figures and unbuilt parts, and CI prints it. Tests that fail today stay in the suite and are named in `tests/misses`, where they are run and printed but do not fail `make test`.
