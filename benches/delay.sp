@@ -15,10 +15,14 @@ vclock clk 0 pwl(0 0 5n 0 {5n+tedge} {vdd} 10n {vdd} {10n+tedge} 0 15n 0 {15n+te
 vplus inhigh 0 {vdd/2+vin/2}
 vminus inlow 0 {vdd/2-vin/2}
 
-* the judged evaluation phases are stepped at 10 ps at most
-vstep_steady step_steady 0 pulse(0 1m 25n 5p 5p 5p 20p 250)
+* The judged evaluation phases and the reset phases before them are stepped at
+* 10 ps at most. Steps of up to 1 ns through the reset phase left tens of mV of
+* false imbalance on the outputs at the judged edge, which took 0.5 ns off the
+* steady delay at tt (Hand sizing of comparator_conventional, Finger forms and
+* the steady delay).
+vstep_steady step_steady 0 pulse(0 1m 20n 5p 5p 5p 20p 500)
 rstep_steady step_steady 0 1meg
-vstep_idle step_idle 0 pulse(0 1m {30n+tidle} 5p 5p 5p 20p 250)
+vstep_idle step_idle 0 pulse(0 1m {25n+tidle} 5p 5p 5p 20p 500)
 rstep_idle step_idle 0 1meg
 
 * devices under test, one for each sign
