@@ -1,5 +1,6 @@
 package provide searchsizer::models 0.1
 package require searchsizer::optable
+package require searchsizer::topology
 
 namespace eval ::searchsizer::models {
     namespace export conventional
@@ -20,8 +21,6 @@ namespace eval ::searchsizer::models {
     # output voltages at which the integration current is sampled
     variable fall_points 8
 
-    # the kit's diffusion extension beside a finger, um
-    variable diffusion 0.29
 }
 
 # equations, each on plain SI numbers so that the tests can check their units
@@ -106,20 +105,21 @@ proc ::searchsizer::models::off {context sizes name vds} {
     return [expr {$value * [dict get $device w]}]
 }
 
-# Junction area and perimeter of one terminal as the layout draws nf fingers:
-# drain and source strips alternate, the drain takes the inner strips, and a
-# strip is shared by the fingers on both sides of it.
-proc ::searchsizer::models::junction {device terminal} {
-    variable diffusion
-    set nf [dict get $device nf]
-    set finger [expr {[dict get $device w] / double($nf)}]
-    if {$terminal eq "d"} {
-        set strips [expr {($nf + 1) / 2}]
-    } else {
-        set strips [expr {$nf / 2 + 1}]
+# Junction area and perimeter of one terminal over all fingers, as the layout
+# draws them.
+proc ::searchsizer::models::junction {name device terminal} {
+    set area 0.0
+    set perimeter 0.0
+    foreach finger [searchsizer::topology::finger_junctions $name [dict get $device w] [dict get $device nf]] {
+        lassign $finger ad as pd ps
+        if {$terminal eq "d"} {
+            set area [expr {$area + $ad}]
+            set perimeter [expr {$perimeter + $pd}]
+        } else {
+            set area [expr {$area + $as}]
+            set perimeter [expr {$perimeter + $ps}]
+        }
     }
-    set area [expr {$strips * $finger * $diffusion}]
-    set perimeter [expr {2.0 * $strips * ($finger + $diffusion)}]
     return [list $area $perimeter]
 }
 
@@ -129,7 +129,7 @@ proc ::searchsizer::models::capacitance {context sizes name terminal vgs vds vsb
         set area 0.0
         set perimeter 0.0
     } else {
-        lassign [junction $device $terminal] area perimeter
+        lassign [junction $name $device $terminal] area perimeter
     }
     return [searchsizer::optable::capacitance [table $context [dict get $device model]] \
         $terminal [dict get $device l] [dict get $device w] $area $perimeter $vgs $vds $vsb]

@@ -41,3 +41,37 @@ proc ::searchsizer::topology::ports {} {
 proc ::searchsizer::topology::cell {name} {
     return comparator_$name
 }
+
+# The diffusions of a device of nf fingers are numbered 0 to nf across it. The
+# layout script puts the input pair's drains on the even ones, so that x and y
+# take both ends, the tail node on the middle one and every second one from it,
+# and the drain of a one-finger device on diffusion 1.
+proc ::searchsizer::topology::drain_parity {name nf} {
+    switch -- $name {
+        M1 - M2 {return 0}
+        Mtail {return [expr {(($nf + 1) / 2) % 2}]}
+        default {return 1}
+    }
+}
+
+# Junction area and perimeter of each finger's drain and source, as Magic
+# extracts the layout: an end diffusion belongs to its finger whole, and a
+# diffusion between two gates is split in halves. Each diffusion is 0.29 um wide.
+# Returns one list {ad as pd ps} a finger.
+proc ::searchsizer::topology::finger_junctions {name w nf} {
+    set finger [expr {double($w) / $nf}]
+    set parity [drain_parity $name $nf]
+    set result {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set geometry [dict create]
+        foreach k [list $i [expr {$i + 1}]] {
+            set share [expr {$k == 0 || $k == $nf ? 1.0 : 0.5}]
+            set terminal [expr {$k % 2 == $parity ? "d" : "s"}]
+            dict set geometry a$terminal [expr {$share * 0.29 * $finger}]
+            dict set geometry p$terminal [expr {$share * 2.0 * ($finger + 0.29)}]
+        }
+        lappend result [list [dict get $geometry ad] [dict get $geometry as] \
+            [dict get $geometry pd] [dict get $geometry ps]]
+    }
+    return $result
+}

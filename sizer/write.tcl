@@ -22,9 +22,9 @@ proc ::searchsizer::write::label {x y net count} {
 }
 
 # Writes the xschem schematic of a sized topology. Nets are joined by labels on
-# every pin, so the drawing needs no wires. Each finger is an instance of its own,
-# as the layout draws it, because one instance with nf fingers simulated 1.39 ns
-# against 0.89 ns for the same fingers as separate instances at tt.
+# every pin, so the drawing needs no wires. Each finger is an instance of its own
+# with the diffusion area and perimeter that Magic extracts for it, so that a
+# shared diffusion is counted once, as the layout draws it.
 proc ::searchsizer::write::schematic {sizes path generator} {
     variable xschem_version
     variable pitch_x
@@ -65,16 +65,16 @@ proc ::searchsizer::write::schematic {sizes path generator} {
         set model [dict get $device model]
         set l [dict get $device l]
         set nf [dict get $device nf]
-        set w [format %g [expr {[dict get $device w] / double($nf)}]]
+        # the plain double keeps every digit, so the fingers add up to w again
+        set w [expr {[dict get $device w] / double($nf)}]
+        set junctions [searchsizer::topology::finger_junctions $name [dict get $device w] $nf]
         for {set finger 1} {$finger <= $nf} {incr finger} {
             set instance [expr {$nf == 1 ? $name : "${name}_$finger"}]
             set x [expr {($index % 4) * $pitch_x}]
             set y [expr {($index / 4) * $pitch_y}]
+            lassign [lmap value [lindex $junctions [expr {$finger - 1}]] {format %.10g $value}] ad as pd ps
             set attributes [list name=$instance L=$l W=$w nf=1 mult=1 \
-                "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"" \
-                "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"" \
-                "as=\"'int((nf+2)/2) * W/nf * 0.29'\"" \
-                "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"" \
+                ad=$ad pd=$pd as=$as ps=$ps \
                 "nrd=\"'0.29 / W'\"" "nrs=\"'0.29 / W'\"" \
                 sa=0 sb=0 sd=0 model=$model spiceprefix=X]
             lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {[join $attributes "\n"]\n}"

@@ -68,13 +68,13 @@ test sizes-2.2 {the schematic writer stops on a garbled sizes file and writes no
         [string match {*sizes: *not a dict*} $message] [file exists $output]
 } -result {1 1 0}
 
-test sizes-2.3 {the netlist from the written schematic holds the fingers and widths of the sizes file} -setup {
-    set directory [file join [testhelpers::root] build tests netlist]
+# Writes the schematic of a sizes file into directory, netlists it with xschem and
+# returns each device whose instances differ from the sizes file in length, finger
+# count or total width by more than tolerance.
+proc netlist_mismatches {sizes directory tolerance} {
     file mkdir $directory
-    set schematic [file join $directory comparator_conventional.sch]
     file mkdir [file join $::env(HOME) .xschem]
-} -body {
-    set sizes [file join [testhelpers::root] sizes conventional.tcl]
+    set schematic [file join $directory comparator_conventional.sch]
     write_schematic $sizes $schematic
     exec xschem -n -s -q -x --rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
         --tcl {set undo_type memory; set top_is_subckt 1} -o $directory -N comparator_conventional.spice $schematic
@@ -94,11 +94,43 @@ test sizes-2.3 {the netlist from the written schematic holds the fingers and wid
                 lappend mismatches "$name length $l"
             }
         }
-        if {$count != [dict get $device nf] || abs($width - [dict get $device w]) > 1e-6} {
+        if {$count != [dict get $device nf] || abs($width - [dict get $device w]) > $tolerance} {
             lappend mismatches "$name $count fingers of $width um in all"
         }
     }
-    set mismatches
+    return $mismatches
+}
+
+test sizes-2.3 {the netlist from the written schematic holds the fingers and widths of the sizes file} -body {
+    netlist_mismatches [file join [testhelpers::root] sizes conventional.tcl] \
+        [file join [testhelpers::root] build tests netlist] 1e-6
 } -result {}
+
+test sizes-2.4 {three fingers of a 10 um device add up to 10 um within 1e-9 um in the netlist} -body {
+    netlist_mismatches [case sizes_three_fingers.tcl] \
+        [file join [testhelpers::root] build tests netlist_three_fingers] 1e-9
+} -result {}
+
+# diffusion geometry of the fingers, against the extraction that signoff run
+# signoff/comparator.toml made of the layout at commit 47264c7
+proc junction_totals {name w nf} {
+    set totals {0.0 0.0 0.0 0.0}
+    foreach finger [searchsizer::topology::finger_junctions $name $w $nf] {
+        set totals [lmap total $totals value $finger {expr {$total + $value}}]
+    }
+    return [lmap total $totals {format %.4g $total}]
+}
+
+test sizes-3.1 {the input pair's four fingers put x on three of five diffusions, as extracted} -body {
+    junction_totals M1 24.0 4
+} -result {5.22 3.48 37.74 25.16}
+
+test sizes-3.2 {the tail device's two fingers put the tail on the middle diffusion, as extracted} -body {
+    junction_totals Mtail 10.0 2
+} -result {1.45 2.9 10.58 21.16}
+
+test sizes-3.3 {a one-finger device has whole diffusions on both sides} -body {
+    junction_totals M3 2.0 1
+} -result {0.58 0.58 4.58 4.58}
 
 cleanupTests
