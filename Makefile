@@ -4,7 +4,7 @@ SIZES := sizes/$(TOPOLOGY).tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lock schematic netlist layout signoff tables predict compare hand-sizing p-leakage test clean
+.PHONY: all lock schematic netlist layout signoff tables tables-signoff predict compare hand-sizing p-leakage finger-study test clean
 
 all: netlist layout signoff
 
@@ -54,11 +54,15 @@ p-leakage:
 		doc/p_leakage.sp > build/p_leakage/on.sp
 	cd build/p_leakage && echo "off, uA/um:" && ngspice -b off.sp | grep '^current' && echo "on, uA/um:" && ngspice -b on.sp | grep '^current'
 
-# operating-point tables of the kit's devices, cached in build/optables
+# operating-point tables of the kit's devices, cached in build/optables; the
+# tests need only the processes and temperatures of the nine corners
 tables:
 	tclsh sizer/searchsizer.tcl tables
 
-predict: tables
+tables-signoff:
+	tclsh sizer/searchsizer.tcl tables --limits signoff/comparator.limits.toml
+
+predict: tables-signoff
 	tclsh sizer/searchsizer.tcl predict --sizes $(SIZES) --out build/predict/$(TOPOLOGY).csv
 
 # the predictions against the figures of the last signoff run, which must be of this commit
@@ -67,7 +71,15 @@ compare: predict
 	tclsh sizer/searchsizer.tcl compare --predictions build/predict/$(TOPOLOGY).csv \
 		--run build/signoff/comparator/spec --name "$(RUN)" --out doc/model_agreement.md
 
-test: tables
+# M1 as one four-finger instance, as four one-finger instances and as extracted, at tt
+finger-study:
+	mkdir -p build/finger_study
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/finger_study/.spiceinit
+	sed 's#LIBRARY#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#; s#CORNER#tt#; s#TEMP#27#; s#SUPPLY#1.2#' \
+		doc/finger_study.sp > build/finger_study/run.sp
+	cd build/finger_study && ngspice -b run.sp | tee run.out | grep -E '^[a-z_]+ = '
+
+test: tables-signoff
 	tclsh tests/all.tcl
 
 clean:

@@ -39,7 +39,7 @@ First review
      - Operating-point capacitances are near zero, and x, y and the tail were left out
      - high
      - Capacitances from AC or charge runs, x, y and tail in t0 and energy
-     - The hand sizing takes the output node capacitance from an AC run (Hand sizing of comparator_conventional, Delay at tt). The tables are not built: ``unbuilt:tool:operating_point_tables``
+     - The operating-point tables take every terminal capacitance from AC runs, split into a channel part per um of width and junction parts per um2 of diffusion area and per um of perimeter (``sizer/optable.tcl``). Test optable-1.2 compares a looked-up drain and gate capacitance of a 3 um device with the kit's diffusion against a direct AC run, within 2%. The models add x, y and the tail to the integration and to the energy (tests models-2.1 and models-2.3)
    * - 6
      - No size of the conventional latch meets both the ss_1v0_125 delay and the hot 1.2 V energy
      - high
@@ -59,17 +59,17 @@ First review
      - The variant's delay model used the wrong current, added the feet in parallel and copied a unit error
      - medium
      - Model rewritten with degenerated gm and a unit check in every model test
-     - not built: ``unbuilt:tool:sizing_core``
+     - The unit check by rescaling covers every equation of the conventional latch's models and rejects equation 18 as printed (tests models-1.1 and models-1.2). The variant's model is not built: ``unbuilt:tool:sizing_core``
    * - 10
      - The model's Vth readout for the p device does not track turn-on and goes negative at ff_1v4_125
      - medium
      - Vth by a constant-current criterion at the latch's Vds
-     - The hand sizing takes |Vthp| by constant current (``doc/hand_sizing_op.sp``). The tables are not built: ``unbuilt:tool:operating_point_tables``
+     - The tables take Vth by a drain current of 100 nA times W/L at the latch's Vds, as a magnitude, and a device that carries that current at zero gate drive is an error, never a negative threshold (tests optable-2.1 and optable-2.2)
    * - 11
      - Offset and noise were evaluated only at tt
      - medium
      - Both at every corner in the tool, sigma row at tt and fs_1v0_m40, ``make mc`` for the rest
-     - not built: ``comparator:spec:offset_sigma*``, ``unbuilt:run:montecarlo_500``
+     - ``tclsh sizer/searchsizer.tcl predict`` gives offset and noise at all nine corners. The benches are not built: ``comparator:spec:offset_sigma*``, ``unbuilt:run:montecarlo_500``
    * - 12
      - CI time does not close on two cores at the first budgets
      - medium
@@ -102,7 +102,7 @@ The three cases were found by reading the plan. Each was checked with the shorte
    * - 1
      - The allowed p devices leak more than the 1 uA row permits with the clock stopped high
      - fixed for the conventional latch
-     - ``make p-leakage`` gave 1.28 uA per um of off current at L = 0.35 um at fs, 1.4 V, 125 C, and 0.35 uA and 0.12 uA per um at 0.5 um and 0.7 um. The hand-sized block uses L = 0.5 um for M5 and M6 and 0.7 um for M7 and M8, and the leakage bench measured 0.526 uA with the clock high at fs_1v4_125 after extraction, the highest of the nine corners, so the row is met and has left the pending list (``signoff run signoff/comparator.toml`` at commit cc521f1). A leakage model in the search, and the variant's Mdp1, belong to ``unbuilt:tool:sizing_core`` and ``unbuilt:cell:comparator_dualfoot``, and the search must hold idd_stopped as a binding row
+     - ``make p-leakage`` gave 1.28 uA per um of off current at L = 0.35 um at fs, 1.4 V, 125 C, and 0.35 uA and 0.12 uA per um at 0.5 um and 0.7 um. The hand-sized block uses L = 0.5 um for M5 and M6 and 0.7 um for M7 and M8, and the leakage bench measured 0.526 uA with the clock high at fs_1v4_125 after extraction, the highest of the nine corners, so the row is met and has left the pending list (``signoff run signoff/comparator.toml`` at commit cc521f1). The models now predict the current with the clock high from an off-current table against finger width (test models-2.4 against a direct run). The search and the variant's Mdp1 belong to ``unbuilt:tool:sizing_core`` and ``unbuilt:cell:comparator_dualfoot``, and the search must hold idd_stopped as a binding row
    * - 2
      - The first decision after the clock was stopped low is slower and was never judged
      - still open, listed

@@ -334,34 +334,54 @@ proc ::searchsizer::optable::job_limit {} {
     return $count
 }
 
-# Builds every table that is missing or stale, at most nproc ngspice runs at once,
-# and prints progress as each process and temperature is completed.
-proc ::searchsizer::optable::build {root {processes ""} {temperatures ""} {report puts}} {
-    variable models
-    variable jobs
-    variable failures
+# Every pair of process and temperature from the two lists.
+proc ::searchsizer::optable::pairs {{processes ""} {temperatures ""}} {
     if {$processes eq ""} {
         set processes $::searchsizer::optable::processes
     }
     if {$temperatures eq ""} {
         set temperatures $::searchsizer::optable::temperatures
     }
-    set queue {}
-    set total 0
+    set result {}
     foreach process $processes {
         foreach temperature $temperatures {
-            foreach model $models {
-                set folder [run_folder $root $model $process $temperature]
-                set text [deck $model $process $temperature]
-                incr total
-                if {[current $folder $text]} continue
-                file delete -force $folder
-                file mkdir $folder
-                set channel [open [file join $folder run.sp] w]
-                puts -nonewline $channel $text
-                close $channel
-                lappend queue [list $model $process $temperature $folder]
-            }
+            lappend result [list $process $temperature]
+        }
+    }
+    return $result
+}
+
+# Builds every table that is missing or stale for the given pairs of process and
+# temperature, at most nproc ngspice runs at once, and prints progress as each
+# pair is completed.
+proc ::searchsizer::optable::build {root {pairs ""} {report puts}} {
+    variable models
+    variable jobs
+    variable failures
+    if {$pairs eq ""} {
+        set pairs [pairs]
+    }
+    set queue {}
+    set total 0
+    foreach pair $pairs {
+        lassign $pair process temperature
+        if {$process ni $::searchsizer::optable::processes} {
+            return -code error "optable: unknown process '$process'"
+        }
+        if {![string is double -strict $temperature]} {
+            return -code error "optable: temperature '$temperature' is not a number"
+        }
+        foreach model $models {
+            set folder [run_folder $root $model $process $temperature]
+            set text [deck $model $process $temperature]
+            incr total
+            if {[current $folder $text]} continue
+            file delete -force $folder
+            file mkdir $folder
+            set channel [open [file join $folder run.sp] w]
+            puts -nonewline $channel $text
+            close $channel
+            lappend queue [list $model $process $temperature $folder]
         }
     }
     if {[llength $queue] == 0} {

@@ -30,13 +30,7 @@ proc ::searchsizer::predict::run {root spec sizes {report puts}} {
     if {[dict exists $spec rows energy_1v2 at vdd]} {
         set energy_vdd [dict get $spec rows energy_1v2 at vdd]
     }
-    set processes {}
-    set temperatures {}
-    dict for {name corner} [dict get $spec corners] {
-        lappend processes [dict get $corner process]
-        lappend temperatures [dict get $corner temp]
-    }
-    searchsizer::optable::build $root [lsort -unique $processes] [lsort -unique $temperatures] $report
+    searchsizer::optable::build $root [corner_pairs $spec] $report
 
     set predictions [dict create]
     set count [dict size [dict get $spec corners]]
@@ -54,6 +48,15 @@ proc ::searchsizer::predict::run {root spec sizes {report puts}} {
             [shown [dict get $figures idd_high_ua]]]
     }
     return $predictions
+}
+
+# the pairs of process and temperature that the corners of the limits file need
+proc ::searchsizer::predict::corner_pairs {spec} {
+    set pairs {}
+    dict for {name corner} [dict get $spec corners] {
+        lappend pairs [list [dict get $corner process] [dict get $corner temp]]
+    }
+    return [lsort -unique $pairs]
 }
 
 proc ::searchsizer::predict::shown {value} {

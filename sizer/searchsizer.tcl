@@ -5,7 +5,7 @@ package require searchsizer
 
 proc usage {} {
     puts stderr "usage: tclsh sizer/searchsizer.tcl schematic -sizes FILE -out FILE.sch
-       tclsh sizer/searchsizer.tcl tables
+       tclsh sizer/searchsizer.tcl tables ?-limits FILE?
        tclsh sizer/searchsizer.tcl predict -sizes FILE ?-limits FILE? ?-out FILE.csv?
        tclsh sizer/searchsizer.tcl compare -predictions FILE.csv -run FOLDER -name TEXT -out FILE.md ?-limits FILE?"
     exit 2
@@ -43,8 +43,15 @@ proc main {argv} {
             searchsizer::write::schematic $sizes [dict get $parsed out] "sizer/searchsizer.tcl schematic"
         }
         tables {
-            options $rest {} {}
-            searchsizer::optable::build [root]
+            set parsed [options $rest {
+                {limits.arg "" "build only the corners of this limits file"}
+            } {}]
+            if {[dict get $parsed limits] eq ""} {
+                searchsizer::optable::build [root]
+            } else {
+                set spec [searchsizer::spec::load [dict get $parsed limits]]
+                searchsizer::optable::build [root] [searchsizer::predict::corner_pairs $spec]
+            }
         }
         predict {
             set parsed [options $rest {

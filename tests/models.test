@@ -6,7 +6,7 @@ package require searchsizer::sizes
 package require searchsizer::models
 
 set root [testhelpers::root]
-searchsizer::optable::build $root {tt ss fs} {-40 27 125} {apply {{line} {}}}
+searchsizer::optable::build $root {{tt 27} {ss -40} {fs 125}} {apply {{line} {}}}
 set sizes [searchsizer::sizes::load [file join $root sizes conventional.tcl]]
 
 proc close_to {value expected fraction} {

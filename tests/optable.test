@@ -5,7 +5,7 @@ lappend auto_path [file join [testhelpers::root] sizer]
 package require searchsizer::optable
 
 set root [testhelpers::root]
-searchsizer::optable::build $root {tt fs} {27 125} {apply {{line} {}}}
+searchsizer::optable::build $root {{tt 27} {fs 125}} {apply {{line} {}}}
 
 # Runs a deck of the kit's models at a process and temperature in a run folder
 # of its own and returns the figures it prints.
