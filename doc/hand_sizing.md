@@ -73,7 +73,7 @@ The schematic was simulated with `signoff sim signoff/comparator.toml delay --sc
 
 The two extracted delays in each cell are the two input signs. The layout decides a little later for one sign than for the other, while the schematic gives both signs the same delay. The two cross-coupling tracks of the layout run at different heights, which may leave a small systematic offset; the offset bench will measure it.
 
-The energy and clock-stopped current rows are met at every corner after extraction. The delay row is met in steady clocking at tt, at the fast corners and at the 1.4 V skewed corners. It is missed at the cold 1.0 V corners, where the block does not resolve within the half period, as the design review expected, and at ss_1v0_125. The first decision after a stopped clock is slower than the steady one at every corner, by up to 2.5 ns at ss_1v0_125, because x and y keep rising through M3 and M4 while the clock is low. It also misses the row at tt (1.72 ns).
+The energy and clock-stopped current rows are met at every corner after extraction. With the delay bench's earlier time step, the delay row appeared met in steady clocking at tt, at the fast corners and at the 1.4 V skewed corners. It is missed at the cold 1.0 V corners, where the block does not resolve within the half period, as the design review expected, and at ss_1v0_125. The first decision after a stopped clock is slower than the steady one at every corner, by up to 2.5 ns at ss_1v0_125, because x and y keep rising through M3 and M4 while the clock is low. It also misses the row at tt (1.72 ns).
 
 The steady delays in this table were taken with the delay bench's own time step, which leaves a false imbalance on the latch at the judged clock edge (see Finger forms and the steady delay, below). With a step of at most 100 ps the extracted steady delay at tt is 1.419 ns and 1.508 ns for the two signs, so it misses the 1.5 ns row for one sign, and the model's 0.78 ns lies 45% under the faster sign. The delays after the stopped clock do not change.
 
