@@ -84,6 +84,13 @@ test models-1.3 {each equation against the hand sizing's numbers} -body {
         [close_to [searchsizer::models::leakage_energy 0.5e-6 1.2 4e-9] 2.4e-15 1e-9]
 } -result {1 1 1 1 1 1 1}
 
+test models-1.5 {the noise equation against a hand calculation from the hand sizing's numbers at 27 C} -body {
+    # 4 k T / (gm1 t0) = 1.0138e-7 V2 and 2 k T / (CL A^2) = 9.638e-9 V2 for
+    # k T = 4.1440e-21 J, gm1 = 538.4 uS, t0 = 0.3037 ns, CL = 31.08 fF, A = 5.26
+    set kt [expr {1.380649e-23 * 300.15}]
+    close_to [searchsizer::models::noise_sigma $kt 1.0 538.4e-6 0.3037e-9 31.08e-15 5.26] 0.33319e-3 0.002
+} -result 1
+
 test models-1.4 {an imbalance past half the supply leaves no regeneration time} -body {
     searchsizer::models::regeneration_time 30e-15 300e-6 1.2 0.7
 } -result 0.0
@@ -166,5 +173,14 @@ test models-2.7 {the energy of a 1.4 V corner is taken at the energy row's 1.2 V
 test models-2.8 {sizes of another topology are refused} -body {
     searchsizer::models::conventional $root {process tt vdd 1.2 temp 27} {topology dualfoot devices {}}
 } -returnCodes error -result {models: sizes are of the dualfoot topology, not conventional}
+
+test models-2.9 {noise at tt is assembled from the model's own transconductance, integration time, load and gain} -body {
+    set f [predict tt 1.2 27]
+    set kt [expr {1.380649e-23 * 300.15}]
+    set gain [expr {[dict get $f dv0_mv] / 1.0}]
+    set hand [expr {1e3 * sqrt(4 * $kt / ([dict get $f gm1_us] * 1e-6 * [dict get $f t0_ns] * 1e-9) \
+        + 2 * $kt / ([dict get $f cl_ff] * 1e-15 * $gain ** 2))}]
+    close_to [dict get $f noise_mv] $hand 0.001
+} -result 1
 
 cleanupTests
