@@ -27,3 +27,9 @@ The delay bench carries two copies of the block and a 10 us stopped clock, and i
 The specification over nine corners takes most of the `signoff` run. The Debian packages were already installed, so no install time is included.
 
 The benches that are not built yet (offset, noise, kickback), the 80 mismatch samples and the fault runs will add to this. The plan's estimate for all of them is about 35 minutes of wall time on two cores.
+
+## After the sizing core
+
+The sizing core adds the operating-point tables, which `make test` builds for the nine pairs of process and temperature that the corners need (27 ngspice runs, at most `nproc` at once), the tests of the tables, models and predictions, and the fault `worst_corner_swapped`, which runs `make test` on a copy of the project.
+
+`CI=true taskset -c 0,1 bash .ci/run` with HOME set to a new empty folder took 5 min 28 s on a fresh clone of commit 57f0a1e and exited 0, with `make test` at 173 passed and 0 failed. In that run `signoff` reported 20 s for the specification over nine corners and 111 s for the fault run. The table build and `make test` took the rest. The delay bench now steps the reset phase before each judged edge at 10 ps at most, and took 3.6 s at tt with `signoff sim signoff/comparator.toml delay --corner tt` at commit fa1d76f, within its 10 s budget.
