@@ -696,8 +696,8 @@ proc ::searchsizer::optable::lookup {table quantity l vgs vds vsb} {
     return $sum
 }
 
-# Capacitance in farads of one terminal (g, d or s) of a device of total width w
-# over nf fingers, with junction area and perimeter as given, at a bias.
+# Capacitance in farads of one terminal (g, d or s) of a device of total width w,
+# with the junction area and perimeter of that terminal as given, at a bias.
 proc ::searchsizer::optable::capacitance {table terminal l w area perimeter vgs vds vsb} {
     variable cache
     variable cap_vgs
