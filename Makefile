@@ -1,10 +1,10 @@
-TOP := comparator_conventional
 TOPOLOGY := conventional
+TOP := comparator_$(TOPOLOGY)
 SIZES := sizes/$(TOPOLOGY).tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lock schematic netlist layout signoff tables tables-signoff predict compare hand-sizing p-leakage finger-study test clean
+.PHONY: all lock schematic netlist views layout signoff tables tables-signoff predict compare study study-extracted hand-sizing p-leakage finger-study test clean
 
 all: netlist layout signoff
 
@@ -14,16 +14,29 @@ lock:
 
 schematic: cells/$(TOP).sch
 
-cells/$(TOP).sch: $(SIZES) sizer/write.tcl sizer/sizes.tcl sizer/topology.tcl
-	tclsh sizer/searchsizer.tcl schematic -sizes $(SIZES) -out $@
+netlist: build/netlist/$(TOP).spice cells/$(TOP).spice
 
-netlist: build/netlist/$(TOP).spice
+# the schematic and the tool netlist of every sizes file, both committed
+SIZES_FILES := $(wildcard sizes/*.tcl)
+VIEWS := $(patsubst sizes/%.tcl,cells/comparator_%.sch,$(SIZES_FILES)) $(patsubst sizes/%.tcl,cells/comparator_%.spice,$(SIZES_FILES))
+views: $(VIEWS)
+
+WRITER := sizer/searchsizer.tcl sizer/write.tcl sizer/sizes.tcl sizer/topology.tcl
+
+# kept when make builds them only on the way to the xschem netlist
+.PRECIOUS: cells/comparator_%.sch cells/comparator_%.spice
+
+cells/comparator_%.sch: sizes/%.tcl $(WRITER)
+	tclsh sizer/searchsizer.tcl schematic -sizes $< -out $@
+
+cells/comparator_%.spice: sizes/%.tcl $(WRITER)
+	tclsh sizer/searchsizer.tcl netlist -sizes $< -out $@
 
 # xschem runs started in the same second can clash, hence the undo setting
-build/netlist/$(TOP).spice: cells/$(TOP).sch
+build/netlist/comparator_%.spice: cells/comparator_%.sch
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-		-o build/netlist -N $(TOP).spice $<
+		-o build/netlist -N $(notdir $@) $<
 	test -s $@
 
 layout: build/layout/$(TOP).gds
@@ -71,6 +84,148 @@ compare: predict
 	tclsh sizer/searchsizer.tcl compare --predictions build/predict/$(TOPOLOGY).csv \
 		--run build/signoff/comparator/spec --name "$(RUN)" --out doc/model_agreement.md
 
+# The sizing study: the predictions of each topology against its schematic
+# netlist simulated at the nine corners, gathered into doc/sizing_study.md.
+# Every run is taken anew, because the tables name the commit they are of.
+STUDY_TOPOLOGIES ?= conventional dualfoot
+JOBS ?= $(shell nproc)
+STUDY_BENCHES := delay energy leakage
+STUDY_BENCH_CELL := comparator_conventional
+
+# topologies whose figures come from the last signoff run, extracted, instead
+STUDY_EXTRACTED ?=
+
+STUDY_COMMIT = $(file <build/study/commit.txt)
+study_view = $(if $(filter $(1),$(STUDY_EXTRACTED)),extracted,schematic)
+study_report = build/study/$(1)/$(call study_view,$(1)).md
+study_predict = tclsh sizer/searchsizer.tcl predict -sizes sizes/$(1).tcl -out build/study/$(1)/predicted.csv
+study_sim = signoff sim build/study/$(1)/comparator.toml $(STUDY_BENCHES) --schematic -j $(JOBS) --out build/study/$(1)/sim
+study_run = $(if $(filter $(1),$(STUDY_EXTRACTED)),signoff run signoff/comparator.toml on the layout of,$(call study_sim,$(1)) at) \
+	commit $(STUDY_COMMIT)
+study_spec = $(if $(filter $(1),$(STUDY_EXTRACTED)),build/signoff/comparator/spec,build/study/$(1)/sim/spec)
+study_compare = tclsh sizer/searchsizer.tcl compare -predictions build/study/$(1)/predicted.csv \
+	-run $(call study_spec,$(1)) -name "$(call study_run,$(1))" \
+	-out $(call study_report,$(1)) -topology $(1) -netlist $(call study_view,$(1)) -unbenched -level 2
+STUDY_RUN_TEXT = The tables were taken at commit $(STUDY_COMMIT) by `make study`, which runs the commands \
+	below. Each build/study/TOPOLOGY/comparator.toml is signoff/comparator.toml without its faults, with \
+	`top` and the instances of the benches set to the cell of the topology. \
+	$(if $(STUDY_EXTRACTED),The $(STUDY_EXTRACTED) figures are those of the last signoff run \
+	(build/signoff/comparator) on a layout that make finds equal to the present one by its hash.)
+
+study: doc/sizing_study.md
+
+study-extracted:
+	$(MAKE) study STUDY_EXTRACTED=conventional
+
+FORCE:
+
+# files of the study, and the netlists it simulates, that make would otherwise
+# take for intermediate and delete
+.PRECIOUS: build/study/%/comparator.toml build/study/%/predicted.csv build/study/%/sim.done \
+	build/study/%/schematic.md build/study/%/extracted.md build/netlist/comparator_%.spice
+
+# taken before any run, so that files the study writes do not count
+build/study/commit.txt: FORCE $(STUDY_TOPOLOGIES:%=sizes/%.tcl)
+	mkdir -p build/study
+	git describe --always --dirty > $@.tmp
+	test -s $@.tmp
+	mv $@.tmp $@
+
+# The configuration of one topology is that of the block without its faults,
+# with top and the instances of the benches renamed. The benches are copied
+# because signoff does not put [vars] into a deck.
+build/study/%/comparator.toml: signoff/comparator.toml $(STUDY_BENCHES:%=benches/%.sp)
+	rm -rf build/study/$*/benches
+	mkdir -p build/study/$*/benches
+	for bench in $(STUDY_BENCHES); do \
+		awk -v from=$(STUDY_BENCH_CELL) -v cell=comparator_$* -v bench=benches/$$bench.sp ' \
+			NR == 1 { print; print "* generated by make study from " bench " for " cell; next } \
+			/^x/ && $$NF == from { sub(/[^ \t]+$$/, cell); renamed++ } \
+			{ print } \
+			END { if (renamed == 0) { print bench ": no instance of " from > "/dev/stderr"; exit 1 } }' \
+			benches/$$bench.sp > build/study/$*/benches/$$bench.sp || exit 1; \
+	done
+	awk -v top=comparator_$* -v folder=build/study/$*/benches -v count=$(words $(STUDY_BENCHES)) ' \
+		NR == 1 { print "# generated by make study from signoff/comparator.toml for " top } \
+		/^\[/ { fault = ($$0 == "[[fault]]") } \
+		fault { next } \
+		/^top = / { $$0 = "top = \"" top "\""; tops++ } \
+		/^deck = "benches\// { sub(/"benches\//, "\"" folder "/"); decks++ } \
+		{ print } \
+		END { if (tops != 1 || decks != count) { \
+			print "signoff/comparator.toml: " tops + 0 " top lines and " decks + 0 " decks, not 1 and " count > "/dev/stderr"; \
+			exit 1 } }' \
+		signoff/comparator.toml > $@.tmp
+	mv $@.tmp $@
+
+build/study/%/predicted.csv: FORCE sizes/%.tcl
+	mkdir -p build/study/$*
+	$(call study_predict,$*)
+
+# signoff sim exits 1 when a row misses its limit as well as when a run fails.
+# Misses are what the study tabulates, so exit 1 is let through here, and a
+# failed run fails the compare step instead, which reads every figure of every
+# run log and stops at the first one missing.
+build/study/%/sim.done: FORCE build/study/%/comparator.toml build/netlist/comparator_%.spice
+	rm -f $@
+	$(call study_sim,$*) || test $$? -eq 1
+	touch $@
+
+build/study/%/schematic.md: FORCE build/study/commit.txt build/study/%/predicted.csv build/study/%/sim.done
+	$(call study_compare,$*)
+
+# The last signoff run must be of the present layout, which signoff records by
+# its hash among the inputs of the run.
+build/study/%/extracted.md: FORCE build/study/commit.txt build/study/%/predicted.csv build/layout/comparator_%.gds
+	grep -q "\"build/layout/comparator_$*.gds\": \"$$(sha256sum build/layout/comparator_$*.gds | cut -d ' ' -f 1)\"" \
+		build/signoff/comparator/report.json || \
+		{ echo "study: build/signoff/comparator is not a run of the present layout of comparator_$*; run make signoff first" >&2; exit 1; }
+	$(call study_compare,$*)
+
+build/study/run.md: FORCE build/study/commit.txt $(foreach topology,$(STUDY_TOPOLOGIES),$(call study_report,$(topology)))
+	{ \
+		echo '## Runs'; \
+		echo; \
+		echo '$(strip $(STUDY_RUN_TEXT))'; \
+		echo; \
+		$(foreach topology,$(STUDY_TOPOLOGIES), \
+			echo '    $(call study_predict,$(topology))'; \
+			$(if $(filter $(topology),$(STUDY_EXTRACTED)),,echo '    $(call study_sim,$(topology))';) \
+			echo '    $(call study_compare,$(topology))';) \
+	} > $@.tmp
+	mv $@.tmp $@
+
+# Each placeholder of the template is a line of its own, @RUN@ or the name of a
+# topology in capitals, and must be there exactly once.
+doc/sizing_study.md: FORCE doc/sizing_study.in.md build/study/run.md \
+		$(foreach topology,$(STUDY_TOPOLOGIES),$(call study_report,$(topology)))
+	awk -v sections='RUN=build/study/run.md $(foreach topology,$(STUDY_TOPOLOGIES),$(topology)=$(call study_report,$(topology)))' ' \
+		BEGIN { \
+			print "<!-- generated by make study from doc/sizing_study.in.md -->"; \
+			count = split(sections, pairs, " "); \
+			for (i = 1; i <= count; i++) { \
+				split(pairs[i], pair, "="); \
+				file["@" toupper(pair[1]) "@"] = pair[2]; \
+			} \
+		} \
+		$$0 in file { \
+			used[$$0]++; \
+			while ((status = (getline line < file[$$0])) > 0) print line; \
+			if (status < 0) { print file[$$0] ": cannot be read" > "/dev/stderr"; failed = 1 } \
+			close(file[$$0]); \
+			next; \
+		} \
+		/@[A-Z]+@/ { print FILENAME ":" FNR ": no section for " $$0 > "/dev/stderr"; failed = 1 } \
+		{ print } \
+		END { \
+			for (key in file) if (used[key] != 1) { \
+				print FILENAME ": " key " is there " used[key] + 0 " times, not once" > "/dev/stderr"; \
+				failed = 1; \
+			} \
+			exit failed; \
+		}' doc/sizing_study.in.md > build/study/sizing_study.md
+	cp build/study/sizing_study.md $@
+
 # M1 as one four-finger instance, as four one-finger instances and as extracted, at tt
 finger-study:
 	mkdir -p build/finger_study
@@ -78,6 +233,34 @@ finger-study:
 	sed 's#LIBRARY#$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice#; s#CORNER#tt#; s#TEMP#27#; s#SUPPLY#1.2#' \
 		doc/finger_study.sp > build/finger_study/run.sp
 	cd build/finger_study && ngspice -b run.sp | tee run.out | grep -E '^[a-z_]+ = '
+
+# A recorded attempt at the delay row: the sizes in doc/attempts/NAME.tcl,
+# their tool netlist, the three benches at the nine corners on it, and the
+# predictions. The configuration is that of the study, with the netlist of
+# the attempt in place of the schematic's.
+attempt-%: build/attempts/%/sim.done build/attempts/%/predicted.csv
+	@echo "attempt $*: runs in build/attempts/$*/sim/spec"
+
+build/attempts/%/sim.done: doc/attempts/%.tcl FORCE
+	rm -rf build/attempts/$*/sim && mkdir -p build/attempts/$*
+	cell=$$(sed -n 's/^cell //p' $<) && topology=$$(sed -n 's/^topology //p' $<) && \
+		tclsh sizer/searchsizer.tcl netlist -sizes $< -out build/attempts/$*/$$cell.spice && \
+		$(MAKE) build/study/$$topology/comparator.toml && \
+		sed 's#^schematic = .*#schematic = "build/attempts/$*/{cell}.spice"#' \
+			build/study/$$topology/comparator.toml > build/attempts/$*/comparator.toml && \
+		grep -q 'build/attempts/$*/{cell}.spice' build/attempts/$*/comparator.toml
+	signoff sim build/attempts/$*/comparator.toml $(STUDY_BENCHES) --schematic -j $(JOBS) \
+		--out build/attempts/$*/sim || test $$? -eq 1
+	touch $@
+
+build/attempts/%/predicted.csv: doc/attempts/%.tcl
+	mkdir -p build/attempts/$*
+	tclsh sizer/searchsizer.tcl predict -sizes $< -out $@
+
+# the search of a topology from its hand-written start into sizes/TOPOLOGY.tcl
+BUDGET ?= 400
+size-%: tables-signoff
+	tclsh sizer/searchsizer.tcl size -topology $* -start sizes/start/$*.tcl -budget $(BUDGET)
 
 test: tables-signoff
 	tclsh tests/all.tcl

@@ -48,6 +48,10 @@ namespace eval ::comparator {
     # left half, right half
     variable pairs {{M1 M2} {M3 M4} {M5 M6} {M7 M8}}
 
+    # Diffusion 0 of these devices is the inner end, not the outer one, so
+    # that a reset device of odd nf has its drain next to the latch device.
+    variable inner_first {M7 M8}
+
     variable topology
     variable cell
     variable devices
@@ -114,7 +118,11 @@ proc ::comparator::geometry {device} {
     set kind [string index [dict get $device model] 0]
     set nf [dict get $device nf]
     set l [dict get $device l]
-    set finger [/ [double [dict get $device w]] $nf]
+    # The generator grows the channel by half a finger each way from its
+    # centre, and Magic puts each half on the grid, rounding a half step up, so
+    # a finger of an odd number of 5 nm steps is drawn 5 nm wider.
+    set grid [rule grid]
+    set finger [* 2 [floor [+ [/ [double [dict get $device w]] $nf 2.0 $grid] 0.5 1e-6]] $grid]
     set pitch [+ $l [* 2 [dict get $ruleset gate_to_diffcont]]]
     set contacts {}
     for {set j 0} {$j <= $nf} {incr j} {
@@ -183,10 +191,9 @@ proc ::comparator::check_floorplan {sizes} {
     if {[dict get $sizes topology] ne "conventional"} {
         error "layout: only the conventional topology is drawn, not [dict get $sizes topology]"
     }
-    foreach name {M3 M4 M5 M6 M7 M8} {
-        set nf [dict get $sizes devices $name nf]
-        if {$nf != 1} {
-            error "layout: $name has nf $nf, the latch and reset rows take one finger only"
+    foreach name [searchsizer::topology::option_names] {
+        if {[dict get $sizes options $name] != 0} {
+            error "layout: the form with $name 1 is not drawn, only the one with every option 0"
         }
     }
     set nf [dict get $sizes devices Mtail nf]
@@ -231,7 +238,8 @@ proc ::comparator::floorplan {} {
     set x_reset [- [max \
         [+ [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule wire] 2.0] [dict get $size M7 reach]] \
         [+ [/ [rule diff_space] 2.0] [dict get $size M7 half_width]]]]
-    set x_latch [- $x_reset [dict get $size M7 half_width] [rule diff_space] [dict get $size M5 half_width]]
+    set x_latch [min [- $x_reset [dict get $size M7 half_width] [rule diff_space] [dict get $size M5 half_width]] \
+        [- [+ [/ [rule diff_space] 2.0] [dict get $size M3 half_width]]]]
 
     # latch n row
     set y_latch [+ $stage_bar [/ [rule wire] 2.0] [rule m1_space] [dict get $size M3 half_height]]
@@ -274,7 +282,8 @@ proc ::comparator::floorplan {} {
 
     # outline of the tap ring and the n-well
     set n_side [max [dict get $tail half_width] \
-        [+ [- $x_pair] [dict get $size M1 half_width]] [+ [- $x_latch] [dict get $size M3 half_width]]]
+        [+ [- $x_pair] [dict get $size M1 half_width]] [+ [- $x_latch] [dict get $size M3 half_width]] \
+        [+ [- $x_latch] [max [dict get $size M3 reach] [dict get $size M5 reach]] [/ [rule contact] 2.0]]]
     dict set plan ring_side [+ $n_side [rule tap_clearance] [/ [rule tap] 2.0]]
     dict set plan tap_side [+ [- $x_latch] [dict get $size M5 half_width]]
     set well_side 0
@@ -306,6 +315,23 @@ proc ::comparator::contacts {name} {
     return $result
 }
 
+# contact x positions of a device's drains or sources, outer one first, by
+# the drain parity that the schematic writer and the models take
+proc ::comparator::terminal {name terminal} {
+    variable inner_first
+    set all [contacts $name]
+    set nf [- [llength $all] 1]
+    set parity [searchsizer::topology::drain_parity $name $nf]
+    set result {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        set diffusion [expr {$name in $inner_first ? $nf - $j : $j}]
+        if {($diffusion % 2 == $parity) == ($terminal eq "d")} {
+            lappend result [lindex $all $j]
+        }
+    }
+    return $result
+}
+
 proc ::comparator::gate {name} {
     variable devices
     lassign [centre $name] x y
@@ -317,27 +343,22 @@ proc ::comparator::gate {name} {
     return $result
 }
 
-# every other item, from index start
-proc ::comparator::alternate {items start} {
-    set result {}
-    for {set j $start} {$j < [llength $items]} {incr j 2} {
-        lappend result [lindex $items $j]
-    }
-    return $result
-}
-
 proc ::comparator::dimension {name key} {
     variable devices
     return [dict get $devices $name geometry $key]
 }
 
+# the cell's origin goes on the grid, and the centre kept for the routes is the drawn one
 proc ::comparator::place {name x y side} {
     variable devices
     set orient [expr {$side > 0 ? "0" : "h"}]
     lassign [dict get $devices $name offset] dx dy
+    set grid [rule grid]
+    set x0 [* [round [/ [- $x [* $side $dx]] $grid]] $grid]
+    set y0 [* [round [/ [- $y $dy] $grid]] $grid]
     box values 0 0 0 0
-    getcell [dict get $devices $name cell] $orient child [um $dx] [um $dy] parent [um $x] [um $y]
-    dict set devices $name centre [list $x $y]
+    getcell [dict get $devices $name cell] $orient child 0 0 parent [um $x0] [um $y0]
+    dict set devices $name centre [list [+ $x0 [* $side $dx]] [+ $y0 $dy]]
     dict set devices $name side $side
 }
 
@@ -436,8 +457,7 @@ proc ::comparator::gate_strip {name row {reach {}}} {
 proc ::comparator::route_tail {} {
     set y_tail [lindex [centre Mtail] 1]
     set y_pair [lindex [centre M1] 1]
-    set tail_contacts [contacts Mtail]
-    set joined [alternate $tail_contacts [% [/ [llength $tail_contacts] 2] 2]]
+    set joined [terminal Mtail d]
     set tail_top [+ $y_tail [dimension Mtail half_height]]
     if {[llength $joined] > 1} {
         set y_bar [+ $tail_top [rule m1_space] [/ [rule wire] 2.0]]
@@ -449,7 +469,7 @@ proc ::comparator::route_tail {} {
 
     set ends {0}
     foreach name {M1 M2} {
-        foreach x [alternate [contacts $name] 1] {
+        foreach x [terminal $name s] {
             via1 $x $y_pair
             lappend ends $x
         }
@@ -457,11 +477,10 @@ proc ::comparator::route_tail {} {
     horizontal m2 [min {*}$ends] [max {*}$ends] $y_pair [rule track]
 }
 
-# vss: outer contacts of Mtail down to the bottom rail
+# vss: sources of Mtail down to the bottom rail
 proc ::comparator::route_ground {} {
-    set tail_contacts [contacts Mtail]
     set bottom [- [lindex [centre Mtail] 1] [dimension Mtail half_height]]
-    foreach x [alternate $tail_contacts [- 1 [% [/ [llength $tail_contacts] 2] 2]]] {
+    foreach x [terminal Mtail s] {
         vertical m1 $x 0 $bottom
     }
 }
@@ -483,7 +502,7 @@ proc ::comparator::route_stage {name latch plan} {
     variable devices
     set side [dict get $devices $name side]
     set y [lindex [centre $name] 1]
-    set drains [alternate [contacts $name] 0]
+    set drains [terminal $name d]
     set outer [lindex $drains 0]
 
     # gate row out of the ring
@@ -492,55 +511,66 @@ proc ::comparator::route_stage {name latch plan} {
     set edge [* [- $side] [+ [dict get $plan ring_side] [/ [rule tap] 2.0] [rule port_overhang]]]
     horizontal m1 $outer $edge $y_gate
 
-    # drains up to the stage bar, latch source down to it
+    # drains up to the stage bar, latch sources down to it
     set top [+ $y [dimension $name half_height]]
     set y_bar [dict get $plan stage_bar]
     foreach x_drain $drains {vertical m1 $x_drain $top $y_bar}
-    set x_source [lindex [contacts $latch] 0]
+    set sources [terminal $latch s]
     set y_latch [lindex [centre $latch] 1]
-    vertical m1 $x_source $y_bar [- $y_latch [dimension $latch half_height]]
-    set ends [concat $drains $x_source]
+    foreach x_source $sources {
+        vertical m1 $x_source $y_bar [- $y_latch [dimension $latch half_height]]
+    }
+    set ends [concat $drains $sources]
     set half [/ [rule wire] 2.0]
     horizontal m1 [- [min {*}$ends] $half] [+ [max {*}$ends] $half] $y_bar
     return [list $edge $y_gate]
 }
 
-# one latch half: drain link and gate link between the n and p rows,
-# the reset drain strapped to the latch drain, sources up to the vdd rail
-proc ::comparator::route_latch_half {n_device p_device reset plan} {
-    set y_n [lindex [centre $n_device] 1]
-    set y_p [lindex [centre $p_device] 1]
-    set y_r [lindex [centre $reset] 1]
+# met1 bar one spacing above (direction 1) or below (-1) a row edge at
+# y_edge, with a stub to each contact at xs, long enough to take reach too
+proc ::comparator::contact_bar {xs y_edge direction {reach {}}} {
     set half [/ [rule wire] 2.0]
+    set y [+ $y_edge [* $direction [+ [rule m1_space] $half]]]
+    foreach x $xs {vertical m1 $x $y_edge $y}
+    set ends [concat $xs $reach]
+    horizontal m1 [- [min {*}$ends] $half] [+ [max {*}$ends] $half] $y
+    return $y
+}
 
-    # drain link
-    set n_drain [lindex [contacts $n_device] end]
-    set p_drain [lindex [contacts $p_device] end]
-    rect m1 [- [min $n_drain $p_drain] $half] [+ $y_n [dimension $n_device half_height]] \
-        [+ [max $n_drain $p_drain] $half] [- $y_p [dimension $p_device half_height]]
+# one latch half: drain link and gate link between the n and p rows,
+# the reset drains joined to the latch drains, sources up to the vdd rail
+proc ::comparator::route_latch_half {n_device p_device reset plan} {
+    set n_top [+ [lindex [centre $n_device] 1] [dimension $n_device half_height]]
+    set p_bottom [dict get $plan p_bottom]
 
-    # gate link, contacted at the source side of each gate row
-    set n_source [lindex [contacts $n_device] 0]
-    set p_source [lindex [contacts $p_device] 0]
-    set y_low [gate_strip $n_device top $n_source]
-    set y_high [gate_strip $p_device bottom $p_source]
-    mcon $n_source $y_low
-    mcon $p_source $y_high
+    # drain link from the innermost n drain to a bar under the p row
+    set n_drains [terminal $n_device d]
+    set link [lindex $n_drains end]
+    if {[llength $n_drains] > 1} {
+        contact_bar $n_drains $n_top 1
+    }
+    set p_drains [concat [terminal $p_device d] [terminal $reset d]]
+    set y_bar [contact_bar $p_drains $p_bottom -1 $link]
+    vertical m1 $link $n_top $y_bar
+
+    # gate link outside both devices, contacted on each gate row
+    set n_outer [lindex [contacts $n_device] 0]
+    set p_outer [lindex [contacts $p_device] 0]
+    set x_gate [expr {abs($n_outer) > abs($p_outer) ? $n_outer : $p_outer}]
+    set y_low [gate_strip $n_device top $x_gate]
+    set y_high [gate_strip $p_device bottom $x_gate]
+    mcon $x_gate $y_low
+    mcon $x_gate $y_high
     set edge [+ [/ [rule contact] 2.0] [rule mcon_enclosure]]
-    rect m1 [- [min $n_source $p_source] $half] [- $y_low $edge] \
-        [+ [max $n_source $p_source] $half] [+ $y_high $edge]
-
-    # reset drain to latch drain
-    set r_drain [lindex [contacts $reset] 0]
-    set y_strap [+ [dict get $plan p_bottom] [/ [min [dimension $p_device finger] [dimension $reset finger]] 2.0]]
-    horizontal m1 $p_drain $r_drain $y_strap
+    vertical m1 $x_gate [- $y_low $edge] [+ $y_high $edge]
 
     # sources to vdd
     set y_rail [dict get $plan n_tap]
-    vertical m1 $p_source [+ $y_p [dimension $p_device half_height]] $y_rail
-    set r_source [lindex [contacts $reset] end]
-    vertical m1 $r_source [+ $y_r [dimension $reset half_height]] $y_rail
-    return [list [/ [+ $n_drain $p_drain] 2.0] [/ [+ $n_source $p_source] 2.0]]
+    foreach name [list $p_device $reset] {
+        set top [+ [lindex [centre $name] 1] [dimension $name half_height]]
+        foreach x [terminal $name s] {vertical m1 $x $top $y_rail}
+    }
+    return [list $link $x_gate]
 }
 
 # cross-coupling: each drain link to the opposite gate link on met2
@@ -633,11 +663,11 @@ proc ::comparator::build {path} {
 }
 
 # saved from inside the output folder, as a path given to save would end up in the cell names
-proc ::comparator::write {cell} {
+proc ::comparator::write {cell folder} {
     variable devices
-    file mkdir build/layout
+    file mkdir $folder
     set home [pwd]
-    cd build/layout
+    cd $folder
     dict for {name device} $devices {
         load [dict get $device cell]
         save [dict get $device cell]
@@ -653,10 +683,15 @@ if {[info exists env(SIZES)] && $env(SIZES) ne ""} {
 } else {
     set sizes_path sizes/conventional.tcl
 }
+if {[info exists env(LAYOUT_DIR)] && $env(LAYOUT_DIR) ne ""} {
+    set layout_folder [file normalize $env(LAYOUT_DIR)]
+} else {
+    set layout_folder build/layout
+}
 
 # Magic ends a failed script with status 0, so every fault is caught here and
 # ends the run with status 1; nothing is written before the drawing is complete
-if {[catch {comparator::write [comparator::build $sizes_path]} message]} {
+if {[catch {comparator::write [comparator::build $sizes_path] $layout_folder} message]} {
     puts stderr $message
     exit 1
 }

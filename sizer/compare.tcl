@@ -8,7 +8,8 @@ namespace eval ::searchsizer::compare {
         delay_steady_ns delay_stop_ns energy_supply_fj energy_clock_fj energy_fj
         idd_low_ua idd_high_ua offset_sigma_mv noise_mv
     }
-    variable delay_figures {delay_steady_ns delay_stop_ns}
+    # figures the models may leave unresolved at a corner
+    variable unresolvable {delay_steady_ns delay_stop_ns offset_sigma_mv noise_mv}
     variable delay_cases {steady_positive steady_negative idle_positive idle_negative}
     variable clock_states {low high}
     variable energy_vdd 1.2
@@ -20,6 +21,17 @@ namespace eval ::searchsizer::compare {
         energy_supply_fj {name "supply energy at 1.2 V" unit fJ format %.1f}
         idd_low_ua {name "supply current with the clock stopped low" unit uA format %.3g}
         idd_high_ua {name "supply current with the clock stopped high" unit uA format %.3g}
+    }
+
+    # predicted figures without a bench to compare with yet
+    variable unbenched {
+        offset_sigma_mv {name "offset sigma" unit mV format %.2f}
+        noise_mv {name "input-referred noise" unit mV format %.3f}
+    }
+    # what a run measured, as the title names it
+    variable netlists {
+        schematic "the schematic netlist"
+        extracted "the extracted layout"
     }
 
     # bounds on the error in percent
@@ -56,7 +68,7 @@ proc ::searchsizer::compare::read_text {path} {
 # unresolved.
 proc ::searchsizer::compare::predictions {path} {
     variable figures
-    variable delay_figures
+    variable unresolvable
 
     set text [read_text $path]
     set lines [split [string map {\r\n \n} $text] \n]
@@ -100,7 +112,7 @@ proc ::searchsizer::compare::predictions {path} {
         if {[dict exists $table $corner $figure]} {
             fail $path "line $number: a second $figure at corner $corner"
         }
-        if {$value eq "unresolved" && $figure in $delay_figures} {
+        if {$value eq "unresolved" && $figure in $unresolvable} {
             dict set table $corner $figure unresolved
         } elseif {[is_number $value]} {
             dict set table $corner $figure [to_number $value]
@@ -347,28 +359,111 @@ proc ::searchsizer::compare::miss_sentence {row} {
         an error of [format %+.1f [dict get $row error]]% against a bound of [dict get $row bound]%."
 }
 
-# Returns the markdown text of the model agreement report.
-proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name} {
+# Returns the predicted figures that have no bench yet, one dict per figure and
+# corner in table order.
+proc ::searchsizer::compare::unbenched_rows {predictions_csv corners} {
+    variable unbenched
+
+    set predicted [predictions $predictions_csv]
+    set rows {}
+    foreach figure [dict keys $unbenched] {
+        foreach corner $corners {
+            if {![dict exists $predicted $corner $figure]} {
+                fail $predictions_csv "no $figure at corner $corner"
+            }
+            lappend rows [dict create figure $figure corner $corner \
+                predicted [dict get $predicted $corner $figure]]
+        }
+    }
+    return $rows
+}
+
+proc ::searchsizer::compare::report_options {arguments} {
+    variable netlists
+
+    set options [dict create -topology "" -netlist "" -unbenched 0 -level 1]
+    if {[llength $arguments] % 2 != 0} {
+        return -code error "compare: options '$arguments' are not in pairs"
+    }
+    dict for {name value} $arguments {
+        if {![dict exists $options $name]} {
+            return -code error "compare: unknown option '$name'"
+        }
+        dict set options $name $value
+    }
+
+    set topology [dict get $options -topology]
+    set netlist [dict get $options -netlist]
+    if {$topology ne "" && ![regexp {^[a-z][a-z0-9_]*$} $topology]} {
+        return -code error "compare: topology '$topology' is not a lower-case name"
+    }
+    if {$netlist ne "" && ![dict exists $netlists $netlist]} {
+        return -code error "compare: netlist '$netlist', not one of [join [dict keys $netlists] {, }]"
+    }
+    if {($topology eq "") != ($netlist eq "")} {
+        return -code error "compare: the topology and the netlist are given together or not at all"
+    }
+    if {[dict get $options -unbenched] ni {0 1}} {
+        return -code error "compare: -unbenched '[dict get $options -unbenched]', not 0 or 1"
+    }
+    set level [dict get $options -level]
+    if {![regexp {^[1-5]$} $level]} {
+        return -code error "compare: heading level '$level', not 1 to 5"
+    }
+    return $options
+}
+
+proc ::searchsizer::compare::sentence_case {text} {
+    return "[string toupper [string index $text 0]][string range $text 1 end]"
+}
+
+# Returns the markdown text of the model agreement report. -topology and
+# -netlist name the topology and what the run measured in the title, -unbenched 1
+# adds the figures that have no bench yet, and -level sets the heading level of
+# the title. Below level 1 the report is a section and does not call itself a file.
+proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name args} {
     variable compared
+    variable unbenched
+    variable netlists
     variable typical_corner
     variable typical_bound
     variable other_bound
 
+    set options [report_options $args]
     set rows [rows $predictions_csv $run_folder $corners]
+    set extra_rows {}
+    if {[dict get $options -unbenched]} {
+        set extra_rows [unbenched_rows $predictions_csv $corners]
+    }
 
-    set lines [list "# Model agreement" ""]
+    set level [dict get $options -level]
+    set title [string repeat # $level]
+    set heading [string repeat # [expr {$level + 1}]]
+
+    set topology [dict get $options -topology]
+    if {$topology eq ""} {
+        set lines [list "$title Model agreement" ""]
+    } else {
+        set measured_on [dict get $netlists [dict get $options -netlist]]
+        set lines [list "$title [sentence_case $topology] topology (comparator_$topology),\
+            measured on $measured_on" ""]
+    }
     lappend lines "The figures predicted by the sizing models are compared with those measured by $run_name.\
         The error is (predicted - measured) / measured, and a figure agrees when the error is at most\
         $typical_bound% at $typical_corner and at most $other_bound% at every other corner."
-    lappend lines "" "This file is generated by `make compare` (`tclsh sizer/searchsizer.tcl compare`) from the\
-        predictions of `tclsh sizer/searchsizer.tcl predict` and the logs of that run. The models are described\
-        in Sizing core."
+    if {$level == 1} {
+        lappend lines "" "This file is generated by `make compare` (`tclsh sizer/searchsizer.tcl compare`) from the\
+            predictions of `tclsh sizer/searchsizer.tcl predict` and the logs of that run. The models are described\
+            in Sizing core."
+    } else {
+        lappend lines "" "The predictions are those of `tclsh sizer/searchsizer.tcl predict`, whose models are\
+            described in Sizing core."
+    }
 
     dict for {figure properties} $compared {
         set name [dict get $properties name]
         set format [dict get $properties format]
-        lappend lines "" "## [string toupper [string index $name 0]][string range $name 1 end]\
-            ([dict get $properties unit])" ""
+        lappend lines "" "$heading [sentence_case $name] ([dict get $properties unit])" ""
         switch -- $figure {
             delay_steady_ns {
                 lappend lines "Each measured delay, here and after a stopped clock, is the greater of the delays\
@@ -389,7 +484,24 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
         }
     }
 
-    lappend lines "" "## Misses" ""
+    if {[dict get $options -unbenched]} {
+        dict for {figure properties} $unbenched {
+            set format [dict get $properties format]
+            lappend lines "" "$heading [sentence_case [dict get $properties name]] ([dict get $properties unit])" ""
+            if {$figure eq [lindex [dict keys $unbenched] 0]} {
+                lappend lines "The offset and noise benches are not built yet, so the predicted offset sigma and\
+                    noise are listed without a measurement and take no part in the misses." ""
+            }
+            lappend lines "| Corner | Predicted | Measured |" "|---|---|---|"
+            foreach row $extra_rows {
+                if {[dict get $row figure] ne $figure} continue
+                lappend lines "| [dict get $row corner] | [value_text $format [dict get $row predicted]]\
+                    | no bench yet |"
+            }
+        }
+    }
+
+    lappend lines "" "$heading Misses" ""
     set sentences {}
     foreach row $rows {
         if {[dict get $row agreement] eq "miss"} {

@@ -1,6 +1,7 @@
 package provide searchsizer::models 0.1
 package require searchsizer::optable
 package require searchsizer::topology
+package require searchsizer::transient
 
 namespace eval ::searchsizer::models {
     namespace export conventional
@@ -17,6 +18,12 @@ namespace eval ::searchsizer::models {
 
     # largest change of a node in one step of the reset-phase integration, V
     variable reset_step 0.002
+
+    # input of the leakage bench, which decides once before the clock stops high
+    variable leakage_input 10e-3
+
+    # least fall of the outputs' common mode that ends the integration, V
+    variable integration_floor 0.05
 
     # output voltages at which the integration current is sampled
     variable fall_points 8
@@ -460,4 +467,258 @@ proc ::searchsizer::models::energy {context sizes vdd figures} {
     set supply [expr {[charge_energy $charge $vdd] + [leakage_energy $leak $vdd [expr {$half_period - $delay}]]}]
     set clock [charge_energy [expr {[dict get $nodes clock] * $vdd}] $vdd]
     return [list $supply $clock]
+}
+
+# the lumped transient, for both topologies
+
+proc ::searchsizer::models::tables {root corner sizes} {
+    set tables [dict create]
+    foreach model [lsort -unique [lmap {name device} [dict get $sizes devices] {dict get $device model}]] {
+        dict set tables $model [searchsizer::optable::load $root $model \
+            [dict get $corner process] [dict get $corner temp]]
+    }
+    return $tables
+}
+
+# Clock edges of the delay bench: two decisions, the judged one at 25 ns, and
+# the first decision after a stop of stop_time with the clock low.
+proc ::searchsizer::models::bench_edges {} {
+    variable stop_time
+    return [list {5e-9 1} {10e-9 0} {15e-9 1} {20e-9 0} {25e-9 1} {30e-9 0} \
+        [list [expr {30e-9 + $stop_time}] 1]]
+}
+
+# One judged evaluation from a state at its clock edge. A decision is the
+# output difference reaching half the supply with the sign of the input; an
+# evaluation that starts with the outputs still apart by that much has not
+# been reset and does not count.
+proc ::searchsizer::models::judged {circuit state edges edge vin} {
+    variable half_period
+    set vdd [dict get $circuit vdd]
+    set start_difference [expr {[dict get $state outp] - [dict get $state outn]}]
+    set result [searchsizer::transient::run $circuit $state $edges $edge [expr {$edge + $half_period}] $vin]
+    set decided [dict get $result decided]
+    set clock_mid [expr {$edge + $searchsizer::transient::clock_edge / 2.0}]
+    if {abs($start_difference) >= $vdd / 2.0} {
+        dict set result delay unresolved
+        dict set result reason "the outputs are not reset"
+    } elseif {$decided eq ""} {
+        dict set result delay unresolved
+        dict set result reason "no decision within the half period"
+
+        # how late it decides with the clock held high, which ranks sizes
+        # that all miss the half period
+        set held [lmap item $edges {expr {[lindex $item 0] <= $edge ? $item : [continue]}}]
+        set late [searchsizer::transient::run $circuit [dict get $result state] $held \
+            [expr {$edge + $half_period}] [expr {$edge + 4.0 * $half_period}] $vin]
+        set decided [dict get $late decided]
+        if {$decided ne "" && [lindex $decided 1] == ($vin > 0 ? 1 : -1)} {
+            dict set result late [expr {[lindex $decided 0] - $clock_mid}]
+        }
+    } elseif {[lindex $decided 1] != ($vin > 0 ? 1 : -1)} {
+        dict set result delay unresolved
+        dict set result reason "wrong sign"
+    } else {
+        dict set result delay [expr {[lindex $decided 0] - $clock_mid}]
+    }
+    return $result
+}
+
+# Delay steady and after a stop, and the supply current with the clock
+# stopped low and high, at the corner's supply.
+proc ::searchsizer::models::transient_delay {tables sizes vdd vthp} {
+    variable stop_time
+    variable input_step
+    variable half_period
+    set circuit [searchsizer::transient::circuit $tables $sizes $vdd]
+    dict set circuit vthp $vthp
+    set edges [bench_edges]
+    set state [searchsizer::transient::initial $circuit]
+
+    # two decisions before the judged one
+    set warm [searchsizer::transient::run $circuit $state $edges 0.0 25e-9 $input_step]
+    set before [dict get $warm state]
+    set steady [judged $circuit $before $edges 25e-9 $input_step]
+
+    # the stop, with the clock low
+    set after [searchsizer::transient::run $circuit [dict get $steady state] $edges 30e-9 \
+        [expr {30e-9 + $stop_time}] $input_step $searchsizer::transient::step_stopped]
+    set edge [expr {30e-9 + $stop_time}]
+    set stopped [judged $circuit [dict get $after state] $edges $edge $input_step]
+
+
+    # integration gain: the judged evaluation again from the same state with
+    # each sign, so that the memory of the earlier decisions cancels
+    set gain [integration_gain $circuit $before $edges $sizes]
+
+    lassign [transient_leakage $circuit] idd_low idd_high
+    return [dict create circuit $circuit steady $steady stopped $stopped \
+        idd_low $idd_low idd_high $idd_high gain $gain before $before]
+}
+
+# Supply current with the clock stopped low and then high, as the leakage
+# bench takes it: the clock low for 5 us from the reset state, then high for
+# 5 us with 10 mV of input, each current the charge drawn over the last
+# 500 ns of its state.
+proc ::searchsizer::models::transient_leakage {circuit} {
+    variable leakage_input
+    set stopped $searchsizer::transient::step_stopped
+    set edges {{5e-6 1}}
+    set state [searchsizer::transient::initial $circuit]
+    set currents {}
+    foreach {start settled end} {0.0 4.5e-6 5e-6 5e-6 9.5e-6 10e-6} {
+        set run [searchsizer::transient::run $circuit $state $edges $start $settled $leakage_input $stopped]
+        set run [searchsizer::transient::run $circuit [dict get $run state] $edges $settled $end \
+            $leakage_input $stopped]
+        set state [dict get $run state]
+        lappend currents [expr {[dict get $run supply] / ($end - $settled)}]
+    }
+    return $currents
+}
+
+# Imbalance at the latch's input per volt of input at the end of the
+# integration, when the common mode of the outputs has fallen by |Vthp| in the
+# conventional latch and when clkd crosses half the supply in the variant. The
+# latch n devices see (outp - outn) + (y - x) between their gate-source
+# voltages, so both differences count.
+proc ::searchsizer::models::integration_gain {circuit state edges sizes} {
+    variable input_step
+    variable half_period
+    set vdd [dict get $circuit vdd]
+    set variant [expr {[dict get $sizes topology] eq "dualfoot"}]
+    set end [expr {25e-9 + $half_period}]
+    set differences {}
+    set times {}
+    foreach sign {1 -1} {
+        set vin [expr {$sign * $input_step}]
+        set nets [expr {$variant ? {outp outn y x clkd} : {outp outn y x}}]
+        set level [expr {$variant ? $vdd / 2.0 : $vdd - [dict get $circuit vthp]}]
+        set done [list apply {{variant level sample} {
+            lassign $sample time outp outn y x clkd
+            expr {$variant ? $clkd >= $level : ($outp + $outn) / 2.0 <= $level}
+        }} $variant $level]
+        set found ""
+        foreach sample [searchsizer::transient::probe $circuit $state $edges 25e-9 $end $vin $nets $done] {
+            lassign $sample time outp outn y x clkd
+            if {[{*}$done $sample]} {
+                set found [list $time [expr {$outp - $outn + $y - $x}]]
+                break
+            }
+        }
+        if {$found eq ""} {
+            return [dict create gain unresolved time unresolved]
+        }
+        lappend times [lindex $found 0]
+        lappend differences [lindex $found 1]
+    }
+    lassign $differences plus minus
+    return [dict create gain [expr {($plus - $minus) / (2.0 * $input_step)}] \
+        time [expr {([lindex $times 0] + [lindex $times 1]) / 2.0 - 25e-9}]]
+}
+
+# Supply and clock energy of one decision at vdd, over two decisions of
+# alternating sign after one of warm-up.
+proc ::searchsizer::models::transient_energy {tables sizes vdd} {
+    variable input_step
+    set circuit [searchsizer::transient::circuit $tables $sizes $vdd]
+    set edges {{5e-9 1} {10e-9 0} {15e-9 1} {20e-9 0} {25e-9 1} {30e-9 0}}
+    set state [searchsizer::transient::initial $circuit]
+    set charge 0.0
+    foreach cycle {0 1 2} {
+        set vin [expr {$cycle % 2 ? -$input_step : $input_step}]
+        set start [expr {$cycle * 10e-9}]
+        set result [searchsizer::transient::run $circuit $state $edges $start [expr {$start + 10e-9}] $vin]
+        set state [dict get $result state]
+        if {$cycle >= 1} {
+            set charge [expr {$charge + [dict get $result supply]}]
+        }
+    }
+    set supply [charge_energy [expr {$charge / 2.0}] $vdd]
+    set clock [charge_energy [expr {[dict get $circuit gates] * $vdd}] $vdd]
+    return [list $supply $clock]
+}
+
+# Every figure of either topology at one process and temperature from the
+# lumped transient: the delay, offset, noise and stopped current at the
+# corner's supply and the energy at energy_vdd.
+proc ::searchsizer::models::latch {root corner sizes {energy_vdd 1.2}} {
+    variable integration_floor
+    variable boltzmann
+    variable noise_gamma
+    set tables [tables $root $corner $sizes]
+    set vdd [dict get $corner vdd]
+    # A short p device at the fast hot corners passes the threshold criterion's
+    # current already at zero Vgs, so it has no |Vthp| by that criterion. The
+    # conventional latch's integration then ends at the floor below.
+    set p5 [device $sizes M5]
+    if {[catch {searchsizer::optable::vth [dict get $tables [dict get $p5 model]] [dict get $p5 l] [expr {$vdd / 2.0}]} vthp]} {
+        if {![string match "*already at Vgs = 0" $vthp]} {
+            return -code error $vthp
+        }
+        set vthp 0.0
+    }
+    if {$vthp >= $vdd} {
+        return -code error "models: |Vthp| of $vthp V is not below the supply of $vdd V"
+    }
+    set vthp [expr {max($vthp, $integration_floor)}]
+
+    set delay [transient_delay $tables $sizes $vdd $vthp]
+    set result [dict create]
+    foreach key {steady stopped} name {delay_steady_ns delay_stop_ns} {
+        dict set result $name [nanoseconds [dict get $delay $key delay]]
+        if {[dict exists $delay $key reason]} {
+            dict set result ${name}_reason [dict get $delay $key reason]
+        }
+    }
+    set late 0.0
+    foreach key {steady stopped} {
+        set judged [dict get $delay $key]
+        if {[dict get $judged delay] ne "unresolved"} {
+            set late [expr {max($late, [dict get $judged delay])}]
+        } elseif {[dict exists $judged late]} {
+            set late [expr {max($late, [dict get $judged late])}]
+        } else {
+            set late unresolved
+            break
+        }
+    }
+    dict set result delay_late_ns [nanoseconds $late]
+    dict set result idd_low_ua [expr {[dict get $delay idd_low] * 1e6}]
+    dict set result idd_high_ua [expr {[dict get $delay idd_high] * 1e6}]
+
+    # offset and noise referred through the integration gain
+    set gain [dict get $delay gain gain]
+    set time [dict get $delay gain time]
+    set sigma {}
+    foreach name {M1 M3 M5} {
+        set device [device $sizes $name]
+        lappend sigma [pair_sigma [searchsizer::optable::pelgrom [dict get $device model]] \
+            [dict get $device w] [dict get $device l]]
+    }
+    lassign $sigma sigma1 sigma3 sigma5
+    set vcm [expr {$vdd / 2.0}]
+    set m1 [device $sizes M1]
+    set gm1 [expr {[searchsizer::optable::lookup [dict get $tables [dict get $m1 model]] gm \
+        [dict get $m1 l] $vcm $vcm 0.0] * [dict get $m1 w]}]
+    set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
+    if {$gain eq "unresolved" || $gain <= 0} {
+        dict set result offset_sigma_mv unresolved
+        dict set result noise_mv unresolved
+    } else {
+        dict set result offset_sigma_mv [expr {1e3 * sqrt($sigma1 ** 2 + ($sigma3 / $gain) ** 2 + ($sigma5 / $gain) ** 2)}]
+        set cl [dict get $delay circuit capacitance outp]
+        dict set result noise_mv [expr {1e3 * [noise_sigma $kt $noise_gamma $gm1 $time $cl $gain]}]
+    }
+
+    lassign [transient_energy $tables $sizes $energy_vdd] supply clock
+    dict set result energy_supply_fj [expr {$supply * 1e15}]
+    dict set result energy_clock_fj [expr {$clock * 1e15}]
+    dict set result energy_fj [expr {($supply + $clock) * 1e15}]
+
+    dict set result gain $gain
+    dict set result integration_ns [expr {$time eq "unresolved" ? "unresolved" : $time * 1e9}]
+    dict set result gm1_us [expr {$gm1 * 1e6}]
+    dict set result vthp_v $vthp
+    dict set result cl_ff [expr {[dict get $delay circuit capacitance outp] * 1e15}]
+    return $result
 }

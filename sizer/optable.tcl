@@ -822,3 +822,69 @@ proc ::searchsizer::optable::pelgrom {model} {
     }
     return $value
 }
+
+# The id, gm and gds planes of one length, for repeated look-ups by operating.
+proc ::searchsizer::optable::planes {table l} {
+    variable cache
+    grid_counts
+    set length [length_key $table $l]
+    return [list [dict get $cache($table) "$length id"] [dict get $cache($table) "$length gm"] \
+        [dict get $cache($table) "$length gds"]]
+}
+
+# id, gm and gds per um at one bias in one pass, for the transient of the
+# latch. The bias is clamped into the grid, because a node of a switching latch
+# can overshoot a supply by some tens of mV.
+proc ::searchsizer::optable::operating {planes vgs vds vsb} {
+    variable vgs_grid
+    variable vds_grid
+    variable vsb_values
+    variable counts
+    lassign $vgs_grid g0 g1 gstep
+    lassign $vds_grid d0 d1 dstep
+    lassign $counts ng nd
+    set vgs [expr {min(max($vgs, $g0), $g1)}]
+    set vds [expr {min(max($vds, $d0), $d1)}]
+    set position [expr {($vgs - $g0) / $gstep}]
+    set ig [expr {min(int($position), $ng - 2)}]
+    set fg [expr {$position - $ig}]
+    set position [expr {($vds - $d0) / $dstep}]
+    set id [expr {min(int($position), $nd - 2)}]
+    set fd [expr {$position - $id}]
+
+    # the body planes are unevenly spaced
+    set last [expr {[llength $vsb_values] - 2}]
+    set vsb [expr {min(max($vsb, 0.0), [lindex $vsb_values end])}]
+    for {set ib 0} {$ib < $last} {incr ib} {
+        if {$vsb < [lindex $vsb_values [expr {$ib + 1}]]} break
+    }
+    set low [lindex $vsb_values $ib]
+    set fb [expr {($vsb - $low) / ([lindex $vsb_values [expr {$ib + 1}]] - $low)}]
+
+    set k00 [expr {$id * $ng + $ig}]
+    set k10 [expr {$k00 + $ng}]
+    set w0 [expr {(1 - $fd) * (1 - $fg)}]
+    set w1 [expr {(1 - $fd) * $fg}]
+    set w2 [expr {$fd * (1 - $fg)}]
+    set w3 [expr {$fd * $fg}]
+    set result {}
+    foreach quantity $planes {
+        set sum {}
+        foreach b [list $ib [expr {$ib + 1}]] {
+            set plane [lindex $quantity $b]
+            lappend sum [lindex $plane $k00] [lindex $plane [expr {$k00 + 1}]] \
+                [lindex $plane $k10] [lindex $plane [expr {$k10 + 1}]]
+        }
+        lassign $sum a0 a1 a2 a3 b0 b1 b2 b3
+        if {$a0 > 0 && $a1 > 0 && $a2 > 0 && $a3 > 0 && $b0 > 0 && $b1 > 0 && $b2 > 0 && $b3 > 0} {
+            set first [expr {$w0 * log($a0) + $w1 * log($a1) + $w2 * log($a2) + $w3 * log($a3)}]
+            set second [expr {$w0 * log($b0) + $w1 * log($b1) + $w2 * log($b2) + $w3 * log($b3)}]
+            lappend result [expr {exp((1 - $fb) * $first + $fb * $second)}]
+        } else {
+            set first [expr {$w0 * $a0 + $w1 * $a1 + $w2 * $a2 + $w3 * $a3}]
+            set second [expr {$w0 * $b0 + $w1 * $b1 + $w2 * $b2 + $w3 * $b3}]
+            lappend result [expr {(1 - $fb) * $first + $fb * $second}]
+        }
+    }
+    return $result
+}

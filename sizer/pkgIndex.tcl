@@ -8,3 +8,5 @@ package ifneeded searchsizer::models 0.1 [list source [file join $dir models.tcl
 package ifneeded searchsizer::compare 0.1 [list source [file join $dir compare.tcl]]
 package ifneeded searchsizer 0.1 [list source [file join $dir searchsizer_package.tcl]]
 package ifneeded searchsizer::predict 0.1 [list source [file join $dir predict.tcl]]
+package ifneeded searchsizer::transient 0.1 [list source [file join $dir transient.tcl]]
+package ifneeded searchsizer::search 0.1 [list source [file join $dir search.tcl]]

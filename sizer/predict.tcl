@@ -31,6 +31,7 @@ proc ::searchsizer::predict::run {root spec sizes {report puts}} {
         set energy_vdd [dict get $spec rows energy_1v2 at vdd]
     }
     searchsizer::optable::build $root [corner_pairs $spec] $report
+    searchsizer::optable::grid_counts
 
     set predictions [dict create]
     set count [dict size [dict get $spec corners]]
@@ -38,7 +39,7 @@ proc ::searchsizer::predict::run {root spec sizes {report puts}} {
     dict for {name corner} [dict get $spec corners] {
         incr index
         set start [clock milliseconds]
-        set figures [searchsizer::models::[dict get $sizes topology] $root $corner $sizes $energy_vdd]
+        set figures [searchsizer::models::latch $root $corner $sizes $energy_vdd]
         dict set predictions $name $figures
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         {*}$report [format "predict: %s (%d of %d, %.1f s): delay %s ns, after a stop %s ns, energy %s fJ, stopped %s and %s uA" \
@@ -95,8 +96,7 @@ proc ::searchsizer::predict::worst_lines {spec predictions} {
 }
 
 # Writes the figures as CSV with one row a corner and figure. A figure that the
-# model cannot give at a corner other than a delay is left out, because only a
-# delay can be unresolved.
+# model cannot give is written as unresolved.
 proc ::searchsizer::predict::write_csv {predictions path} {
     variable figures
     file mkdir [file dirname $path]
@@ -105,7 +105,6 @@ proc ::searchsizer::predict::write_csv {predictions path} {
     dict for {corner values} $predictions {
         foreach figure $figures {
             set value [dict get $values $figure]
-            if {$value eq "unresolved" && ![string match delay_* $figure]} continue
             puts $channel "$corner,$figure,$value"
         }
     }

@@ -8,3 +8,5 @@ package require searchsizer::optable
 package require searchsizer::models
 package require searchsizer::compare
 package require searchsizer::predict
+package require searchsizer::transient
+package require searchsizer::search

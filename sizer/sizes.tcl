@@ -33,13 +33,13 @@ proc ::searchsizer::sizes::load {path} {
     if {[catch {dict size $body} count] || $count == 0} {
         return -code error "sizes: $path: not a dict of key and value pairs"
     }
-    foreach key {topology cell devices} {
+    foreach key {topology cell options devices} {
         if {![dict exists $body $key]} {
             return -code error "sizes: $path: missing key '$key'"
         }
     }
     dict for {key value} $body {
-        if {$key ni {topology cell devices}} {
+        if {$key ni {topology cell options devices}} {
             return -code error "sizes: $path: unknown key '$key'"
         }
     }
@@ -53,11 +53,17 @@ proc ::searchsizer::sizes::load {path} {
         return -code error "sizes: $path: cell '[dict get $body cell]' is not $expected_cell"
     }
 
+    if {[catch {searchsizer::topology::options [dict get $body options]} message]} {
+        return -code error "sizes: $path: [string map {{topology: } {}} $message]"
+    }
+    set options [dict get $body options]
+    set connections [searchsizer::topology::devices $topology $options]
+
     set devices [dict get $body devices]
     if {[catch {dict size $devices}]} {
         return -code error "sizes: $path: devices is not a dict"
     }
-    set wanted [dict keys [searchsizer::topology::devices $topology]]
+    set wanted [dict keys $connections]
     foreach name $wanted {
         if {![dict exists $devices $name]} {
             return -code error "sizes: $path: device $name is missing"
@@ -75,12 +81,17 @@ proc ::searchsizer::sizes::load {path} {
                 return -code error "sizes: $path: device $name has no $key"
             }
         }
+        dict for {key value} $device {
+            if {$key ni {model w l nf}} {
+                return -code error "sizes: $path: device $name has the unknown key '$key'"
+            }
+        }
         set model [dict get $device model]
         if {$model ni $models} {
             return -code error "sizes: $path: device $name has model '$model', not one of $models"
         }
         set kind [string index $model 0]
-        set want_kind [lindex [dict get [searchsizer::topology::devices $topology] $name] 0]
+        set want_kind [lindex [dict get $connections $name] 0]
         if {$kind ne $want_kind} {
             set article [expr {$want_kind eq "n" ? "an" : "a"}]
             return -code error "sizes: $path: device $name needs $article ${want_kind}fet model, not $model"

@@ -1,8 +1,9 @@
 package provide searchsizer::write 0.1
 package require searchsizer::topology
+package require searchsizer::sizes
 
 namespace eval ::searchsizer::write {
-    namespace export schematic
+    namespace export sizes schematic netlist
 
     variable xschem_version {xschem version=3.4.5 file_version=1.2}
     variable pitch_x 240
@@ -21,18 +22,57 @@ proc ::searchsizer::write::label {x y net count} {
     return "C {lab_pin.sym} $x $y 0 0 {name=l$count sig_type=std_logic lab=$net}"
 }
 
+# Returns the drawn fingers of a sizes dict, one dict each with the instance
+# name, kind, model, nets in d g s b order and the parameters in the order
+# xschem netlists them. Each finger has the diffusion area and perimeter that
+# Magic extracts for it, so that a shared diffusion is counted once, as the
+# layout draws it.
+proc ::searchsizer::write::fingers {sizes} {
+    set topology [dict get $sizes topology]
+    set devices [dict get $sizes devices]
+    set result {}
+    dict for {instance pins} [searchsizer::topology::instances $topology [dict get $sizes options]] {
+        lassign $pins name kind drain gate source bulk
+        if {![dict exists $devices $name]} {
+            return -code error "write: device $name is missing"
+        }
+        set device [dict get $devices $name]
+        set model [dict get $device model]
+        set l [dict get $device l]
+        set nf [dict get $device nf]
+
+        # the plain double keeps every digit, so the fingers add up to w again
+        set w [expr {[dict get $device w] / double($nf)}]
+
+        # the parity of the diffusions is the sized device's, also for its series partner
+        set junctions [searchsizer::topology::finger_junctions $name [dict get $device w] $nf]
+        for {set finger 1} {$finger <= $nf} {incr finger} {
+            lassign [lmap value [lindex $junctions [expr {$finger - 1}]] {format %.10g $value}] ad as pd ps
+            lappend result [dict create \
+                name [expr {$nf == 1 ? $instance : "${instance}_$finger"}] \
+                kind $kind model $model nets [list $drain $gate $source $bulk] \
+                parameters [list L $l W $w nf 1 ad $ad as $as pd $pd ps $ps \
+                    nrd {'0.29 / W'} nrs {'0.29 / W'} sa 0 sb 0 sd 0 mult 1]]
+        }
+    }
+    return $result
+}
+
+# Text is put together whole before the file is opened, so that a fault leaves no file.
+proc ::searchsizer::write::save {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # Writes the xschem schematic of a sized topology. Nets are joined by labels on
-# every pin, so the drawing needs no wires. Each finger is an instance of its own
-# with the diffusion area and perimeter that Magic extracts for it, so that a
-# shared diffusion is counted once, as the layout draws it.
+# every pin, so the drawing needs no wires.
 proc ::searchsizer::write::schematic {sizes path generator} {
     variable xschem_version
     variable pitch_x
     variable pitch_y
 
-    set topology [dict get $sizes topology]
-    set connections [searchsizer::topology::devices $topology]
-    set devices [dict get $sizes devices]
+    set fingers [fingers $sizes]
 
     set lines {}
     lappend lines "v \{$xschem_version"
@@ -56,40 +96,141 @@ proc ::searchsizer::write::schematic {sizes path generator} {
         incr y 40
     }
 
-    # devices, four to a row, one instance a finger
+    # fingers, four to a row
     set index 0
     set labels 0
-    dict for {name pins} $connections {
-        lassign $pins kind drain gate source bulk
-        set device [dict get $devices $name]
-        set model [dict get $device model]
-        set l [dict get $device l]
-        set nf [dict get $device nf]
-        # the plain double keeps every digit, so the fingers add up to w again
-        set w [expr {[dict get $device w] / double($nf)}]
-        set junctions [searchsizer::topology::finger_junctions $name [dict get $device w] $nf]
-        for {set finger 1} {$finger <= $nf} {incr finger} {
-            set instance [expr {$nf == 1 ? $name : "${name}_$finger"}]
-            set x [expr {($index % 4) * $pitch_x}]
-            set y [expr {($index / 4) * $pitch_y}]
-            lassign [lmap value [lindex $junctions [expr {$finger - 1}]] {format %.10g $value}] ad as pd ps
-            set attributes [list name=$instance L=$l W=$w nf=1 mult=1 \
-                ad=$ad pd=$pd as=$as ps=$ps \
-                "nrd=\"'0.29 / W'\"" "nrs=\"'0.29 / W'\"" \
-                sa=0 sb=0 sd=0 model=$model spiceprefix=X]
-            lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {[join $attributes "\n"]\n}"
-            foreach {pin offset} [pin_offsets $kind] {
-                set net [dict get {d 0 g 1 s 2 b 3} $pin]
-                set net [lindex [list $drain $gate $source $bulk] $net]
-                lassign $offset dx dy
-                incr labels
-                lappend lines [label [expr {$x + $dx}] [expr {$y + $dy}] $net $labels]
-            }
-            incr index
+    foreach finger $fingers {
+        set model [dict get $finger model]
+        set x [expr {($index % 4) * $pitch_x}]
+        set y [expr {($index / 4) * $pitch_y}]
+        set attributes [list name=[dict get $finger name]]
+        foreach key {L W nf mult ad pd as ps} {
+            lappend attributes $key=[dict get $finger parameters $key]
+        }
+        foreach key {nrd nrs} {
+            lappend attributes "$key=\"[dict get $finger parameters $key]\""
+        }
+        foreach key {sa sb sd} {
+            lappend attributes $key=[dict get $finger parameters $key]
+        }
+        lappend attributes model=$model spiceprefix=X
+        lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {[join $attributes "\n"]\n}"
+
+        # labels
+        foreach pin {d g s b} net [dict get $finger nets] {
+            lassign [dict get [pin_offsets [dict get $finger kind]] $pin] dx dy
+            incr labels
+            lappend lines [label [expr {$x + $dx}] [expr {$y + $dy}] $net $labels]
+        }
+        incr index
+    }
+
+    save $path $lines
+}
+
+# Writes the SPICE subcircuit of a sized topology, with the instances and
+# parameters that xschem netlists from the schematic.
+proc ::searchsizer::write::netlist {sizes path generator} {
+    set fingers [fingers $sizes]
+    set cell [searchsizer::topology::cell [dict get $sizes topology]]
+
+    set lines {}
+    lappend lines "* generated by $generator from the sizes file, do not edit"
+    lappend lines ".subckt $cell [join [searchsizer::topology::ports]]"
+    foreach finger $fingers {
+        set parameters {}
+        dict for {key value} [dict get $finger parameters] {
+            lappend parameters $key=$value
+        }
+        lappend lines "X[dict get $finger name] [join [dict get $finger nets]]\
+            sky130_fd_pr__[dict get $finger model] [join $parameters]"
+    }
+    lappend lines ".ends"
+
+    save $path $lines
+}
+
+# Writes a sizes dict in the format that searchsizer::sizes::load reads. The
+# file is written beside the target first and loaded back with every check of
+# the reader, and it takes the target's name only if the values came back
+# exactly, so that a faulty dict leaves no file.
+proc ::searchsizer::write::sizes {sizes path generator} {
+    if {[catch {dict size $sizes}]} {
+        return -code error "write: sizes are not a dict of key and value pairs"
+    }
+    foreach key {topology cell options devices} {
+        if {![dict exists $sizes $key]} {
+            return -code error "write: sizes have no key '$key'"
+        }
+    }
+    dict for {key value} $sizes {
+        if {$key ni {topology cell options devices}} {
+            return -code error "write: sizes have the unknown key '$key'"
+        }
+    }
+    set topology [dict get $sizes topology]
+    set options [dict get $sizes options]
+    set devices [dict get $sizes devices]
+    if {[catch {searchsizer::topology::devices $topology $options} connections]} {
+        return -code error "write: [string map {{topology: } {}} $connections]"
+    }
+    if {[catch {dict size $devices}]} {
+        return -code error "write: devices are not a dict"
+    }
+    dict for {name device} $devices {
+        if {![dict exists $connections $name]} {
+            return -code error "write: device $name is not part of the $topology topology"
         }
     }
 
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    set lines {}
+    lappend lines "# generated by $generator, do not edit"
+    lappend lines "# widths and lengths in um, w is the total width over nf fingers"
+    lappend lines [list topology $topology]
+    lappend lines [list cell [dict get $sizes cell]]
+    set ordered {}
+    foreach option [searchsizer::topology::option_names] {
+        lappend ordered $option [dict get $options $option]
+    }
+    lappend lines [list options $ordered]
+    lappend lines "devices \{"
+    foreach name [dict keys $connections] {
+        if {![dict exists $devices $name]} {
+            return -code error "write: device $name is missing"
+        }
+        set device [dict get $devices $name]
+        if {[catch {dict size $device}]} {
+            return -code error "write: device $name is not a dict"
+        }
+        set fields {}
+        foreach key {model w l nf} {
+            if {![dict exists $device $key]} {
+                return -code error "write: device $name has no $key"
+            }
+            lappend fields $key [dict get $device $key]
+        }
+        if {[dict size $device] != 4} {
+            return -code error "write: device $name has keys other than model, w, l and nf"
+        }
+        lappend lines "    [list $name $fields]"
+    }
+    lappend lines "\}"
+
+    # loaded back under a name of its own
+    set draft $path.draft
+    save $draft $lines
+    if {[catch {searchsizer::sizes::load $draft} loaded]} {
+        file delete $draft
+        return -code error "write: [string map [list $draft $path] $loaded]"
+    }
+    foreach name [dict keys $connections] {
+        foreach key {w l nf} {
+            set value [dict get $devices $name $key]
+            if {[dict get $loaded devices $name $key] != $value} {
+                file delete $draft
+                return -code error "write: device $name has $key $value, which reads back as [dict get $loaded devices $name $key]"
+            }
+        }
+    }
+    file rename -force $draft $path
 }

@@ -2,6 +2,7 @@
 # widths and lengths in um, w is the total width over nf fingers
 topology conventional
 cell comparator_conventional
+options {series_p 0 reset_xy 0}
 devices {
     Mtail {model nfet_01v8_lvt w 10.0 l 0.35 nf 2}
     M1 {model nfet_01v8_lvt w 24.0 l 0.5 nf 4}

@@ -18,6 +18,10 @@ proc compare_misses {predictions {corners {tt ss_1v0_125 ss_1v0_m40}} {run run}}
     searchsizer::compare::misses [case $predictions] [case $run] $corners $::run_name
 }
 
+proc study_report {predictions args} {
+    searchsizer::compare::report [case $predictions] [case run] {tt ss_1v0_125 ss_1v0_m40} $::run_name {*}$args
+}
+
 # the lines of one section of the report, up to the next heading
 proc section {report heading} {
     set lines [split $report \n]
@@ -214,7 +218,7 @@ test compare-7.2 {a prediction that is not a number is an error} -body {
     compare_report predictions_not_number.csv tt
 } -returnCodes error -match glob -result {compare: *predictions_not_number.csv: line 4: energy_supply_fj at tt has value '200 fJ', not a number}
 
-test compare-7.3 {unresolved is taken for delays only} -body {
+test compare-7.3 {unresolved is taken for delays, offset and noise only} -body {
     compare_report predictions_unresolved_energy.csv tt
 } -returnCodes error -match glob -result {compare: *: line 4: energy_supply_fj at tt has value 'unresolved', not a number}
 
@@ -253,5 +257,92 @@ test compare-7.11 {a missing predictions file is an error} -body {
 test compare-7.12 {an empty corner list is an error} -body {
     compare_report predictions.csv {}
 } -returnCodes error -result {compare: no corners given}
+
+# predicted figures without a bench
+test compare-8.1 {offset sigma and noise have tables of their own with the predictions and no bench yet} -body {
+    set report [study_report predictions.csv -unbenched 1]
+    list [table_row $report "Offset sigma (mV)" tt] [table_row $report "Offset sigma (mV)" ss_1v0_m40] \
+        [table_row $report "Input-referred noise (mV)" tt] [table_row $report "Input-referred noise (mV)" ss_1v0_125]
+} -result {{tt 2.10 {no bench yet}} {ss_1v0_m40 3.20 {no bench yet}} {tt 0.450 {no bench yet}} {ss_1v0_125 0.500 {no bench yet}}}
+
+test compare-8.2 {the tables without a bench come after the compared ones and before the misses} -body {
+    regexp -all -inline -line {^## .*$} [study_report predictions.csv -unbenched 1]
+} -result {{## Steady delay (ns)} {## Delay after a stopped clock (ns)} {## Supply energy at 1.2 V (fJ)} {## Supply current with the clock stopped low (uA)} {## Supply current with the clock stopped high (uA)} {## Offset sigma (mV)} {## Input-referred noise (mV)} {## Misses}}
+
+test compare-8.3 {the tables without a bench list the corners in the order given} -body {
+    set report [searchsizer::compare::report [case predictions.csv] [case run] {ss_1v0_m40 tt ss_1v0_125} \
+        $run_name -unbenched 1]
+    list [table_corners $report "Offset sigma (mV)"] [table_corners $report "Input-referred noise (mV)"]
+} -result {{ss_1v0_m40 tt ss_1v0_125} {ss_1v0_m40 tt ss_1v0_125}}
+
+test compare-8.4 {an unresolved offset and noise are shown as not resolved} -body {
+    set report [study_report predictions_unresolved_offset.csv -unbenched 1]
+    list [table_row $report "Offset sigma (mV)" ss_1v0_m40] [table_row $report "Input-referred noise (mV)" ss_1v0_m40]
+} -result {{ss_1v0_m40 {not resolved} {no bench yet}} {ss_1v0_m40 {not resolved} {no bench yet}}}
+
+test compare-8.5 {the figures without a bench take no part in the misses} -body {
+    string trim [join [section [study_report predictions_unresolved_offset.csv -unbenched 1] Misses] \n]
+} -result {- At ss_1v0_125, the delay after a stopped clock is predicted not to resolve but measured as 2.000 ns.
+- At ss_1v0_m40, the delay after a stopped clock is predicted as 2.500 ns but did not resolve in the measurement.}
+
+test compare-8.6 {a corner without an offset prediction is an error when the offset is tabled} -body {
+    study_report predictions_missing_offset.csv -unbenched 1
+} -returnCodes error -match glob -result {compare: *predictions_missing_offset.csv: no offset_sigma_mv at corner ss_1v0_125}
+
+test compare-8.7 {a corner without a noise prediction is an error when the noise is tabled} -body {
+    study_report predictions_missing_noise.csv -unbenched 1
+} -returnCodes error -match glob -result {compare: *predictions_missing_noise.csv: no noise_mv at corner tt}
+
+test compare-8.8 {an offset prediction that is not a number is an error} -body {
+    study_report predictions_offset_not_number.csv -unbenched 1
+} -returnCodes error -match glob -result {compare: *predictions_offset_not_number.csv: line 9: offset_sigma_mv at tt has value '2.1 mV', not a number}
+
+test compare-8.9 {without the tables of figures without a bench, a missing offset is not asked for} -body {
+    set report [study_report predictions_missing_offset.csv]
+    list [string match {*no bench yet*} $report] [string match {*Offset sigma*} $report]
+} -result {0 0}
+
+test compare-8.10 {-unbenched takes 0 or 1 only} -body {
+    study_report predictions.csv -unbenched yes
+} -returnCodes error -result {compare: -unbenched 'yes', not 0 or 1}
+
+# title
+test compare-9.1 {the title names the topology and the schematic netlist} -body {
+    lindex [split [study_report predictions.csv -topology dualfoot -netlist schematic] \n] 0
+} -result {# Dualfoot topology (comparator_dualfoot), measured on the schematic netlist}
+
+test compare-9.2 {the title names the topology and the extracted layout} -body {
+    lindex [split [study_report predictions.csv -topology conventional -netlist extracted] \n] 0
+} -result {# Conventional topology (comparator_conventional), measured on the extracted layout}
+
+test compare-9.3 {a report at level 2 has its title at level 2, its tables at level 3, and does not call itself a file} -body {
+    set report [study_report predictions.csv -topology dualfoot -netlist schematic -unbenched 1 -level 2]
+    list [regexp -all -inline -line {^#+ [^|]*$} $report] [string match {*This file*} $report] \
+        [string match "*measured by $run_name.*" $report]
+} -result {{{## Dualfoot topology (comparator_dualfoot), measured on the schematic netlist} {### Steady delay (ns)} {### Delay after a stopped clock (ns)} {### Supply energy at 1.2 V (fJ)} {### Supply current with the clock stopped low (uA)} {### Supply current with the clock stopped high (uA)} {### Offset sigma (mV)} {### Input-referred noise (mV)} {### Misses}} 0 1}
+
+test compare-9.4 {a netlist other than schematic or extracted is an error} -body {
+    study_report predictions.csv -topology dualfoot -netlist layout
+} -returnCodes error -result {compare: netlist 'layout', not one of schematic, extracted}
+
+test compare-9.5 {a topology without the netlist is an error} -body {
+    study_report predictions.csv -topology dualfoot
+} -returnCodes error -result {compare: the topology and the netlist are given together or not at all}
+
+test compare-9.6 {the netlist without a topology is an error} -body {
+    study_report predictions.csv -netlist schematic
+} -returnCodes error -result {compare: the topology and the netlist are given together or not at all}
+
+test compare-9.7 {an unknown option is an error} -body {
+    study_report predictions.csv -title Dualfoot
+} -returnCodes error -result {compare: unknown option '-title'}
+
+test compare-9.8 {a heading level past 5 is an error} -body {
+    study_report predictions.csv -level 6
+} -returnCodes error -result {compare: heading level '6', not 1 to 5}
+
+test compare-9.9 {the report without options is the model agreement report} -body {
+    string equal [study_report predictions.csv] [compare_report predictions.csv]
+} -result 1
 
 cleanupTests

@@ -7,7 +7,7 @@ package require searchsizer::models
 
 set root [testhelpers::root]
 searchsizer::optable::build $root {{tt 27} {ss -40} {fs 125}} {apply {{line} {}}}
-set sizes [searchsizer::sizes::load [file join $root sizes conventional.tcl]]
+set sizes [searchsizer::sizes::load [file join $root sizes start conventional.tcl]]
 
 proc close_to {value expected fraction} {
     return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
@@ -181,6 +181,86 @@ test models-2.9 {noise at tt is assembled from the model's own transconductance,
     set hand [expr {1e3 * sqrt(4 * $kt / ([dict get $f gm1_us] * 1e-6 * [dict get $f t0_ns] * 1e-9) \
         + 2 * $kt / ([dict get $f cl_ff] * 1e-15 * $gain ** 2))}]
     close_to [dict get $f noise_mv] $hand 0.001
+} -result 1
+
+# the lumped transient of the variant
+
+set variant [searchsizer::sizes::load [file join $root tests cases sizes_dualfoot_reset.tcl]]
+set tt_corner {process tt vdd 1.2 temp 27}
+set variant_tt [searchsizer::models::latch $root $tt_corner $variant]
+
+proc device_quantity {tables sizes name what vgs vds} {
+    set device [dict get $sizes devices $name]
+    set table [dict get $tables [dict get $device model]]
+    return [expr {[searchsizer::optable::lookup $table $what [dict get $device l] $vgs $vds 0.0] * [dict get $device w]}]
+}
+
+# The hand calculation of one decision of the variant with x and y reset to
+# the supply. Each inverter of the chain moves its output by half the supply
+# with its on current, and the second waits for half its input's transition:
+# t1 = C(clkb) vdd/2 / I(Mdn1) and t2 = C(clkd) vdd/2 / I(Mdp2), foot delay
+# 25 ps + 2 t1 + t2. The pair writes gm1 t / C(x) of the input onto x and y.
+# The feet then pull x down by half the supply and M3 the outputs, and the
+# latch regenerates from that imbalance with tau = C(out) / (gm3 + gm5) at
+# half the supply.
+proc variant_hand {root corner sizes} {
+    set tables [searchsizer::models::tables $root $corner $sizes]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set three [expr {0.75 * $vdd}]
+    set c [dict get [searchsizer::transient::circuit $tables $sizes $vdd] capacitance]
+    set t1 [expr {[dict get $c clkb] * $half / [device_quantity $tables $sizes Mdn1 id $vdd $three]}]
+    set t2 [expr {[dict get $c clkd] * $half / [device_quantity $tables $sizes Mdp2 id $vdd $three]}]
+    set foot [expr {25e-12 + 2.0 * $t1 + $t2}]
+    set gain [expr {[device_quantity $tables $sizes M1 gm $half $half] * $foot / [dict get $c x]}]
+    set fall [expr {[dict get $c x] * $half / [device_quantity $tables $sizes M13 id $three $three] \
+        + [dict get $c outp] * $half / [device_quantity $tables $sizes M3 id $vdd $three]}]
+    set gml [expr {[device_quantity $tables $sizes M3 gm $half $half] + [device_quantity $tables $sizes M5 gm $half $half]}]
+    set regeneration [expr {[dict get $c outp] / $gml * log($half / ($gain * 1e-3))}]
+    return [dict create foot $foot delay [expr {$foot + $fall + $regeneration}]]
+}
+set variant_hand_tt [variant_hand $root $tt_corner $variant]
+
+test models-3.1 {the variant's steady delay at tt is within 30% of the hand calculation} -body {
+    list [close_to [expr {[dict get $variant_tt delay_steady_ns] * 1e-9}] [dict get $variant_hand_tt delay] 0.3] \
+        [format %.2f [expr {[dict get $variant_hand_tt delay] * 1e9}]]
+} -result {1 0.90}
+
+test models-3.2 {the variant's delay after a 10 us stop at tt is within 30% of the same hand calculation} -body {
+    close_to [expr {[dict get $variant_tt delay_stop_ns] * 1e-9}] [dict get $variant_hand_tt delay] 0.3
+} -result 1
+
+test models-3.3 {the variant's foot delay at tt is within 20% of the chain's hand calculation} -body {
+    # the model times clkd from the clock's start, the hand calculation from its middle
+    close_to [expr {[dict get $variant_tt integration_ns] * 1e-9 - 25e-12}] [dict get $variant_hand_tt foot] 0.2
+} -result 1
+
+test models-3.4 {the variant gives every figure that the search judges, in their units} -body {
+    set bad {}
+    foreach {name low high} {delay_steady_ns 0.3 3 delay_stop_ns 0.3 3 energy_fj 50 2000 \
+            idd_low_ua 1e-6 1 idd_high_ua 1e-6 1 offset_sigma_mv 0.5 50 noise_mv 0.05 5} {
+        set value [dict get $variant_tt $name]
+        if {![string is double -strict $value] || $value < $low || $value > $high} {
+            lappend bad "$name $value"
+        }
+    }
+    set bad
+} -result {}
+
+test models-3.5 {a sizes file whose pair is narrowed is slower, and not faster, in the model} -body {
+    set narrow $variant
+    dict set narrow devices M1 w 6.0
+    dict set narrow devices M1 nf 2
+    dict set narrow devices M2 w 6.0
+    dict set narrow devices M2 nf 2
+    set result [searchsizer::models::latch $root $tt_corner $narrow]
+    expr {[dict get $result delay_steady_ns] > [dict get $variant_tt delay_steady_ns]}
+} -result 1
+
+test models-3.6 {the conventional latch's steady delay at tt from the transient is within 50% of the closed form of section 2.6} -body {
+    set transient [searchsizer::models::latch $root $tt_corner $sizes]
+    set closed [searchsizer::models::conventional $root $tt_corner $sizes]
+    close_to [dict get $transient delay_steady_ns] [dict get $closed delay_steady_ns] 0.5
 } -result 1
 
 cleanupTests

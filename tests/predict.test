@@ -81,7 +81,7 @@ test predict-1.7 {the energy row is met just under 300 fJ and not just over} -bo
 } -result {{worst: energy_1v2 at tt, 299.9, met} {worst: energy_1v2 at tt, 300.1, not met}}
 
 # CSV
-test predict-2.1 {the CSV holds every figure at every corner, and leaves out an unresolved noise figure} -setup {
+test predict-2.1 {the CSV holds every figure at every corner, and writes an unresolved noise figure as unresolved} -setup {
     set path [file join [temporaryDirectory] predictions.csv]
 } -body {
     set predictions [passing]
@@ -92,10 +92,10 @@ test predict-2.1 {the CSV holds every figure at every corner, and leaves out an 
     set lines [split [string trim [read $channel]] \n]
     close $channel
     list [lindex $lines 0] [llength $lines] [expr {"ss_1v0_m40,delay_stop_ns,unresolved" in $lines}] \
-        [expr {[lsearch -glob $lines "ss_1v0_m40,noise_mv,*"] >= 0}]
+        [expr {"ss_1v0_m40,noise_mv,unresolved" in $lines}]
 } -cleanup {
     file delete $path
-} -result {corner,figure,value 81 1 0}
+} -result {corner,figure,value 82 1 1}
 
 # the command line at every corner of the limits file
 test predict-3.1 {predict runs at all nine corners, prints progress for each and writes the CSV} -setup {

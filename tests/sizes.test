@@ -46,6 +46,43 @@ test sizes-1.9 {an n device in a p position is an error} -body {
     searchsizer::sizes::load [case sizes_wrong_kind.tcl]
 } -returnCodes error -match glob -result {sizes: *: device M5 needs a pfet model, not nfet_01v8_lvt}
 
+test sizes-1.18 {a device with a key other than model, w, l and nf is an error} -body {
+    searchsizer::sizes::load [file join [testhelpers::root] tests cases sizes_unknown_device_key.tcl]
+} -returnCodes error -match glob -result {*device M4 has the unknown key 'm'*}
+
+test sizes-1.10 {a dual-foot sizes file without M14 is an error that names M14} -body {
+    searchsizer::sizes::load [case sizes_dualfoot_missing_device.tcl]
+} -returnCodes error -match glob -result {sizes: *: device M14 is missing}
+
+test sizes-1.11 {a sizes file without options is an error} -body {
+    searchsizer::sizes::load [case sizes_no_options.tcl]
+} -returnCodes error -match glob -result {sizes: *: missing key 'options'}
+
+test sizes-1.12 {an option the topologies do not know is an error} -body {
+    searchsizer::sizes::load [case sizes_unknown_option.tcl]
+} -returnCodes error -match glob -result {sizes: *: unknown option 'cascode'}
+
+test sizes-1.13 {an option of 2 is an error} -body {
+    searchsizer::sizes::load [case sizes_option_two.tcl]
+} -returnCodes error -match glob -result {sizes: *: option reset_xy is '2', not 0 or 1}
+
+test sizes-1.14 {an option of -1 is an error} -body {
+    searchsizer::sizes::load [case sizes_option_negative.tcl]
+} -returnCodes error -match glob -result {sizes: *: option series_p is '-1', not 0 or 1}
+
+test sizes-1.15 {reset_xy without Mrx is an error that names Mrx} -body {
+    searchsizer::sizes::load [case sizes_reset_no_mrx.tcl]
+} -returnCodes error -match glob -result {sizes: *: device Mrx is missing}
+
+test sizes-1.16 {Mrx without reset_xy is an error that names Mrx} -body {
+    searchsizer::sizes::load [case sizes_reset_off_mrx.tcl]
+} -returnCodes error -match glob -result {sizes: *: device Mrx is not part of the conventional topology}
+
+test sizes-1.17 {the dual-foot sizes with reset_xy give the fifteen devices of the latch and Mrx and Mry} -body {
+    set sizes [searchsizer::sizes::load [case sizes_dualfoot.tcl]]
+    list [dict get $sizes options] [dict keys [dict get $sizes devices]]
+} -result {{series_p 1 reset_xy 1} {Mtail M1 M2 M3 M4 M13 M14 M5 M6 M7 M8 Mdn1 Mdp1 Mdn2 Mdp2 Mrx Mry}}
+
 # netlist step
 proc write_schematic {sizes output} {
     set root [testhelpers::root]
@@ -77,7 +114,7 @@ proc netlist_mismatches {sizes directory tolerance} {
     set schematic [file join $directory comparator_conventional.sch]
     write_schematic $sizes $schematic
     exec xschem -n -s -q -x --rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
-        --tcl {set undo_type memory; set top_is_subckt 1} -o $directory -N comparator_conventional.spice $schematic
+        --tcl {set undo_type memory; set top_is_subckt 1} -o $directory -N comparator_conventional.spice $schematic 2>@1
     set channel [open [file join $directory comparator_conventional.spice] r]
     set netlist [read $channel]
     close $channel

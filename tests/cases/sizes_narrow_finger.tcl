@@ -1,6 +1,7 @@
 # sizes test case: M3 fingers of 0.41 um, just under the 0.42 um least finger width
 topology conventional
 cell comparator_conventional
+options {series_p 0 reset_xy 0}
 devices {
     Mtail {model nfet_01v8_lvt w 6.0 l 0.35 nf 2}
     M1 {model nfet_01v8_lvt w 16.0 l 0.5 nf 4}

@@ -1,6 +1,7 @@
 # sizes test case: Mtail of 10 um in three fingers, a width no short decimal divides
 topology conventional
 cell comparator_conventional
+options {series_p 0 reset_xy 0}
 devices {
     Mtail {model nfet_01v8_lvt w 10.0 l 0.35 nf 3}
     M1 {model nfet_01v8_lvt w 24.0 l 0.5 nf 4}

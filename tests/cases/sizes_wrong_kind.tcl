@@ -1,6 +1,7 @@
 # sizes test case: M5 given an n device
 topology conventional
 cell comparator_conventional
+options {series_p 0 reset_xy 0}
 devices {
     Mtail {model nfet_01v8_lvt w 6.0 l 0.35 nf 2}
     M1 {model nfet_01v8_lvt w 16.0 l 0.5 nf 4}

@@ -1,0 +1,24 @@
+# hand-written: the start of the search for comparator_dualfoot, the devices that it shares
+# with the conventional latch as hand-sized there, feet as wide as the latch n devices, and
+# a chain of two small inverters
+# widths and lengths in um, w is the total width over nf fingers
+topology dualfoot
+cell comparator_dualfoot
+options {series_p 0 reset_xy 0}
+devices {
+    Mtail {model nfet_01v8_lvt w 6.0 l 0.35 nf 2}
+    M1 {model nfet_01v8_lvt w 16.0 l 1.0 nf 4}
+    M2 {model nfet_01v8_lvt w 16.0 l 1.0 nf 4}
+    M3 {model nfet_01v8_lvt w 4.0 l 0.35 nf 1}
+    M4 {model nfet_01v8_lvt w 4.0 l 0.35 nf 1}
+    M13 {model nfet_01v8_lvt w 4.0 l 0.35 nf 1}
+    M14 {model nfet_01v8_lvt w 4.0 l 0.35 nf 1}
+    M5 {model pfet_01v8_lvt w 1.5 l 0.5 nf 1}
+    M6 {model pfet_01v8_lvt w 1.5 l 0.5 nf 1}
+    M7 {model pfet_01v8_lvt w 1.5 l 0.7 nf 1}
+    M8 {model pfet_01v8_lvt w 1.5 l 0.7 nf 1}
+    Mdn1 {model nfet_01v8_lvt w 0.42 l 0.35 nf 1}
+    Mdp1 {model pfet_01v8_lvt w 0.84 l 0.5 nf 1}
+    Mdn2 {model nfet_01v8_lvt w 1.0 l 0.35 nf 1}
+    Mdp2 {model pfet_01v8_lvt w 2.0 l 0.5 nf 1}
+}

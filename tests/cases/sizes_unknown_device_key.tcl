@@ -1,0 +1,15 @@
+# sizes test case: M4 carries a key that a device does not have
+topology conventional
+cell comparator_conventional
+options {series_p 0 reset_xy 0}
+devices {
+    Mtail {model nfet_01v8_lvt w 6.0 l 0.35 nf 2}
+    M1 {model nfet_01v8_lvt w 16.0 l 0.5 nf 4}
+    M2 {model nfet_01v8_lvt w 16.0 l 0.5 nf 4}
+    M3 {model nfet_01v8_lvt w 0.84 l 0.35 nf 2}
+    M4 {model nfet_01v8_lvt w 2.0 l 0.35 nf 1 m 2}
+    M5 {model pfet_01v8_lvt w 1.5 l 0.5 nf 1}
+    M6 {model pfet_01v8_lvt w 1.5 l 0.5 nf 1}
+    M7 {model pfet_01v8_lvt w 1.5 l 0.7 nf 1}
+    M8 {model pfet_01v8_lvt w 1.5 l 0.7 nf 1}
+}

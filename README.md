@@ -1,6 +1,6 @@
 # searchsizer
 
-searchsizer sizes clocked regenerative comparators for the SkyWater sky130 process. It is proved on one block, `comparator_conventional`, a dynamic latch comparator for a 1.2 V SAR front end that must hold its figures from 1.0 V to 1.4 V and from -40 C to 125 C. The block is drawn as an xschem schematic from a sizes file, laid out by a Magic script, extracted, and simulated at the nine corners of the specification by the sign-off command `signoff`.
+searchsizer sizes clocked regenerative comparators for the SkyWater sky130 process. It is proved on a comparator for a 1.2 V SAR front end that must hold its figures from 1.0 V to 1.4 V and from -40 C to 125 C. Two topologies are sized against the same specification: `comparator_conventional`, a dynamic latch, and `comparator_dualfoot`, the same latch with two clocked feet on x and y driven by a delayed clock made inside the block. Each is drawn as an xschem schematic from a sizes file written by the tool. The conventional latch is also laid out by a Magic script, extracted, and simulated at the nine corners of the specification by the sign-off command `signoff`.
 
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -11,13 +11,16 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `make` | Writes the schematic from the sizes file, netlists it, draws the layout and runs `signoff run signoff/comparator.toml` |
 | `make test` | Runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
 
-Other targets: `make schematic` writes the xschem schematic from `sizes/conventional.tcl`, `make netlist` netlists it into `build/netlist/`, `make layout` draws the layout into `build/layout/`, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
+Other targets: `make schematic` writes the xschem schematic from `sizes/conventional.tcl` (`TOPOLOGY=dualfoot` for the variant), `make netlist` netlists it into `build/netlist/`, `make views` writes the schematic and the tool's SPICE netlist of every sizes file into `cells/`, `make layout` draws the layout into `build/layout/`, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
 
 | Sizing target | What it does |
 |---|---|
 | `make tables` | Runs the operating-point sweeps of the kit's devices at every process and temperature into `build/optables/`, keyed by a checksum of the kit's model files. A table that is current is not run again |
+| `make size-conventional`, `make size-dualfoot` | Searches for the sizes of a topology from its hand-written start in `sizes/start/` and writes `sizes/TOPOLOGY.tcl`, printing each step and, for a row that no size meets, the best figure and the corner that binds. `BUDGET` sets the most candidates (400) |
 | `make predict` | Predicts every figure of the sized block at the nine corners of the limits file, prints the worst corner of each binding row and writes `build/predict/conventional.csv` |
 | `make compare` | Compares the predictions with the figures of the last `signoff run` in `build/signoff/` and writes `doc/model_agreement.md`. Run `make signoff` first, on a clean tree, so that the named commit is the one that was measured |
+| `make study` | Simulates the schematic of each topology with the delay, energy and leakage benches at the nine corners through `signoff sim`, compares the predictions, and writes `doc/sizing_study.md` from `doc/sizing_study.in.md`. `make study-extracted` takes the conventional figures from the last `signoff run` instead |
+| `make attempt-NAME` | Simulates the sizes of a recorded attempt at the delay row, `doc/attempts/NAME.tcl`, the same way, into `build/attempts/NAME/` |
 
 `make test` builds the tables first. The first build takes about a minute on eight cores and a few minutes on two.
 
@@ -41,13 +44,13 @@ xschem needs `$HOME/.xschem` to exist before it netlists in batch. `.ci/run` cre
 
 | Folder | Contents |
 |---|---|
-| sizer/ | the Tcl package `searchsizer`: specification reader, operating-point tables, models of the conventional latch, worst-corner selector, predictions, model comparison, sizes reader, topology table, schematic writer and the command line `sizer/searchsizer.tcl` (verbs `schematic`, `tables`, `predict`, `compare`) |
-| sizes/ | sizes of each topology |
-| cells/ | xschem schematics, written from the sizes files |
+| sizer/ | the Tcl package `searchsizer`: specification reader, operating-point tables, the lumped transient of both topologies, worst-corner selector, search, predictions, model comparison, sizes reader, topology table, writers and the command line `sizer/searchsizer.tcl` (verbs `size`, `evaluate`, `schematic`, `netlist`, `tables`, `predict`, `compare`) |
+| sizes/ | sizes of each topology, written by the search, and the hand-written starts of the search in `sizes/start/` |
+| cells/ | xschem schematics and SPICE netlists, written from the sizes files |
 | benches/ | ngspice benches judged by `signoff` |
 | layout/ | the Magic layout script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | hand sizing, design review table, model agreement and CI time budget |
+| doc/ | sizing core, sizing study, attempts at the delay row, hand sizing, design review table, model agreement and CI time budget |
 | tests/ | tcltest files, test inputs in `tests/cases/`, fault patches in `tests/faults/`, the list of known misses in `tests/misses` |
 
 The limits file `signoff/comparator.limits.toml` is a copy of the project's lock and is never edited here. `signoff/pending` started as the locked pending list and only loses rows as parts are built, or has them narrowed. It is the one list of unmet figures and unbuilt parts, and CI prints it. Tests that fail today stay in the suite and are named in `tests/misses`, where they are run and printed but do not fail `make test`.

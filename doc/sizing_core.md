@@ -1,6 +1,6 @@
 # Sizing core
 
-The sizing core of searchsizer predicts the figures of a sized comparator at every corner of the limits file from tables of the kit's devices, without simulating the block. It is the Tcl package under `sizer/`, run as `tclsh sizer/searchsizer.tcl` with the verbs `tables`, `predict` and `compare`. This note describes the tables and the models of the conventional latch. The agreement of the models with the benches is given in Model agreement.
+The sizing core of searchsizer predicts the figures of a sized comparator at every corner of the limits file from tables of the kit's devices, and searches for sizes that meet the binding rows. It is the Tcl package under `sizer/`, run as `tclsh sizer/searchsizer.tcl` with the verbs `tables`, `predict`, `size`, `evaluate`, `schematic`, `netlist` and `compare`. This note describes the tables, the model of both topologies and the search. The agreement of the model with the benches is given in Model agreement and in the Sizing study.
 
 ## Specification
 
@@ -30,39 +30,63 @@ The off current has its own table against the finger width, because it changes w
 
 The threshold is the gate-source voltage at which the drain current reaches 100 nA times W/L, at the latch's Vds of half the supply. A device that carries this current at zero gate drive, as pfet_01v8_lvt at L = 0.35 um does at fs and 125 C, has no threshold, and the lookup stops with an error instead of returning a negative value. Pelgrom coefficients are read from `sw_mm_vth0_*` in the kit's `models_global.spice`.
 
-## Models of the conventional latch
+## Lumped transient of the latch
 
-Every figure is taken at one process and temperature from the tables. Currents are the table's value per um times the device's width.
+Both topologies are predicted by one model, a transient of the sized circuit in which every device current comes from the tables (`sizer/transient.tcl`). The circuit is built from the topology's drawn devices with their options, so the p devices in series, the clocked reset of x and y and the foot delay chain need no model of their own.
 
-| Quantity | Model |
+| Part | Model |
 |---|---|
-| Operating point in evaluation | Both outputs held at Vo, the tail device, one input device and one latch n device in series, solved by bisection for the tail and x voltages |
-| \|Vthp\| | Threshold of M5 at half the supply |
-| Node capacitances | Output: M3, M5 and M7 drains, M4 and M6 gates and the 20 fF load, at the crossing point Vo = vdd - \|Vthp\|. x: M1 drain and M3 source, and tail: Mtail drain and both input sources, at the start of evaluation (Vo = vdd), because at the crossing the input pair is in triode |
-| Reset levels of x and the tail | x charged through M3 from the reset outputs, the tail through the input pair from x and drained by the tail device's off current, integrated from 0 V over the reset time in steps of at most 2 mV |
-| Integration time t0 | The charge of x, y and the tail above their evaluation levels, moved by the tail current at the start of evaluation, plus the fall of both outputs from vdd to vdd - \|Vthp\|, integrated over the current of the latch n device at eight output voltages |
-| Initial imbalance | dV0 = 2 \|Vthp\| gm1 dVin / Itail at the crossing point, for dVin = 1 mV |
-| Regeneration | tlatch = (CL / gm,L) ln(vdd / (2 dV0)), with gm,L = gm3 + gm5 at the crossing point |
-| Steady delay | t0 + tlatch after a reset of 5 ns |
-| Delay after a stop | t0 + tlatch after a reset of 10 us, which leaves x and the tail higher |
-| Offset sigma | sqrt(sigma1^2 + (gm3/gm1 sigma3)^2 + (gm5/gm1 sigma5)^2), each pair's sigma being sqrt(2) Avt / sqrt(W L) |
-| Noise | sqrt(4 k T gamma / (gm1 t0) + 2 k T / (CL A^2)), with gamma = 1 and A = dV0 / dVin |
-| Supply energy | vdd times the charge of the output that fell (CL vdd), the dip of the other output (CL \|Vthp\|), x, y and the tail to their reset levels, plus the off current of M5 and M7 on the low output for the rest of the evaluation |
-| Clock energy | vdd squared times the gate capacitance of Mtail, M7 and M8 at half the supply |
-| Current with the clock low | Off current of the tail device at the tail level that a 10 us stop leaves |
-| Current with the clock high | Off current of M5 and M7 on the low output and of M4 on the high one, each with the full supply across it |
+| Device current | id per um at the device's Vgs, Vds and Vsb, times the width, with drain and source exchanged when Vds is negative and the bias clamped into the grid. Below 0.2 V of Vgs the current is scaled towards the off-current table at the device's finger width |
+| Node capacitance | The gate, drain and source capacitance of every device terminal on the node, at half the supply on every terminal, with the junction area and perimeter of each finger as Magic extracts them, plus 3 fF of wiring on every node and the 20 fF load on each output |
+| Coupling | Gate-drain capacitance between two nodes, and the overlap of every device whose gate is on clk, clkb or clkd into the nodes that the edge kicks, each as a current from the other node's slope in the previous step |
+| Step | Each node is updated implicitly against its own conductance (gds at a drain, gm + gds at a source), which keeps stiff nodes stable. A step moves no node by more than 10 mV, is at most 5 ps across a clock edge, 50 ps otherwise and 200 ns while the clock is stopped |
+| Clock | Edges of 50 ps, as in the benches |
 
-A corner does not resolve when the latch n device carries less current at vdd - \|Vthp\| than the p devices pull up with there, so that the outputs settle above the crossing point, or when t0 + tlatch reaches the half period of 5 ns. The model then gives `unresolved`, never a number, and the noise figure, which needs t0, is left out at that corner.
+The model runs the sequences of the benches.
 
-Each equation is written as a procedure on SI numbers, and the tests check its units by giving every argument in a second set of units (ns, uA, mV, mm) and comparing the scaled result. Equation 18 of section 2.6 of An 8-bit successive-approximation register analog-to-digital converter operating at 125 kS/s with enhanced comparator in 180 nm CMOS technology, which has |Vthp| in the numerator of a time, fails that check and is not used.
+| Figure | Sequence |
+|---|---|
+| Steady delay | Two decisions of a 1 mV input from the reset state, and the third, whose clock rises at 25 ns, is judged. The delay is the time from the clock's crossing of half the supply to the output difference reaching half the supply with the sign of the input |
+| Delay after a stop | The clock is then stopped low for 10 us and the next decision is judged the same way |
+| Unresolved | A judged evaluation that starts with the outputs still apart by half the supply, reaches no decision within 5 ns, or decides with the wrong sign, is `unresolved`. A late delay is then taken with the clock held high for up to 20 ns, which only the search uses |
+| Integration gain | The judged evaluation is taken again from the same state with both input signs, so that the memory of the earlier decisions cancels. The gain is the difference of (outp - outn) + (y - x) per volt of input, read when the outputs' common mode has fallen by \|Vthp\| in the conventional latch and when clkd crosses half the supply in the variant, because the latch n devices see that sum between their gate-source voltages |
+| Offset sigma | sqrt(sigma1^2 + (sigma3 / A)^2 + (sigma5 / A)^2), where A is the integration gain and each pair's sigma is sqrt(2) Avt / sqrt(W L) with the kit's Pelgrom coefficient |
+| Noise | sqrt(4 k T gamma / (gm1 t) + 2 k T / (CL A^2)), with gamma = 1, gm1 at half the supply and t the integration time |
+| Energy | One decision of warm-up and two of alternating sign at 1.2 V, with the corner's process and temperature. The supply energy is the charge drawn from vdd over the two decisions times vdd, halved. The clock energy is the gate capacitance on clk times vdd squared |
+| Clock-stopped current | As the leakage bench takes it, the clock low for 5 us from the reset state and then high for 5 us after one decision of 10 mV, each current being the charge drawn over the last 500 ns of its state |
+
+\|Vthp\| is the threshold of M5 at half the supply. Where M5 already carries the criterion's current at zero gate drive (pfet_01v8_lvt at L = 0.35 um at ff and 125 C), the conventional latch's integration is read after a fall of 50 mV instead.
+
+### Closed-form estimate
+
+The delay model of section 2.6 of An 8-bit successive-approximation register analog-to-digital converter operating at 125 kS/s with enhanced comparator in 180 nm CMOS technology is kept as `searchsizer::models::conventional`, the hand check of the conventional latch. It takes the integration time t0 from the charge of x, y, the tail and the outputs moved by the stack's current, the initial imbalance dV0 = 2 \|Vthp\| gm1 dVin / Itail, and the regeneration tlatch = (CL / gm,L) ln(vdd / (2 dV0)) with gm,L = gm3 + gm5 at the crossing point vdd - \|Vthp\|. Each equation is written as a procedure on SI numbers, and the tests check its units by giving every argument in a second set of units (ns, uA, mV, mm) and comparing the scaled result. Equation 18 of the same section, which has \|Vthp\| in the numerator of a time, fails that check and is not used.
+
+## Search
+
+`tclsh sizer/searchsizer.tcl size -topology TOPOLOGY -start FILE` (`make size-conventional`, `make size-dualfoot`) searches from a hand-written start under `sizes/start/` and writes the result to `sizes/TOPOLOGY.tcl`. Each round evaluates every neighbour of the present sizes at the nine corners and moves to the best one, until no neighbour is better or the budget of candidates (400 by default) is spent. A candidate is evaluated by a worker process for each corner, `tclsh sizer/searchsizer.tcl evaluate`, at most `nproc` at once, and a candidate met twice is not evaluated again.
+
+| Move | Devices |
+|---|---|
+| 1.5 times wider or narrower | each group sized together: Mtail, M1 and M2, M3 and M4, M5 and M6, M7 and M8, M13 and M14, Mdn1 and Mdp1, Mdn2 and Mdp2, Mrx and Mry |
+| One tabulated length longer or shorter | the same groups |
+| nfet_01v8 in place of nfet_01v8_lvt, and back | Mtail, and M13 and M14 |
+| Two p devices in series, or one | every p device (`series_p`) |
+| Clocked reset of x and y, or none | Mrx and Mry, at 1 um and 0.35 um when first taken (`reset_xy`) |
+
+A width is split into the fewest fingers of at most 5 um, with an even count for Mtail, M1 and M2, and each finger is put on the 5 nm grid. A finger under 0.42 um or a device over 120 um is not a neighbour.
+
+Candidates are ordered by the number of binding rows unmet at their worst corner, then by the shortfall, then by the energy at its worst corner, then by the total gate area. The shortfall adds the excess of each binding row over its limit at every corner, as a fraction of the limit. A delay that does not resolve counts with its late delay, or as 20 ns when it does not decide at all, and an offset or noise that the model cannot give adds 10. Because the count of unmet rows comes first, a row once met is never traded for a row that is out of reach. The systematic offset row has no model, because the lumped latch is symmetric, and the stretch rows are not searched.
+
+The search prints each round's move and figures, and at its end each binding row with its worst corner. A row that is not met is printed with the figure and corner of the chosen sizes and with the best figure that any candidate reached.
 
 ## Known limits
 
-- The on-state tables are per um of a 2 um finger. Narrow and wide fingers are scaled from it, which the off-current table shows can be wrong by tens of percent at the hot fast corners.
-- The models see no wiring. The extracted layout adds 27 fF of wiring capacitance over all nets (`signoff run signoff/comparator.toml`, commit 47264c7).
-- The current with the clock low counts only the tail device. The leakage bench also sees the drain junctions at the supply. The measured current is 2.4 nA at most, at sf_1v4_125 (`signoff run signoff/comparator.toml`, commit 47264c7).
-- The regeneration uses the transconductance at the crossing point, where the p devices are at their threshold and the n devices of the latch are near triode, so it takes no account of how the loop gain grows as the outputs part.
-- The steady model starts each reset from 0 V on x, y and the tail and has no memory of the previous decision. The delay bench repeats one input sign, which moves the measured steady delay by a few tens of ps (Hand sizing of comparator_conventional, Finger forms and the steady delay).
+- The on-state tables are per um of a 2 um finger. Narrow and wide fingers are scaled from it, and only the off current is corrected for the finger width.
+- Every node capacitance is taken once, at half the supply on every terminal, although junction and gate capacitances change with the bias as the outputs fall.
+- Coupling enters from the other node's slope in the previous step, and the gate-source capacitance of the latch devices is counted to ground only.
+- The wiring is 3 fF on every node, from the extraction of the first layout (27 fF over its nine nets, `signoff run signoff/comparator.toml`, commit 47264c7). A different floorplan will differ.
+- The offset refers the latch p pair's mismatch through the same integration gain as the n pair's, although the p pair acts only once the outputs have parted.
+- The model and the benches disagree most at the cold 1.0 V corners, where every device of the latch is below threshold. The figures are in the Sizing study.
 
 ## Worst corner
 
