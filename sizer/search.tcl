@@ -208,8 +208,9 @@ proc ::searchsizer::search::resize {sizes name w} {
 
 # The neighbours of a candidate, as a list of {description sizes}: each group
 # wider and narrower, longer and shorter along the tabulated lengths, the
-# other model where the tables have it, and each option taken or left.
-proc ::searchsizer::search::moves {sizes lengths} {
+# other model where the tables have it, and each option taken or left. A
+# reach of 2 takes two steps of width and length at once.
+proc ::searchsizer::search::moves {sizes lengths {reach 1}} {
     variable groups
     variable width_step
     variable reset_size
@@ -219,7 +220,8 @@ proc ::searchsizer::search::moves {sizes lengths} {
         if {![dict exists $devices [lindex $members 0]]} continue
 
         # width
-        foreach factor [list $width_step [expr {1.0 / $width_step}]] word {wider narrower} {
+        set step [expr {$width_step ** $reach}]
+        foreach factor [list $step [expr {1.0 / $step}]] word {wider narrower} {
             set next $sizes
             foreach name $members {
                 if {$next eq ""} break
@@ -237,7 +239,7 @@ proc ::searchsizer::search::moves {sizes lengths} {
                 set model [dict get $devices $name model]
                 set available [dict get $lengths $model]
                 set index [lsearch -real $available [dict get $devices $name l]]
-                set index [expr {$index + $direction}]
+                set index [expr {$index + $direction * $reach}]
                 if {$index < 0 || $index >= [llength $available]} {
                     set next ""
                     break
@@ -291,8 +293,9 @@ proc ::searchsizer::search::moves {sizes lengths} {
 
 # Searches from a start by steps to the best neighbour. Each round scores
 # every neighbour of the incumbent at every corner and moves to the best of
-# them if it beats the incumbent. The search stops when no neighbour does, or
-# after budget candidates. evaluate is a command prefix called with a list of
+# them if it beats the incumbent. When none does, the neighbours two steps
+# away are tried once, and the search stops when none of those does either,
+# or after budget candidates. evaluate is a command prefix called with a list of
 # sizes and a list of corners, which returns a list of dicts of corner and
 # figures. A candidate met again is not evaluated again.
 proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts}} {
@@ -307,10 +310,11 @@ proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts
     set reached [reach [dict create] $best]
     {*}$report "search: start, [summary $best]"
     set round 0
+    set reach 1
     while {$count < $budget} {
         incr round
         set neighbours {}
-        foreach pair [moves $incumbent $lengths] {
+        foreach pair [moves $incumbent $lengths $reach] {
             if {![dict exists $seen [lindex $pair 1]]} {
                 lappend neighbours $pair
             }
@@ -335,10 +339,19 @@ proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts
                 set improved 1
             }
         }
+        if {!$improved && $reach == 1} {
+            {*}$report "search: round $round ($count candidates), no neighbour is better, trying steps twice as long"
+            set reach 2
+            continue
+        }
         if {!$improved} {
             {*}$report "search: round $round, no neighbour is better, stopping after $count candidates"
             break
         }
+        if {$reach > 1} {
+            set move "$move, two steps"
+        }
+        set reach 1
         lappend history [list $move $best]
         {*}$report "search: round $round ($count candidates), $move, [summary $best]"
     }

@@ -92,6 +92,13 @@ test search-1.2 {a row just past its limit (1.4793 ns against 1.479) at the wide
     set searchsizer::search::width_most $saved
 } -result {20.28 {{size: delay_1mv not met, 1.479 at slow, which binds} {size: offset_sigma met, worst 2 at slow} {size: noise_rms met, worst 0.5 at slow} {size: energy_1v2 met, worst 101.4 at slow} {size: idd_stopped met, worst 0.1 at slow}}}
 
+test search-1.5 {when no neighbour is better the search tries two steps at once before it stops} -body {
+    set ::search_lines {}
+    searchsizer::search::run $fixture_spec $start [list fixture $table $start] $lengths 400 [list lappend ::search_lines]
+    list [llength [lsearch -all $::search_lines "*trying steps twice as long"]] \
+        [string match "*stopping after*" [lindex $::search_lines end]]
+} -result {1 1}
+
 test search-1.3 {the search stops at its budget of candidates} -body {
     set result [searchsizer::search::run $fixture_spec $start [list fixture $table $start] $lengths 20 quiet]
     expr {[dict get $result candidates] <= 20 && [dict get $result sizes devices M1 w] < 20.28}

@@ -9,8 +9,8 @@ proc case {name} {
     return [file join [testhelpers::root] tests cases $name]
 }
 
-proc committed_sizes {} {
-    return [file join [testhelpers::root] sizes conventional.tcl]
+proc hand_sizes {} {
+    return [file join [testhelpers::root] sizes start conventional.tcl]
 }
 
 # A folder of its own under build/tests for each test, emptied first.
@@ -251,7 +251,7 @@ proc xschem_netlist {schematic directory} {
 
 # sizes writer
 test write-1.1 {the committed conventional sizes come back the same after writing} -body {
-    set sizes [searchsizer::sizes::load [committed_sizes]]
+    set sizes [searchsizer::sizes::load [hand_sizes]]
     expr {[sorted_sizes [round_trip $sizes [scratch 1.1]]] eq [sorted_sizes $sizes]}
 } -result 1
 
@@ -266,7 +266,7 @@ test write-1.3 {dual-foot sizes with both options come back the same after writi
 } -result 1
 
 test write-1.4 {a computed width of 10/3 um reads back as exactly the same double} -body {
-    set sizes [searchsizer::sizes::load [committed_sizes]]
+    set sizes [searchsizer::sizes::load [hand_sizes]]
     set w [expr {10.0 / 3}]
     dict set sizes devices Mtail w $w
     expr {[dict get [round_trip $sizes [scratch 1.4]] devices Mtail w] == $w}
@@ -317,7 +317,7 @@ test write-1.8 {the sizes writer names a missing M14 and leaves the file it was 
 test write-1.9 {the sizes writer stops on a width that is not a number and writes nothing} -body {
     set directory [scratch 1.9]
     set path [file join $directory sizes.tcl]
-    set sizes [searchsizer::sizes::load [committed_sizes]]
+    set sizes [searchsizer::sizes::load [hand_sizes]]
     dict set sizes devices M1 w 16.0u
     list [catch {searchsizer::write::sizes $sizes $path write.test} message] \
         [string match "write: sizes: $path: device M1 has w '16.0u', not a positive number" $message] \
@@ -326,7 +326,7 @@ test write-1.9 {the sizes writer stops on a width that is not a number and write
 
 test write-1.10 {the sizes writer stops on an unknown option and writes nothing} -body {
     set directory [scratch 1.10]
-    set sizes [searchsizer::sizes::load [committed_sizes]]
+    set sizes [searchsizer::sizes::load [hand_sizes]]
     dict set sizes options cascode 1
     list [catch {searchsizer::write::sizes $sizes [file join $directory sizes.tcl] write.test} message] \
         $message [glob -nocomplain -directory $directory *]
@@ -334,7 +334,7 @@ test write-1.10 {the sizes writer stops on an unknown option and writes nothing}
 
 test write-1.11 {the sizes writer stops on a device the topology does not have and writes nothing} -body {
     set directory [scratch 1.11]
-    set sizes [searchsizer::sizes::load [committed_sizes]]
+    set sizes [searchsizer::sizes::load [hand_sizes]]
     dict set sizes devices M13 [dict get $sizes devices M3]
     list [catch {searchsizer::write::sizes $sizes [file join $directory sizes.tcl] write.test} message] \
         $message [glob -nocomplain -directory $directory *]
@@ -348,8 +348,8 @@ proc tool_netlist {sizes_path name} {
 }
 
 test write-2.1 {the tool netlist of the committed sizes has their models, lengths, widths and fingers} -body {
-    set netlist [tool_netlist [committed_sizes] 2.1]
-    totals_mismatches [searchsizer::sizes::load [committed_sizes]] [device_totals [dict get $netlist instances]]
+    set netlist [tool_netlist [hand_sizes] 2.1]
+    totals_mismatches [searchsizer::sizes::load [hand_sizes]] [device_totals [dict get $netlist instances]]
 } -result {}
 
 test write-2.2 {the tool netlist of the dual-foot sizes with both options has them for each device and its series partner} -body {
@@ -390,7 +390,7 @@ proc schematic_totals {sizes_path name} {
 }
 
 test write-3.1 {the schematic of the committed sizes has their models, lengths, widths and fingers} -body {
-    totals_mismatches [searchsizer::sizes::load [committed_sizes]] [schematic_totals [committed_sizes] 3.1]
+    totals_mismatches [searchsizer::sizes::load [hand_sizes]] [schematic_totals [hand_sizes] 3.1]
 } -result {}
 
 test write-3.2 {the schematic of the dual-foot sizes with both options has them for each device and its series partner} -body {
@@ -427,7 +427,7 @@ test write-4.1 {xschem netlists the dual-foot schematic with both options into t
 } -result {}
 
 test write-4.2 {xschem netlists the committed conventional schematic into the tool netlist's devices, nodes and values} -body {
-    xschem_differences [committed_sizes] 4.2
+    xschem_differences [hand_sizes] 4.2
 } -result {}
 
 # netlist verb
@@ -465,7 +465,7 @@ test write-6.1 {the netlist parser of these tests stops on a line it does not kn
 } -returnCodes error -match glob -result {*line not understood: R1 x y 1k}
 
 test write-6.2 {the netlist comparison reports a changed width and an instance missing on either side} -body {
-    set netlist [tool_netlist [committed_sizes] 6.2]
+    set netlist [tool_netlist [hand_sizes] 6.2]
     set changed $netlist
     dict set changed instances M3 parameters W 2.5
     set fewer $netlist
@@ -475,7 +475,7 @@ test write-6.2 {the netlist comparison reports a changed width and an instance m
 } -result {{{M3 W=2.5, not 2.0}} {{M3 W=2.0, not 2.5}} {{M4 is missing}} {{M4 is extra}}}
 
 test write-6.3 {the netlist comparison keeps an m that differs from mult} -body {
-    set netlist [tool_netlist [committed_sizes] 6.3]
+    set netlist [tool_netlist [hand_sizes] 6.3]
     set changed $netlist
     dict set changed instances M3 parameters m 2
     netlist_differences $netlist $changed
