@@ -34,7 +34,7 @@ First review
      - The first variant's static tail current and latch offset break energy, offset and noise
      - high
      - The variant is the conventional stack with delayed feet on x and y
-     - not built: ``unbuilt:cell:comparator_dualfoot``
+     - ``comparator_dualfoot`` is sized by the search and written as a schematic and a netlist by the tool (``sizes/dualfoot.tcl``, ``cells/comparator_dualfoot.sch``). Its schematic meets the energy row (258.8 fJ of supply energy at ff_1v4_125) and the clock-stopped current row (0.886 uA with the clock high at fs_1v4_125) at the nine corners, and is predicted to miss the offset sigma row (35.8 mV at fs_1v0_m40) and the noise row (1.33 mV at fs_1v0_m40), whose benches are not built (``comparator:spec:offset_sigma*``, ``comparator:spec:noise_rms*``). Figures from ``make study-extracted`` at commit 5c689f6, in the Sizing study
    * - 5
      - Operating-point capacitances are near zero, and x, y and the tail were left out
      - high
@@ -44,7 +44,7 @@ First review
      - No size of the conventional latch meets both the ss_1v0_125 delay and the hot 1.2 V energy
      - high
      - None in the plan, the conventional latch is the reference topology
-     - Measured at every corner by ``signoff run``. The hand-sized block meets the energy row after extraction (208 fJ at ff_1v4_125) but misses the delay row at ss_1v0_125 (``comparator:spec:delay_1mv*``). The sizing study is not built: ``unbuilt:cell:comparator_conventional``
+     - Measured at every corner by ``signoff run``. The searched conventional latch meets the energy row after extraction (227.8 fJ of supply energy at ff_1v4_125, 270.7 fJ predicted with the clock) and the steady delay at ss_1v0_125 (1.40 ns), but takes 4.15 ns at ss_1v0_125 after a stopped clock (``signoff run signoff/comparator.toml`` at commit 5c689f6). The delay row stays in ``comparator:spec:delay_1mv*``, and the Sizing study and the three attempts at the delay row give the analysis
    * - 7
      - An undecided cycle prints no delay, so an out-of-reach row has no value
      - medium
@@ -59,7 +59,7 @@ First review
      - The variant's delay model used the wrong current, added the feet in parallel and copied a unit error
      - medium
      - Model rewritten with degenerated gm and a unit check in every model test
-     - The unit check by rescaling covers every equation of the conventional latch's models and rejects equation 18 as printed (tests models-1.1 and models-1.2). The variant's model is not built: ``unbuilt:tool:sizing_core``
+     - The unit check by rescaling covers every equation of the conventional latch's models and rejects equation 18 as printed (tests models-1.1 and models-1.2). Both topologies are now predicted by one lumped transient of the drawn devices, so the variant's feet enter as devices in series with the latch n devices and need no equation of their own. Its steady delay, its delay after a stop and its foot delay at tt are compared with a hand calculation (tests models-3.1 to models-3.3)
    * - 10
      - The model's Vth readout for the p device does not track turn-on and goes negative at ff_1v4_125
      - medium
@@ -84,7 +84,7 @@ First review
      - The variant decided with the wrong sign at ss_1v0_125
      - medium
      - Every delay run checks the sign, for inputs of both signs
-     - ``benches/delay.sp`` at every corner; test benches-1.3 (a stand-in that decides with the wrong sign)
+     - ``benches/delay.sp`` at every corner; test benches-1.3 (a stand-in that decides with the wrong sign). At ss_1v0_125 its steady decision does not resolve, because its outputs are not reset within the low phase, and after the stop it resolves both signs in 3.18 ns (Sizing study)
 
 Second review
 -------------
@@ -102,11 +102,11 @@ The three cases were found by reading the plan. Each was checked with the shorte
    * - 1
      - The allowed p devices leak more than the 1 uA row permits with the clock stopped high
      - fixed for the conventional latch
-     - ``make p-leakage`` gave 1.28 uA per um of off current at L = 0.35 um at fs, 1.4 V, 125 C, and 0.35 uA and 0.12 uA per um at 0.5 um and 0.7 um. The hand-sized block uses L = 0.5 um for M5 and M6 and 0.7 um for M7 and M8, and the leakage bench measured 0.526 uA with the clock high at fs_1v4_125 after extraction, the highest of the nine corners, so the row is met and has left the pending list (``signoff run signoff/comparator.toml`` at commit cc521f1). The models now predict the current with the clock high from an off-current table against finger width (test models-2.4 against a direct run). The search and the variant's Mdp1 belong to ``unbuilt:tool:sizing_core`` and ``unbuilt:cell:comparator_dualfoot``, and the search must hold idd_stopped as a binding row
+     - ``make p-leakage`` gave 1.28 uA per um of off current at L = 0.35 um at fs, 1.4 V, 125 C, and 0.35 uA and 0.12 uA per um at 0.5 um and 0.7 um. The hand-sized block uses L = 0.5 um for M5 and M6 and 0.7 um for M7 and M8, and the leakage bench measured 0.526 uA with the clock high at fs_1v4_125 after extraction, the highest of the nine corners, so the row is met and has left the pending list (``signoff run signoff/comparator.toml`` at commit cc521f1). The models now predict the current with the clock high from an off-current table against finger width (test models-2.4 against a direct run). The search holds idd_stopped as a binding row. The searched conventional latch keeps these lengths and measures 0.526 uA after extraction, and the searched variant, whose delay chain's p devices are at L = 0.5 um, measures 0.886 uA on its schematic, both with the clock high at fs_1v4_125 (``signoff run`` and ``make study-extracted`` at commit 5c689f6)
    * - 2
      - The first decision after the clock was stopped low is slower and was never judged
      - still open, listed
-     - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. After extraction it adds 0.83 ns at tt (1.72 ns against 0.89 ns) and 2.5 ns at ss_1v0_125, and the first decision misses the 1.5 ns row at tt (Hand sizing of comparator_conventional, Simulated figures). The row stays in ``comparator:spec:delay_1mv*`` with its figure. Clocked p devices that reset x and y would change the topology table and add off p devices with the clock high, so they are left to the sizing study
+     - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. For the searched conventional latch after extraction it adds 0.27 ns at tt (1.83 ns against 1.56 ns) and 2.75 ns at ss_1v0_125, and the first decision misses the 1.5 ns row at both (``signoff run`` at commit 5c689f6). The row stays in ``comparator:spec:delay_1mv*`` with its figure. The clocked reset of x and y is a move of the search for both topologies, and neither search took it. Taken by hand in the third attempt at the delay row, it makes the first decision after the stop as fast as the steady one at tt (1.71 ns against 1.70 ns), but with L = 0.35 um p devices and a ten times wider latch that circuit misses the energy and clock-stopped current rows
    * - 3
      - The trnoise sources of the noise bench are sized from a static state in which the variant's input pair does not integrate
      - not built yet

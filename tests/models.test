@@ -263,4 +263,12 @@ test models-3.6 {the conventional latch's steady delay at tt from the transient 
     close_to [dict get $transient delay_steady_ns] [dict get $closed delay_steady_ns] 0.5
 } -result 1
 
+# The searched variant's schematic leaves outn at 0.38 V and x at 0.34 V before
+# the judged edge at ss_1v0_125 (Sizing study), so no steady decision is made.
+test models-4.1 {the searched variant whose outputs are not reset at ss_1v0_125 makes no steady decision there, as its schematic} -body {
+    set searched [searchsizer::sizes::load [file join $root tests cases sizes_dualfoot_searched.tcl]]
+    set result [searchsizer::models::latch $root {process ss vdd 1.0 temp 125} $searched]
+    dict get $result delay_steady_ns
+} -result unresolved
+
 cleanupTests

@@ -63,7 +63,7 @@ The delay model of section 2.6 of An 8-bit successive-approximation register ana
 
 ## Search
 
-`tclsh sizer/searchsizer.tcl size -topology TOPOLOGY -start FILE` (`make size-conventional`, `make size-dualfoot`) searches from a hand-written start under `sizes/start/` and writes the result to `sizes/TOPOLOGY.tcl`. Each round evaluates every neighbour of the present sizes at the nine corners and moves to the best one, until no neighbour is better or the budget of candidates (400 by default) is spent. A candidate is evaluated by a worker process for each corner, `tclsh sizer/searchsizer.tcl evaluate`, at most `nproc` at once, and a candidate met twice is not evaluated again.
+`tclsh sizer/searchsizer.tcl size -topology TOPOLOGY -start FILE` (`make size-conventional`, `make size-dualfoot`) searches from a hand-written start under `sizes/start/` and writes the result to `sizes/TOPOLOGY.tcl`. Each round evaluates every neighbour of the present sizes at the nine corners and moves to the best one. When no neighbour is better, the neighbours two steps away (2.25 times wider or narrower, two tabulated lengths longer or shorter) are tried, the search goes on from the best of them if it is better, and it stops when none of those is better either, or when the budget of candidates (400 by default) is spent. A candidate is evaluated by a worker process for each corner, `tclsh sizer/searchsizer.tcl evaluate`, at most `nproc` at once, and a candidate met twice is not evaluated again.
 
 | Move | Devices |
 |---|---|
@@ -73,7 +73,7 @@ The delay model of section 2.6 of An 8-bit successive-approximation register ana
 | Two p devices in series, or one | every p device (`series_p`) |
 | Clocked reset of x and y, or none | Mrx and Mry, at 1 um and 0.35 um when first taken (`reset_xy`) |
 
-A width is split into the fewest fingers of at most 5 um, with an even count for Mtail, M1 and M2, and each finger is put on the 5 nm grid. A finger under 0.42 um or a device over 120 um is not a neighbour.
+A width is split into the fewest fingers of at most 5 um, with an even count for Mtail, M1 and M2, and each finger is rounded to a whole number of 10 nm. The kit's generator draws each half of a finger on the 5 nm grid, rounding up, so a finger of an odd number of 5 nm would be drawn 5 nm wider than its size, which LVS refuses on a finger under about 0.5 um. A finger under 0.42 um or a device over 120 um is not a neighbour.
 
 Candidates are ordered by the number of binding rows unmet at their worst corner, then by the shortfall, then by the energy at its worst corner, then by the total gate area. The shortfall adds the excess of each binding row over its limit at every corner, as a fraction of the limit. A delay that does not resolve counts with its late delay, or as 20 ns when it does not decide at all, and an offset or noise that the model cannot give adds 10. Because the count of unmet rows comes first, a row once met is never traded for a row that is out of reach. The systematic offset row has no model, because the lumped latch is symmetric, and the stretch rows are not searched.
 
@@ -86,6 +86,7 @@ The search prints each round's move and figures, and at its end each binding row
 - Coupling enters from the other node's slope in the previous step, and the gate-source capacitance of the latch devices is counted to ground only.
 - The wiring is 3 fF on every node, from the extraction of the first layout (27 fF over its nine nets, `signoff run signoff/comparator.toml`, commit 47264c7). A different floorplan will differ.
 - The offset refers the latch p pair's mismatch through the same integration gain as the n pair's, although the p pair acts only once the outputs have parted.
+- The model finds the variant's outputs reset within the 5 ns low phase at the slow 1.0 V corners, where the schematic leaves them at 0.3 V to 0.4 V with 1 um reset devices, and so predicts steady decisions that the benches do not see (1.24 ns at ss_1v0_125 in the Sizing study). The cause has not been traced. The capacitances taken at half the supply are one suspect, because the outputs stay below 0.4 V during this reset.
 - The model and the benches disagree most at the cold 1.0 V corners, where every device of the latch is below threshold. The figures are in the Sizing study.
 
 ## Worst corner
