@@ -106,7 +106,7 @@ The three cases were found by reading the plan. Each was checked with the shorte
    * - 2
      - The first decision after the clock was stopped low is slower and was never judged
      - still open, listed
-     - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. For the searched conventional latch after extraction it adds 0.27 ns at tt (1.83 ns against 1.56 ns) and 2.75 ns at ss_1v0_125, and the first decision misses the 1.5 ns row at both (``signoff run`` at commit 5c689f6). The row stays in ``comparator:spec:delay_1mv*`` with its figure. The clocked reset of x and y is a move of the search for both topologies, and neither search took it. Taken by hand in the third attempt at the delay row, it makes the first decision after the stop as fast as the steady one at tt (1.71 ns against 1.70 ns), but with L = 0.35 um p devices and a ten times wider latch that circuit misses the energy and clock-stopped current rows
+     - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. For the searched conventional latch after extraction it adds 0.27 ns at tt (1.83 ns against 1.56 ns) and 2.75 ns at ss_1v0_125, and the first decision misses the 1.5 ns row at both (``signoff run`` at commit 5c689f6). The row stays in ``comparator:spec:delay_1mv*`` with its figure. The clocked reset of x and y is a move of the search for both topologies, and neither search took it. Taken in the hand-written sizes of the third attempt at the delay row, it makes the first decision after the stop as fast as the steady one at tt (1.71 ns against 1.70 ns), but with L = 0.35 um p devices and a ten times wider latch that circuit misses the energy and clock-stopped current rows
    * - 3
      - The trnoise sources of the noise bench are sized from a static state in which the variant's input pair does not integrate
      - not built yet

@@ -33,3 +33,9 @@ The benches that are not built yet (offset, noise, kickback), the 80 mismatch sa
 The sizing core adds the operating-point tables, which `make test` builds for the nine pairs of process and temperature that the corners need (27 ngspice runs, at most `nproc` at once), the tests of the tables, models and predictions, and the fault `worst_corner_swapped`, which runs `make test` on a copy of the project.
 
 `CI=true taskset -c 0,1 bash .ci/run` with HOME set to a new empty folder took 5 min 28 s on a fresh clone of commit 57f0a1e and exited 0, with `make test` at 173 passed and 0 failed. In that run `signoff` reported 20 s for the specification over nine corners and 111 s for the fault run. The table build and `make test` took the rest. The delay bench now steps the reset phase before each judged edge at 10 ps at most, and took 3.6 s at tt with `signoff sim signoff/comparator.toml delay --corner tt` at commit fa1d76f, within its 10 s budget.
+
+## After sizing both topologies
+
+The fault `tail_quarter_width` writes the netlist and the layout again in a copy of the project and runs the specification over nine corners on it, and `make test` has grown to 269 tests.
+
+`CI=true taskset -c 0,1 bash .ci/run` with HOME set to a new empty folder took 9 min 18 s on a fresh clone of commit 4a2e0a6 and exited 0, with `make test` at 268 passed, 0 failed and one listed miss (models-4.1). In that run `signoff` reported 35 s for the specification over nine corners and 212 s for the two fault runs. The table build, which ran two at once, and `make test` took most of the rest.
