@@ -52,6 +52,10 @@ if {[regexp {Test files exiting with errors:} $text] || [regexp {Error in } $tex
     puts "a test file stopped with an error"
     lappend failed {test file error}
 }
+if {$passed == 0 && [llength $failed] == 0 && [llength $missed] == 0} {
+    puts "no test ran"
+    lappend failed {no test ran}
+}
 puts "listed misses: [llength $missed] [join $missed {, }]"
 puts "$passed passed, [llength $failed] failed"
 exit [expr {[llength $failed] > 0}]

@@ -9,7 +9,7 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | Command | What it does |
 |---|---|
 | `make` | Writes the schematic from the sizes file, netlists it, draws the layout and runs `signoff run signoff/comparator.toml` |
-| `make test` | Runs the project's own tests (tcltest) and ends with a line `N passed, N failed` |
+| `make test` | Runs the project's own tests (tcltest) and ends with a line `N passed, N failed`. A failed test that is not listed in `tests/misses`, a test file that stops with an error, or a run in which no test ran fails it |
 
 Other targets: `make schematic` writes the xschem schematic from `sizes/conventional.tcl` (`TOPOLOGY=dualfoot` for the variant), `make netlist` netlists it into `build/netlist/`, `make views` writes the schematic and the tool's SPICE netlist of every sizes file into `cells/`, `make layout` draws the layout into `build/layout/`, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
 

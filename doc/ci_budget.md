@@ -36,6 +36,6 @@ The sizing core adds the operating-point tables, which `make test` builds for th
 
 ## After sizing both topologies
 
-The fault `tail_quarter_width` writes the netlist and the layout again in a copy of the project and runs the specification over nine corners on it, and `make test` has grown to 269 tests.
+The fault `tail_quarter_width` writes the netlist and the layout again in a copy of the project and runs the specification over nine corners on it.
 
 `CI=true taskset -c 0,1 bash .ci/run` with HOME set to a new empty folder took 9 min 18 s on a fresh clone of commit 4a2e0a6 and exited 0, with `make test` at 268 passed, 0 failed and one listed miss (models-4.1). In that run `signoff` reported 35 s for the specification over nine corners and 212 s for the two fault runs. The table build, which ran two at once, and `make test` took most of the rest.
