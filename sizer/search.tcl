@@ -209,8 +209,8 @@ proc ::searchsizer::search::resize {sizes name w} {
 # The neighbours of a candidate, as a list of {description sizes}: each group
 # wider and narrower, longer and shorter along the tabulated lengths, the
 # other model where the tables have it, and each option taken or left. A
-# reach of 2 takes two steps of width and length at once.
-proc ::searchsizer::search::moves {sizes lengths {reach 1}} {
+# stride of 2 takes two steps of width and length at once.
+proc ::searchsizer::search::moves {sizes lengths {stride 1}} {
     variable groups
     variable width_step
     variable reset_size
@@ -220,7 +220,7 @@ proc ::searchsizer::search::moves {sizes lengths {reach 1}} {
         if {![dict exists $devices [lindex $members 0]]} continue
 
         # width
-        set step [expr {$width_step ** $reach}]
+        set step [expr {$width_step ** $stride}]
         foreach factor [list $step [expr {1.0 / $step}]] word {wider narrower} {
             set next $sizes
             foreach name $members {
@@ -239,7 +239,7 @@ proc ::searchsizer::search::moves {sizes lengths {reach 1}} {
                 set model [dict get $devices $name model]
                 set available [dict get $lengths $model]
                 set index [lsearch -real $available [dict get $devices $name l]]
-                set index [expr {$index + $direction * $reach}]
+                set index [expr {$index + $direction * $stride}]
                 if {$index < 0 || $index >= [llength $available]} {
                     set next ""
                     break
@@ -310,11 +310,11 @@ proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts
     set reached [reach [dict create] $best]
     {*}$report "search: start, [summary $best]"
     set round 0
-    set reach 1
+    set stride 1
     while {$count < $budget} {
         incr round
         set neighbours {}
-        foreach pair [moves $incumbent $lengths $reach] {
+        foreach pair [moves $incumbent $lengths $stride] {
             if {![dict exists $seen [lindex $pair 1]]} {
                 lappend neighbours $pair
             }
@@ -339,19 +339,19 @@ proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts
                 set improved 1
             }
         }
-        if {!$improved && $reach == 1} {
+        if {!$improved && $stride == 1} {
             {*}$report "search: round $round ($count candidates), no neighbour is better, trying steps twice as long"
-            set reach 2
+            set stride 2
             continue
         }
         if {!$improved} {
             {*}$report "search: round $round, no neighbour is better, stopping after $count candidates"
             break
         }
-        if {$reach > 1} {
+        if {$stride > 1} {
             set move "$move, two steps"
         }
-        set reach 1
+        set stride 1
         lappend history [list $move $best]
         {*}$report "search: round $round ($count candidates), $move, [summary $best]"
     }
