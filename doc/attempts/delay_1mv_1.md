@@ -31,7 +31,7 @@ The other three corners meet the row. The best figure at the binding corner, ss_
 
 ## Analysis
 
-At ss_1v0_m40 the input common mode of 0.5 V is below the threshold of the input pair (near 0.6 V), so the pair integrates in weak inversion. The delay deck that `signoff` wrote for this corner, cut to 31 ns and run with `ngspice -b` with `meas tran ... find v(node) at=T` lines added, shows x and y reset only to 0.32 V and both outputs falling at about 35 mV per ns after the third clock edge (from 1.01 V at 25.5 ns to 0.86 V at 30 ns). The latch p devices join only after the outputs have fallen by \|Vthp\|, about 0.65 V at this corner, which at that rate takes about 18 ns. Each output carries about 30 fF (the 20 fF load, the latch devices and wiring), so a fall of 0.65 V within 1.5 ns needs about 13 uA on each side. At the 0.03 to 0.06 uA per um that nfet_01v8_lvt carries at 0.5 V of gate drive at ss and -40 C, that is some 300 um of input pair on each side, whose own drain capacitance on x and y slows the integration again. No width of the conventional stack reaches the row at this corner, and the search found none.
+At ss_1v0_m40 the input common mode of 0.5 V is below the threshold of the input pair, so the pair integrates in weak inversion. The operating-point tables of commit 5c689f6 (`make tables-signoff`, read with `searchsizer::optable::vth` at 0.5 V across the device) give 0.53 V for nfet_01v8_lvt at L = 0.7 um and 0.60 V for pfet_01v8_lvt at L = 0.5 um at this corner. The delay deck that `signoff` wrote for this corner in that run, cut to 31 ns and run with `ngspice -b` with `meas tran ... find v(node) at=T` lines added, shows x and y reset only to 0.32 V and both outputs falling at about 35 mV per ns after the third clock edge (from 1.01 V at 25.5 ns to 0.86 V at 30 ns). The latch p devices join only after the outputs have fallen by \|Vthp\|, 0.60 V, which at that rate takes about 17 ns. Each output carries about 30 fF in the sizing model (the 20 fF load, the latch devices and 3 fF of wiring), so the measured fall is about 1 uA on each side, some 0.04 uA per um of the 24 um input device. A fall of 0.60 V within 1.5 ns needs about 12 uA on each side, which at that current density is some 300 um of input pair on each side, whose own drain capacitance on x and y slows the integration again. No width of the conventional stack reaches the row at this corner, and the search found none.
 
 At ss_1v0_125 the steady decision meets the row (1.40 ns) but the first decision after the stop takes 4.15 ns, because the stopped clock lets x and y charge up through M3 and M4 towards vdd - Vthn. The same kind of probe shows x and y at 0.73 V just before the clock edge after the stop, against 0.18 V and 0.32 V before the steady edge, and the outputs at 1.00 V against 0.88 V. The input pair must discharge x and y by the difference before the outputs fall. At tt the same effect makes 1.83 ns.
 
