@@ -84,6 +84,21 @@ compare: predict
 	tclsh sizer/searchsizer.tcl compare --predictions build/predict/$(TOPOLOGY).csv \
 		--run build/signoff/comparator/spec --name "$(RUN)" --out doc/model_agreement.md
 
+# The delay bench on the extracted block at the nine corners and six inputs,
+# tabulated in doc/delay_sweep.md. signoff sim exits 1 when a row misses its
+# limit, as the small inputs do, so exit 1 is let through here and the script
+# fails on any run whose log is missing or incomplete.
+DELAY_SWEEP_INPUTS := 0.5m,1m,2m,5m,10m,50m
+DELAY_SWEEP_SIM := signoff sim signoff/comparator.toml delay --at vin=$(DELAY_SWEEP_INPUTS) -j 2 --out build/delay_sweep
+DELAY_SWEEP_RUN ?= $(DELAY_SWEEP_SIM) at commit $(shell git describe --always --dirty)
+
+.PHONY: delay-sweep
+delay-sweep: netlist layout
+	rm -rf build/delay_sweep
+	$(DELAY_SWEEP_SIM) || test $$? -eq 1
+	tclsh benches/delay_sweep.tcl -run build/delay_sweep/spec -inputs $(DELAY_SWEEP_INPUTS) \
+		-cell $(STUDY_BENCH_CELL) -name "$(DELAY_SWEEP_RUN)" -out doc/delay_sweep.md
+
 # The sizing study: the predictions of each topology against its schematic
 # netlist simulated at the nine corners, gathered into doc/sizing_study.md.
 # Every run is taken anew, because the tables name the commit they are of.

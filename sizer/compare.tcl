@@ -18,10 +18,18 @@ namespace eval ::searchsizer::compare {
     variable compared {
         delay_steady_ns {name "steady delay" unit ns format %.3f}
         delay_stop_ns {name "delay after a stopped clock" unit ns format %.3f}
+        energy_fj {name "energy at 1.2 V" unit fJ format %.1f}
         energy_supply_fj {name "supply energy at 1.2 V" unit fJ format %.1f}
+        energy_clock_fj {name "clock energy at 1.2 V" unit fJ format %.1f}
         idd_low_ua {name "supply current with the clock stopped low" unit uA format %.3g}
         idd_high_ua {name "supply current with the clock stopped high" unit uA format %.3g}
     }
+
+    # compared figures that a predictions file may leave out at every corner
+    variable optional {energy_supply_fj energy_clock_fj}
+
+    # what the energy bench prints, every one of which its log must hold
+    variable energy_figures {energy_fj energy_supply_fj energy_clock_fj}
 
     # predicted figures without a bench to compare with yet
     variable unbenched {
@@ -214,6 +222,7 @@ proc ::searchsizer::compare::measured {run_folder corner} {
     variable delay_cases
     variable clock_states
     variable energy_vdd
+    variable energy_figures
 
     set path [file join $run_folder delay $corner run.log]
     set cases [read_log $path case $delay_cases {delay_ns resolved}]
@@ -243,8 +252,10 @@ proc ::searchsizer::compare::measured {run_folder corner} {
     }
 
     set path [file join $run_folder energy ${corner}_vdd_$energy_vdd run.log]
-    set energy [read_log $path "" [list ""] energy_fj]
-    dict set result energy_supply_fj [dict create value [dict get $energy "" energy_fj]]
+    set energy [read_log $path "" [list ""] $energy_figures]
+    foreach figure $energy_figures {
+        dict set result $figure [dict create value [dict get $energy "" $figure]]
+    }
 
     set path [file join $run_folder leakage $corner run.log]
     set currents [read_log $path "clock stopped" $clock_states idd_ua]
@@ -254,9 +265,32 @@ proc ::searchsizer::compare::measured {run_folder corner} {
     return $result
 }
 
+# The compared figures that the predictions give, in table order. An optional
+# figure is compared when it is given at every corner and left out when it is
+# given at none.
+proc ::searchsizer::compare::compared_figures {predictions_csv predicted corners} {
+    variable compared
+    variable optional
+
+    set figures {}
+    foreach figure [dict keys $compared] {
+        set missing {}
+        foreach corner $corners {
+            if {![dict exists $predicted $corner $figure]} {
+                lappend missing $corner
+            }
+        }
+        if {[llength $missing] == 0} {
+            lappend figures $figure
+        } elseif {$figure ni $optional || [llength $missing] < [llength $corners]} {
+            fail $predictions_csv "no $figure at corner [lindex $missing 0]"
+        }
+    }
+    return $figures
+}
+
 # Returns one dict per compared figure and corner, in table order.
 proc ::searchsizer::compare::rows {predictions_csv run_folder corners} {
-    variable compared
     variable typical_corner
     variable typical_bound
     variable other_bound
@@ -268,18 +302,14 @@ proc ::searchsizer::compare::rows {predictions_csv run_folder corners} {
         return -code error "compare: a corner is given twice in '$corners'"
     }
     set predicted [predictions $predictions_csv]
+    set figures [compared_figures $predictions_csv $predicted $corners]
     set measured [dict create]
     foreach corner $corners {
-        foreach figure [dict keys $compared] {
-            if {![dict exists $predicted $corner $figure]} {
-                fail $predictions_csv "no $figure at corner $corner"
-            }
-        }
         dict set measured $corner [measured $run_folder $corner]
     }
 
     set rows {}
-    foreach figure [dict keys $compared] {
+    foreach figure $figures {
         foreach corner $corners {
             set bound [expr {$corner eq $typical_corner ? $typical_bound : $other_bound}]
             set prediction [dict get $predicted $corner $figure]
@@ -460,7 +490,9 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
             described in Sizing core."
     }
 
+    set shown [lsort -unique [lmap row $rows {dict get $row figure}]]
     dict for {figure properties} $compared {
+        if {$figure ni $shown} continue
         set name [dict get $properties name]
         set format [dict get $properties format]
         lappend lines "" "$heading [sentence_case $name] ([dict get $properties unit])" ""
@@ -470,9 +502,12 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
                     for the two input signs, which are given in parentheses. A sign that did not resolve leaves\
                     the measured delay not resolved." ""
             }
-            energy_supply_fj {
-                lappend lines "The energy bench measures the charge drawn from the supply only, so the supply share\
-                    of the prediction is compared. Both are taken at 1.2 V with the corner's process and temperature." ""
+            energy_fj {
+                lappend lines "The energy bench prints the energy of one decision and its two shares, the charge\
+                    drawn from the supply and the charge that the clock input takes on its rising edge and while\
+                    high, each times the supply. The predicted total is compared with the measured total, and each\
+                    predicted share, where the predictions give it, with the measured share. All are taken at 1.2 V\
+                    with the corner's process and temperature." ""
             }
         }
         lappend lines "| Corner | Predicted | Measured | Error (%) | Agreement |" "|---|---|---|---|---|"

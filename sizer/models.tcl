@@ -240,13 +240,7 @@ proc ::searchsizer::models::node_capacitances {context sizes vdd start cross} {
     # tail: drain of Mtail and the sources of both input devices
     set tail [capacitance $context $sizes Mtail d $vdd $vt 0.0]
     set tail [expr {$tail + 2.0 * [capacitance $context $sizes M1 s [expr {$vcm - $vt}] [expr {$vx - $vt}] $vt]}]
-
-    # clocked gates, which the clock input drives, at half the clock swing
-    set clock [capacitance $context $sizes Mtail g $vcm $vt 0.0]
-    foreach name {M7 M8} {
-        set clock [expr {$clock + [capacitance $context $sizes $name g $vcm 0.0 0.0]}]
-    }
-    return [dict create output $output x $x tail $tail clock $clock]
+    return [dict create output $output x $x tail $tail]
 }
 
 # Time for both outputs to fall from the supply to vcross while each carries
@@ -392,10 +386,14 @@ proc ::searchsizer::models::conventional {root corner sizes {energy_vdd 1.2}} {
     } else {
         set energy_figures [supply_figures $context $sizes $energy_vdd]
     }
-    lassign [energy $context $sizes $energy_vdd $energy_figures] supply clock
+    set energy [energy $context $sizes $energy_vdd $energy_figures]
+    set supply [dict get $energy supply]
+    set clock [dict get $energy clock]
     dict set result energy_supply_fj [expr {$supply * 1e15}]
     dict set result energy_clock_fj [expr {$clock * 1e15}]
     dict set result energy_fj [expr {($supply + $clock) * 1e15}]
+    dict set result clock_gates_fc [expr {[dict get $energy gates] * 1e15}]
+    dict set result clock_wire_fc [expr {[dict get $energy wire] * 1e15}]
 
     # quantities behind the figures, for the study
     dict set result itail_ua [expr {[dict get $cross itail] * 1e6}]
@@ -405,7 +403,6 @@ proc ::searchsizer::models::conventional {root corner sizes {energy_vdd 1.2}} {
     dict set result cl_ff [expr {[dict get $nodes output] * 1e15}]
     dict set result cx_ff [expr {[dict get $nodes x] * 1e15}]
     dict set result ctail_ff [expr {[dict get $nodes tail] * 1e15}]
-    dict set result clock_ff [expr {[dict get $nodes clock] * 1e15}]
     if {[dict exists $steady t0]} {
         dict set result t0_ns [expr {[dict get $steady t0] * 1e9}]
         dict set result fall_ns [expr {([dict get $steady t0] - [dict get $steady precharge]) * 1e9}]
@@ -448,10 +445,12 @@ proc ::searchsizer::models::supply_figures {context sizes vdd} {
     return [dict create vthp $vthp cross $cross nodes $nodes steady $steady stopped $stopped]
 }
 
-# Supply and clock energy of one decision. The supply recharges the output that
-# fell, the dip of the other output, and x, y and the tail to their reset
-# levels, and feeds the p devices' off current on the low output for the rest
-# of the evaluation. The clock input charges the clocked gates.
+# Supply and clock energy of one decision, with the clock charge of the gates
+# and the wiring. The supply recharges the output that fell, the dip of the
+# other output, and x, y and the tail to their reset levels, and feeds the p
+# devices' off current on the low output for the rest of the evaluation. The
+# clock input swings the clocked gates while x, y, the tail and one output fall
+# from their reset levels to ground.
 proc ::searchsizer::models::energy {context sizes vdd figures} {
     variable half_period
     set nodes [dict get $figures nodes]
@@ -465,8 +464,15 @@ proc ::searchsizer::models::energy {context sizes vdd figures} {
     }
     set leak [expr {[off $context $sizes M5 $vdd] + [off $context $sizes M7 $vdd]}]
     set supply [expr {[charge_energy $charge $vdd] + [leakage_energy $leak $vdd [expr {$half_period - $delay}]]}]
-    set clock [charge_energy [expr {[dict get $nodes clock] * $vdd}] $vdd]
-    return [list $supply $clock]
+
+    set vx0 [dict get $steady vx0]
+    set start [dict create outp $vdd outn $vdd x $vx0 y $vx0 tail [dict get $steady vt0]]
+    set end [dict create outp $vdd outn 0.0 x 0.0 y 0.0 tail 0.0]
+    set clock [searchsizer::transient::clock_charge [dict get $context tables] $sizes $vdd $start $end]
+    set gates [dict get $clock gates]
+    set wire [dict get $clock wire]
+    return [dict create supply $supply clock [charge_energy [expr {$gates + $wire}] $vdd] \
+        gates $gates wire $wire]
 }
 
 # the lumped transient, for both topologies
@@ -617,25 +623,36 @@ proc ::searchsizer::models::integration_gain {circuit state edges sizes} {
 }
 
 # Supply and clock energy of one decision at vdd, over two decisions of
-# alternating sign after one of warm-up.
+# alternating sign after one of warm-up, with the clock charge of the gates and
+# the wiring. The levels at each rising edge come from a second run of the low
+# phase alone, because a cycle run split at the edge moves the supply charge
+# by up to 0.1%.
 proc ::searchsizer::models::transient_energy {tables sizes vdd} {
     variable input_step
     set circuit [searchsizer::transient::circuit $tables $sizes $vdd]
     set edges {{5e-9 1} {10e-9 0} {15e-9 1} {20e-9 0} {25e-9 1} {30e-9 0}}
     set state [searchsizer::transient::initial $circuit]
     set charge 0.0
+    set gates 0.0
+    set wire 0.0
     foreach cycle {0 1 2} {
         set vin [expr {$cycle % 2 ? -$input_step : $input_step}]
         set start [expr {$cycle * 10e-9}]
         set result [searchsizer::transient::run $circuit $state $edges $start [expr {$start + 10e-9}] $vin]
-        set state [dict get $result state]
         if {$cycle >= 1} {
             set charge [expr {$charge + [dict get $result supply]}]
+            set rise [searchsizer::transient::run $circuit $state $edges $start [expr {$start + 5e-9}] $vin]
+            set clock [searchsizer::transient::clock_charge $tables $sizes $vdd \
+                [dict get $rise state] [dict get $result state]]
+            set gates [expr {$gates + [dict get $clock gates]}]
+            set wire [expr {$wire + [dict get $clock wire]}]
         }
+        set state [dict get $result state]
     }
-    set supply [charge_energy [expr {$charge / 2.0}] $vdd]
-    set clock [charge_energy [expr {[dict get $circuit gates] * $vdd}] $vdd]
-    return [list $supply $clock]
+    set gates [expr {$gates / 2.0}]
+    set wire [expr {$wire / 2.0}]
+    return [dict create supply [charge_energy [expr {$charge / 2.0}] $vdd] \
+        clock [charge_energy [expr {$gates + $wire}] $vdd] gates $gates wire $wire]
 }
 
 # Every figure of either topology at one process and temperature from the
@@ -710,10 +727,14 @@ proc ::searchsizer::models::latch {root corner sizes {energy_vdd 1.2}} {
         dict set result noise_mv [expr {1e3 * [noise_sigma $kt $noise_gamma $gm1 $time $cl $gain]}]
     }
 
-    lassign [transient_energy $tables $sizes $energy_vdd] supply clock
+    set energy [transient_energy $tables $sizes $energy_vdd]
+    set supply [dict get $energy supply]
+    set clock [dict get $energy clock]
     dict set result energy_supply_fj [expr {$supply * 1e15}]
     dict set result energy_clock_fj [expr {$clock * 1e15}]
     dict set result energy_fj [expr {($supply + $clock) * 1e15}]
+    dict set result clock_gates_fc [expr {[dict get $energy gates] * 1e15}]
+    dict set result clock_wire_fc [expr {[dict get $energy wire] * 1e15}]
 
     dict set result gain $gain
     dict set result integration_ns [expr {$time eq "unresolved" ? "unresolved" : $time * 1e9}]

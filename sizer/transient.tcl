@@ -11,6 +11,12 @@ namespace eval ::searchsizer::transient {
     # over its nine nets).
     variable wire_capacitance 3e-15
 
+    # Wiring on clk per um of clocked gate width, from the extraction of the
+    # searched conventional latch in the last full signoff run
+    # (build/signoff/comparator/spec/delay/tt/cells.spice): 5.25 fF from clk to
+    # every other net over 18 um of gate in Mtail, M7 and M8.
+    variable clock_wire [expr {5.25e-15 / 18.0}]
+
     variable clock_edge 50e-12
     variable half_period 5e-9
 
@@ -103,7 +109,7 @@ proc ::searchsizer::transient::circuit {tables sizes vdd} {
         dict set capacitance $net $value
     }
     return [dict create nodes $nodes devices $devices capacitance $capacitance \
-        coupling $coupling vdd $vdd gates [clock_gates $tables $sizes $vdd]]
+        coupling $coupling vdd $vdd]
 }
 
 # The on-state tables are per um of a 2 um finger, but the kit's bins change
@@ -117,19 +123,96 @@ proc ::searchsizer::transient::off_scale {table planes l finger vds} {
     return [expr {[searchsizer::optable::off_current $table $l $finger $vds] / $table_value}]
 }
 
-# gate capacitance on clk, which the clock driver charges
-proc ::searchsizer::transient::clock_gates {tables sizes vdd} {
-    set half [expr {$vdd / 2.0}]
-    set total 0.0
+# Charge that the clock input delivers over one rising edge and the high phase
+# after it, from the node levels at the edge (start) and at the end of the
+# phase (end), as a dict of the gates' share, the wiring's and each clocked
+# instance's. A gate's charge depends only on its terminal voltages, so each
+# device is taken along a path on which one side moves at a time: its drain
+# and source move while it is off, coupled to the gate by their overlaps, and
+# the gate then swings at the on levels. Levels are magnitudes from the bulk,
+# as in the tables, and the p device is on at the start where the n device is
+# on at the end. The far side of the wiring is taken as static.
+proc ::searchsizer::transient::clock_charge {tables sizes vdd start end} {
+    variable clock_wire
+    set gates 0.0
+    set width 0.0
+    set devices [dict create]
     dict for {instance pins} [searchsizer::topology::instances [dict get $sizes topology] [dict get $sizes options]] {
         lassign $pins name kind drain gate source bulk
         if {$gate ne "clk"} continue
         set device [dict get $sizes devices $name]
         set table [dict get $tables [dict get $device model]]
-        set total [expr {$total + [searchsizer::optable::capacitance $table g \
-            [dict get $device l] [dict get $device w] 0.0 0.0 $half $half 0.0]}]
+        set l [dict get $device l]
+        set w [dict get $device w]
+        set width [expr {$width + $w}]
+
+        set states [expr {$kind eq "n" ? [list $end $start] : [list $start $end]}]
+        foreach state $states phase {on off} {
+            foreach terminal {d s} net [list $drain $source] {
+                set level [net_level $state $net $vdd]
+                set ${terminal}_$phase [expr {$kind eq "n" ? $level : $vdd - $level}]
+            }
+        }
+
+        # drain and source from their off levels to their on levels, gate off
+        set charge 0.0
+        foreach terminal {d s} {
+            set on [set ${terminal}_on]
+            set off [set ${terminal}_off]
+            set other [expr {$terminal eq "d" ? ($s_on + $s_off) / 2.0 : ($d_on + $d_off) / 2.0}]
+            set bias [expr {min(abs(($on + $off) / 2.0 - $other), $vdd)}]
+            set overlap [searchsizer::optable::capacitance $table $terminal $l $w 0.0 0.0 0.0 $bias 0.0]
+            set charge [expr {$charge - $overlap * ($on - $off)}]
+        }
+
+        # gate swing at the on levels
+        set vds [expr {min(abs($d_on - $s_on), $vdd)}]
+        set vsb [expr {max(min($d_on, $s_on), 0.0)}]
+        set charge [expr {$charge + [gate_swing $table $l $w $vdd $vds $vsb]}]
+        dict set devices $instance $charge
+        set gates [expr {$gates + $charge}]
     }
-    return $total
+    set wire [expr {$clock_wire * $width * $vdd}]
+    return [dict create gates $gates wire $wire devices $devices]
+}
+
+proc ::searchsizer::transient::net_level {state net vdd} {
+    switch -- $net {
+        vdd {return $vdd}
+        vss {return 0.0}
+    }
+    if {![dict exists $state $net]} {
+        return -code error "transient: no level of $net for the clock charge"
+    }
+    set level [dict get $state $net]
+    if {![string is double -strict $level]} {
+        return -code error "transient: level of $net is '$level', not a number"
+    }
+    return $level
+}
+
+# Gate charge of a swing from zero to vdd at a fixed vds and vsb, the integral
+# of the tabulated gate capacitance. The tables interpolate linearly between
+# their gate voltages, so a trapezoid over those points is exact.
+proc ::searchsizer::transient::gate_swing {table l w vdd vds vsb} {
+    set points [list 0.0]
+    foreach vgs $searchsizer::optable::cap_vgs {
+        if {$vgs > 0.0 && $vgs < $vdd} {
+            lappend points $vgs
+        }
+    }
+    lappend points $vdd
+    set charge 0.0
+    set previous {}
+    foreach vgs $points {
+        set capacitance [searchsizer::optable::capacitance $table g $l $w 0.0 0.0 $vgs $vds $vsb]
+        if {[llength $previous] > 0} {
+            lassign $previous last value
+            set charge [expr {$charge + ($value + $capacitance) / 2.0 * ($vgs - $last)}]
+        }
+        set previous [list $vgs $capacitance]
+    }
+    return $charge
 }
 
 # Current from drain to source of one device and its conductances to the

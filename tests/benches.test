@@ -29,11 +29,36 @@ test benches-1.4 {the first decision after the stopped clock is judged apart fro
 } -result {1 1 1 1}
 
 # energy bench
-test benches-2.1 {100 fF charged once a cycle at 1.2 V draws 144 fJ, within 10%} -body {
+test benches-2.1 {100 fF charged once a cycle at 1.2 V draws 144 fJ from the supply, within 10%, and nothing from the clock} -body {
     set figures [testhelpers::bench_figures energy charged_capacitor]
-    set energy [testhelpers::figure $figures energy_fj]
-    list [llength $energy] [testhelpers::within [lindex $energy 0] 144.0 0.10]
-} -result {1 1}
+    set supply [testhelpers::figure $figures energy_supply_fj]
+    set clock [testhelpers::figure $figures energy_clock_fj]
+    set total [testhelpers::figure $figures energy_fj]
+    list [llength $supply] [testhelpers::within [lindex $supply 0] 144.0 0.10] \
+        [expr {abs([lindex $clock 0]) < 0.5}] \
+        [expr {abs([lindex $total 0] - [lindex $supply 0] - [lindex $clock 0]) < 0.01}]
+} -result {1 1 1 1}
+
+test benches-2.2 {50 fF from clk to vss at 1.2 V takes 72 fJ from the clock, within 2%, and nothing from the supply} -body {
+    set figures [testhelpers::bench_figures energy clock_capacitor]
+    set supply [testhelpers::figure $figures energy_supply_fj]
+    set clock [testhelpers::figure $figures energy_clock_fj]
+    set total [testhelpers::figure $figures energy_fj]
+    list [llength $clock] [testhelpers::within [lindex $clock 0] 72.0 0.02] \
+        [expr {abs([lindex $supply 0]) < 0.5}] \
+        [expr {abs([lindex $total 0] - [lindex $supply 0] - [lindex $clock 0]) < 0.01}]
+} -result {1 1 1 1}
+
+# The clock input draws 60 fJ more through 120 kohm while the clock is high, so
+# a clock share taken on the falling edges would read 72 fJ, not 132 fJ.
+test benches-2.3 {144 fJ from the supply and 132 fJ from the clock print a total of 276 fJ, each within 2%} -body {
+    set figures [testhelpers::bench_figures energy supply_and_clock]
+    set supply [lindex [testhelpers::figure $figures energy_supply_fj] 0]
+    set clock [lindex [testhelpers::figure $figures energy_clock_fj] 0]
+    set total [lindex [testhelpers::figure $figures energy_fj] 0]
+    list [testhelpers::within $supply 144.0 0.02] [testhelpers::within $clock 132.0 0.02] \
+        [testhelpers::within $total 276.0 0.02] [expr {abs($total - $supply - $clock) < 0.01}]
+} -result {1 1 1 1}
 
 # leakage bench
 test benches-3.1 {resistor stand-in draws 1.0 uA with the clock low and 1.5 uA with it high, in that order} -body {

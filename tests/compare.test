@@ -68,15 +68,24 @@ test compare-1.2 {a prediction below the measured delay gives the hand-computed 
     list [lindex [table_row [compare_report predictions.csv] "Delay after a stopped clock (ns)" tt] 3] $expected
 } -result {-25.0 -25.0}
 
-test compare-1.3 {energy is compared with the supply share and shown with one decimal} -body {
-    table_row [compare_report predictions.csv] "Supply energy at 1.2 V (fJ)" ss_1v0_125
-} -result {ss_1v0_125 150.0 200.0 -25.0 within}
+test compare-1.3 {the predicted total energy is compared with the measured total and shown with one decimal} -body {
+    table_row [compare_report predictions.csv] "Energy at 1.2 V (fJ)" ss_1v0_125
+} -result {ss_1v0_125 165.0 212.0 -22.2 within}
 
 test compare-1.4 {currents are shown with three significant digits} -body {
     set report [compare_report predictions.csv]
     list [table_row $report "Supply current with the clock stopped low (uA)" ss_1v0_125] \
         [table_row $report "Supply current with the clock stopped high (uA)" tt]
 } -result {{ss_1v0_125 0.6 0.5 +20.0 within} {tt 0.5 0.4 +25.0 within}}
+
+test compare-1.5 {the predicted supply share is compared with the measured supply share} -body {
+    table_row [compare_report predictions.csv] "Supply energy at 1.2 V (fJ)" ss_1v0_125
+} -result {ss_1v0_125 150.0 200.0 -25.0 within}
+
+test compare-1.6 {the predicted clock share is compared with the measured clock share} -body {
+    set report [compare_report predictions.csv]
+    list [table_row $report "Clock energy at 1.2 V (fJ)" ss_1v0_125] [table_row $report "Clock energy at 1.2 V (fJ)" tt]
+} -result {{ss_1v0_125 15.0 12.0 +25.0 within} {tt 20.0 16.0 +25.0 within}}
 
 # bounds
 test compare-2.1 {an error just past 30% at tt is a miss} -body {
@@ -153,7 +162,7 @@ test compare-5.1 {the report opens with its heading and names the run and the bo
 
 test compare-5.2 {the report has one table per compared figure and ends with the misses} -body {
     regexp -all -inline -line {^## .*$} [compare_report predictions.csv]
-} -result {{## Steady delay (ns)} {## Delay after a stopped clock (ns)} {## Supply energy at 1.2 V (fJ)} {## Supply current with the clock stopped low (uA)} {## Supply current with the clock stopped high (uA)} {## Misses}}
+} -result {{## Steady delay (ns)} {## Delay after a stopped clock (ns)} {## Energy at 1.2 V (fJ)} {## Supply energy at 1.2 V (fJ)} {## Clock energy at 1.2 V (fJ)} {## Supply current with the clock stopped low (uA)} {## Supply current with the clock stopped high (uA)} {## Misses}}
 
 test compare-5.3 {corners are listed in the order given} -body {
     set report [compare_report predictions.csv {ss_1v0_m40 tt ss_1v0_125}]
@@ -209,6 +218,22 @@ test compare-6.8 {a leakage log without the clock stopped high is an error namin
     compare_report predictions.csv tt run_missing_state
 } -returnCodes error -match glob -result {compare: *run_missing_state/leakage/tt/run.log: no line 'clock stopped high'}
 
+test compare-6.9 {an energy log of the supply alone, without the two shares, is an error naming the file} -body {
+    compare_report predictions.csv tt run_old_energy
+} -returnCodes error -match glob -result {compare: *run_old_energy/energy/tt_vdd_1.2/run.log: no energy_supply_fj in the log}
+
+test compare-6.10 {an energy log without energy_clock_fj is an error naming the file} -body {
+    compare_report predictions.csv tt run_missing_clock
+} -returnCodes error -match glob -result {compare: *run_missing_clock/energy/tt_vdd_1.2/run.log: no energy_clock_fj in the log}
+
+test compare-6.11 {a garbled clock energy is an error naming the file} -body {
+    compare_report predictions.csv tt run_garbled_clock
+} -returnCodes error -match glob -result {compare: *run_garbled_clock/energy/tt_vdd_1.2/run.log: line 8: garbled figure 'energy_clock_fj = 1.6.000000000e+01'}
+
+test compare-6.12 {without the shares in the predictions, an energy log without energy_clock_fj is still an error} -body {
+    compare_report predictions_total_only.csv tt run_missing_clock
+} -returnCodes error -match glob -result {compare: *run_missing_clock/energy/tt_vdd_1.2/run.log: no energy_clock_fj in the log}
+
 # prediction faults
 test compare-7.1 {a CSV line with an unbalanced quote is an error} -body {
     compare_report predictions_unbalanced_quote.csv tt
@@ -258,6 +283,15 @@ test compare-7.12 {an empty corner list is an error} -body {
     compare_report predictions.csv {}
 } -returnCodes error -result {compare: no corners given}
 
+test compare-7.13 {predictions without the supply and clock shares compare the total only} -body {
+    set report [compare_report predictions_total_only.csv]
+    list [regexp -all -inline -line -nocase {^## .*energy.*$} $report] [table_row $report "Energy at 1.2 V (fJ)" tt]
+} -result {{{## Energy at 1.2 V (fJ)}} {tt 220.0 176.0 +25.0 within}}
+
+test compare-7.14 {a share given at some corners and not at others is an error} -body {
+    compare_report predictions_clock_partial.csv
+} -returnCodes error -match glob -result {compare: *predictions_clock_partial.csv: no energy_clock_fj at corner ss_1v0_125}
+
 # predicted figures without a bench
 test compare-8.1 {offset sigma and noise have tables of their own with the predictions and no bench yet} -body {
     set report [study_report predictions.csv -unbenched 1]
@@ -267,7 +301,7 @@ test compare-8.1 {offset sigma and noise have tables of their own with the predi
 
 test compare-8.2 {the tables without a bench come after the compared ones and before the misses} -body {
     regexp -all -inline -line {^## .*$} [study_report predictions.csv -unbenched 1]
-} -result {{## Steady delay (ns)} {## Delay after a stopped clock (ns)} {## Supply energy at 1.2 V (fJ)} {## Supply current with the clock stopped low (uA)} {## Supply current with the clock stopped high (uA)} {## Offset sigma (mV)} {## Input-referred noise (mV)} {## Misses}}
+} -result {{## Steady delay (ns)} {## Delay after a stopped clock (ns)} {## Energy at 1.2 V (fJ)} {## Supply energy at 1.2 V (fJ)} {## Clock energy at 1.2 V (fJ)} {## Supply current with the clock stopped low (uA)} {## Supply current with the clock stopped high (uA)} {## Offset sigma (mV)} {## Input-referred noise (mV)} {## Misses}}
 
 test compare-8.3 {the tables without a bench list the corners in the order given} -body {
     set report [searchsizer::compare::report [case predictions.csv] [case run] {ss_1v0_m40 tt ss_1v0_125} \
@@ -319,7 +353,7 @@ test compare-9.3 {a report at level 2 has its title at level 2, its tables at le
     set report [study_report predictions.csv -topology dualfoot -netlist schematic -unbenched 1 -level 2]
     list [regexp -all -inline -line {^#+ [^|]*$} $report] [string match {*This file*} $report] \
         [string match "*measured by $run_name.*" $report]
-} -result {{{## Dualfoot topology (comparator_dualfoot), measured on the schematic netlist} {### Steady delay (ns)} {### Delay after a stopped clock (ns)} {### Supply energy at 1.2 V (fJ)} {### Supply current with the clock stopped low (uA)} {### Supply current with the clock stopped high (uA)} {### Offset sigma (mV)} {### Input-referred noise (mV)} {### Misses}} 0 1}
+} -result {{{## Dualfoot topology (comparator_dualfoot), measured on the schematic netlist} {### Steady delay (ns)} {### Delay after a stopped clock (ns)} {### Energy at 1.2 V (fJ)} {### Supply energy at 1.2 V (fJ)} {### Clock energy at 1.2 V (fJ)} {### Supply current with the clock stopped low (uA)} {### Supply current with the clock stopped high (uA)} {### Offset sigma (mV)} {### Input-referred noise (mV)} {### Misses}} 0 1}
 
 test compare-9.4 {a netlist other than schematic or extracted is an error} -body {
     study_report predictions.csv -topology dualfoot -netlist layout

@@ -5,14 +5,15 @@ namespace eval ::testhelpers {
 }
 
 # Runs one bench on a stand-in at tt through signoff sim and returns its figures
-# as a dict of lists, in the order the bench printed them.
-proc ::testhelpers::bench_figures {bench standin} {
+# as a dict of lists, in the order the bench printed them. A deck's figures are
+# in run.log, those of a command in command.log.
+proc ::testhelpers::bench_figures {bench standin {log run.log}} {
     variable root
     set config [file join $root tests cases standin.toml]
     if {[catch {exec signoff sim $config $bench --corner tt --schematic -D standin=$standin 2>@1} output]} {
         return -code error "signoff sim $bench on $standin failed: $output"
     }
-    set log [file join $root build signoff standin-$standin.sim.$bench spec $bench tt run.log]
+    set log [file join $root build signoff standin-$standin.sim.$bench spec $bench tt $log]
     return [figures_from_log $log]
 }
 
@@ -26,7 +27,7 @@ proc ::testhelpers::figures_from_log {log} {
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 return -code error "$log: figure $name has value '$value'"
             }
             dict lappend figures $name [expr {double($value)}]

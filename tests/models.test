@@ -116,13 +116,13 @@ test models-2.2 {offset sigma at tt against a hand calculation from the hand siz
     close_to [dict get [predict tt 1.2 27] offset_sigma_mv] $hand 0.10
 } -result 1
 
-test models-2.3 {energy at tt is the charge of the outputs, x, y, the tail and the clocked gates, by hand from the model's nodes} -body {
+test models-2.3 {energy at tt is the charge of the outputs, x, y, the tail and the clock input, by hand from the model's nodes} -body {
     set f [predict tt 1.2 27]
     set vdd 1.2
     set supply [expr {(([dict get $f cl_ff] * ($vdd + [dict get $f vthp_v])) \
         + 2 * [dict get $f cx_ff] * [dict get $f vx_steady_v] \
         + [dict get $f ctail_ff] * [dict get $f vtail_steady_v]) * $vdd}]
-    set clock [expr {[dict get $f clock_ff] * $vdd * $vdd}]
+    set clock [expr {([dict get $f clock_gates_fc] + [dict get $f clock_wire_fc]) * $vdd}]
     list [close_to [dict get $f energy_supply_fj] $supply 0.01] [close_to [dict get $f energy_clock_fj] $clock 1e-6] \
         [close_to [dict get $f energy_fj] [expr {$supply + $clock}] 0.01] [close_to [dict get $f cl_ff] 31.08 0.10]
 } -result {1 1 1 1}
@@ -270,5 +270,129 @@ test models-4.1 {the searched variant whose outputs are not reset at ss_1v0_125 
     set result [searchsizer::models::latch $root {process ss vdd 1.0 temp 125} $searched]
     dict get $result delay_steady_ns
 } -result unresolved
+
+# the clock charge
+
+set searched_conventional [searchsizer::sizes::load [file join $root tests cases sizes_conventional_searched.tcl]]
+set searched_variant [searchsizer::sizes::load [file join $root sizes dualfoot.tcl]]
+set clock_start {outp 1.2 outn 1.2 x 0.5 y 0.5 tail 0.2 clkb 1.2}
+set clock_end {outp 1.2 outn 0.0 x 0.0 y 0.0 tail 0.0 clkb 0.0}
+
+proc clock_model {sizes start end} {
+    global root tt_corner
+    set tables [searchsizer::models::tables $root $tt_corner $sizes]
+    return [searchsizer::transient::clock_charge $tables $sizes 1.2 $start $end]
+}
+
+# A direct run of the clocked gates of a sizes file at tt and 1.2 V. Each
+# clocked instance is drawn finger by finger, as the layout draws it, on a clock
+# source of its own that rises at 1 ns, and every other net moves from its start
+# level to its end level after the edge. The charge of each clock source is
+# returned by instance, in lower case as ngspice names it. The run integrates
+# with gear, because the trapezoidal rule rings in the current of a source that
+# drives a capacitance.
+proc clock_run {name sizes start end} {
+    global root
+    set folder [file join $root build tests models clock_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set lines [list "* clock charge of the clocked gates of $name" \
+        ".lib \"[searchsizer::optable::library]\" tt" ".temp 27" ".options method=gear" "" \
+        "vsupply vdd 0 1.2" "vground vss 0 0"]
+    set nets {}
+    set instances {}
+    dict for {instance pins} [searchsizer::topology::instances [dict get $sizes topology] [dict get $sizes options]] {
+        lassign $pins device kind drain gate source bulk
+        if {$gate ne "clk"} continue
+        set instance [string tolower $instance]
+        lappend instances $instance
+        lappend lines "vclock_$instance clock_$instance 0 pwl(0 0 1n 0 1.05n 1.2)"
+        dict with sizes devices $device {}
+        set i 0
+        foreach finger [searchsizer::topology::finger_junctions $device $w $nf] {
+            lassign $finger ad as pd ps
+            lappend lines "x${instance}_[incr i] $drain clock_$instance $source $bulk sky130_fd_pr__$model\
+                w=[expr {double($w) / $nf}] l=$l nf=1 ad=$ad as=$as pd=$pd ps=$ps"
+        }
+        foreach net [list $drain $source] {
+            if {$net ni {vdd vss} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    foreach net $nets {
+        set from [dict get $start $net]
+        lappend lines "vlevel_$net $net 0 pwl(0 $from 1.1n $from 1.6n [dict get $end $net])"
+    }
+    lappend lines "" ".control" "set num_threads=1" "tran 1p 4.5n"
+    foreach instance $instances {
+        lappend lines "meas tran charge_$instance integ i(vclock_$instance) from=0.5n to=4.5n" \
+            "let clock_$instance = -charge_$instance" "print clock_$instance"
+    }
+    lappend lines ".endc" ".end"
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"
+    set figures [testhelpers::figures_from_log [file join $folder run.log]]
+    set result [dict create]
+    foreach instance $instances {
+        dict set result $instance [testhelpers::figure $figures clock_$instance]
+    }
+    return $result
+}
+
+# The model's and the run's charge of each instance and their totals, in fC.
+proc clock_pairs {model run} {
+    set pairs {}
+    set total_model 0.0
+    set total_run 0.0
+    dict for {instance charge} [dict get $model devices] {
+        set measured [dict get $run [string tolower $instance]]
+        lappend pairs $instance [expr {$charge * 1e15}] [expr {$measured * 1e15}]
+        set total_model [expr {$total_model + $charge * 1e15}]
+        set total_run [expr {$total_run + $measured * 1e15}]
+    }
+    return [list $pairs $total_model $total_run]
+}
+
+test models-5.1 {the clock charge of each clocked gate of the searched conventional latch at tt against a direct run of those gates} -body {
+    set model [clock_model $searched_conventional $clock_start $clock_end]
+    lassign [clock_pairs $model [clock_run conventional $searched_conventional $clock_start $clock_end]] pairs model_total run_total
+    set far {}
+    foreach {instance predicted measured} $pairs {
+        if {![close_to $predicted $measured 0.05]} {
+            lappend far [format "%s %.2f fC against %.2f fC" $instance $predicted $measured]
+        }
+    }
+    list $far [close_to $model_total $run_total 0.05] [expr {$run_total > 50.0 && $run_total < 60.0}]
+} -result {{} 1 1}
+
+test models-5.2 {the clock charge of the searched variant's clocked gates at tt, the chain's first inverter included, against a direct run} -body {
+    set model [clock_model $searched_variant $clock_start $clock_end]
+    lassign [clock_pairs $model [clock_run dualfoot $searched_variant $clock_start $clock_end]] pairs model_total run_total
+    list [lsort [dict keys [dict get $model devices]]] [close_to $model_total $run_total 0.05]
+} -result {{M7 M8 Mdn1 Mdp1 Mtail} 1}
+
+test models-5.3 {the clock wiring of the searched conventional latch is the extracted 5.25 fF on clk swung by the supply} -body {
+    set model [clock_model $searched_conventional $clock_start $clock_end]
+    close_to [dict get $model wire] [expr {5.25e-15 * 1.2}] 1e-9
+} -result 1
+
+test models-5.4 {the lumped transient's clock energy at tt is its clock charge of gates and wiring times the supply} -body {
+    set f [searchsizer::models::latch $root $tt_corner $searched_conventional]
+    set clock [expr {([dict get $f clock_gates_fc] + [dict get $f clock_wire_fc]) * 1.2}]
+    list [close_to [dict get $f energy_clock_fj] $clock 1e-9] \
+        [close_to [dict get $f energy_fj] [expr {[dict get $f energy_supply_fj] + $clock}] 1e-9] \
+        [expr {[dict get $f clock_gates_fc] > 50.0 && [dict get $f clock_gates_fc] < 60.0}]
+} -result {1 1 1}
+
+test models-5.5 {a start without the tail level is an error} -body {
+    clock_model $searched_conventional [dict remove $clock_start tail] $clock_end
+} -returnCodes error -result {transient: no level of tail for the clock charge}
+
+test models-5.6 {an end level that is not a number is an error} -body {
+    clock_model $searched_conventional $clock_start [dict replace $clock_end outn low]
+} -returnCodes error -result {transient: level of outn is 'low', not a number}
 
 cleanupTests

@@ -40,3 +40,16 @@ deck = "benches/energy.sp"
 [[bench]]
 name = "leakage"
 deck = "benches/leakage.sp"
+
+[[bench]]
+name = "kickback"
+deck = "benches/kickback.sp"
+
+[[bench]]
+name = "offset"
+deck = "benches/offset.sp"
+
+[[bench]]
+name = "noise"
+command = "tclsh benches/noise.tcl comparator_conventional"
+cell = "comparator_conventional"
