@@ -334,7 +334,7 @@ proc ::noisebench::noisy_cell {cell devices step} {
 }
 
 # The input of each cycle. Every measured decision follows a preset cycle with
-# a large input of a known sign, because the latch remembers its last decision
+# a large input of a known sign, beyond both trip points, because the latch remembers its last decision
 # (x and y are not reset) and the measured decision would otherwise depend on
 # the one before. Group below follows a preset below the trip point and has its
 # levels about the upward trip point, group above the reverse. The multiples of
@@ -385,6 +385,13 @@ proc ::noisebench::seeded_header {header seed} {
         lappend lines ".option seed=$seed"
     }
     return [join $lines \n]\n
+}
+
+# the inputs of the preset cycles, below and above, beyond both trip points
+proc ::noisebench::presets {centres margin} {
+    set low [expr {min([dict get $centres below], [dict get $centres above])}]
+    set high [expr {max([dict get $centres below], [dict get $centres above])}]
+    return [list [expr {$low - $margin}] [expr {$high + $margin}]]
 }
 
 # Decisions with the noisy copy, one a cycle. The input changes 1 ns into each
@@ -656,8 +663,7 @@ proc ::noisebench::main {} {
     set spacing [expr {max($estimate, $spacing_floor)}]
     set pooled {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
-        set preset [list [expr {[dict get $centres below] - $preset_margin}] \
-            [expr {[dict get $centres above] + $preset_margin}]]
+        set preset [presets $centres $preset_margin]
         set pooled [pool $pooled [decisions $folder $header $cell $devices $centres $spacing $preset $step $pass]]
         set kinds {}
         foreach group {below above} {

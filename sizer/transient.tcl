@@ -12,9 +12,8 @@ namespace eval ::searchsizer::transient {
     variable wire_capacitance 3e-15
 
     # Wiring on clk per um of clocked gate width, from the extraction of the
-    # searched conventional latch in the last full signoff run
-    # (build/signoff/comparator/spec/delay/tt/cells.spice): 5.25 fF from clk to
-    # every other net over 18 um of gate in Mtail, M7 and M8.
+    # searched conventional latch by signoff run at commit 5c689f6: 5.25 fF from
+    # clk to every other net over 18 um of gate in Mtail, M7 and M8.
     variable clock_wire [expr {5.25e-15 / 18.0}]
 
     variable clock_edge 50e-12

@@ -162,6 +162,12 @@ test noise-3.3 {every measured decision follows a preset of the sign of its grou
     list $wrong [dict size $counts] [lsort -unique [dict values $counts]]
 } -result [list 0 14 $::noisebench::repeats]
 
+test noise-3.14 {the presets lie beyond both trip points, whichever is the higher} -body {
+    lmap centres {{below 30e-3 above -30e-3} {below -1e-3 above 0.5e-3}} {
+        lmap value [::noisebench::presets $centres 20e-3] {format %.1f [expr {$value * 1e3}]}
+    }
+} -result {{-50.0 50.0} {-21.0 20.5}}
+
 test noise-3.4 {the input pair's noise over the integration against the hand calculation} -body {
     # two input devices of 1e-23 A^2/Hz and 1e-4 S each, one a side, over 1 ns
     set devices {

@@ -11,6 +11,8 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `make` | Writes the schematic from the sizes file, netlists it, draws the layout and runs `signoff run signoff/comparator.toml` |
 | `make test` | Runs the project's own tests (tcltest) and ends with a line `N passed, N failed`. A failed test that is not listed in `tests/misses`, a test file that stops with an error, or a run in which no test ran fails it |
 
+`make delay-sweep` runs the delay bench on the extracted block at the nine corners at inputs of 0.5, 1, 2, 5, 10 and 50 mV and writes `doc/delay_sweep.md`. The benches and their checks are described in `doc/benches.md`.
+
 Other targets: `make schematic` writes the xschem schematic from `sizes/conventional.tcl` (`TOPOLOGY=dualfoot` for the variant), `make netlist` netlists it into `build/netlist/`, `make views` writes the schematic and the tool's SPICE netlist of every sizes file into `cells/`, `make layout` draws the layout into `build/layout/`, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
 
 | Sizing target | What it does |
@@ -47,10 +49,10 @@ xschem needs `$HOME/.xschem` to exist before it netlists in batch. `.ci/run` cre
 | sizer/ | the Tcl package `searchsizer`: specification reader, operating-point tables, the lumped transient of both topologies, worst-corner selector, search, predictions, model comparison, sizes reader, topology table, writers and the command line `sizer/searchsizer.tcl` (verbs `size`, `evaluate`, `schematic`, `netlist`, `tables`, `predict`, `compare`) |
 | sizes/ | sizes of each topology, written by the search, and the hand-written starts of the search in `sizes/start/` |
 | cells/ | xschem schematics and SPICE netlists, written from the sizes files |
-| benches/ | ngspice benches judged by `signoff` |
+| benches/ | ngspice benches judged by `signoff` (delay, offset, kickback, energy, leakage), the noise bench's Tcl command and the script that tabulates the delay sweep |
 | layout/ | the Magic layout script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing core, sizing study, attempts at the delay row, hand sizing, design review table, model agreement and CI time budget |
+| doc/ | benches, delay sweep, sizing core, sizing study, attempts at the delay row, hand sizing, design review table, model agreement and CI time budget |
 | tests/ | tcltest files, test inputs in `tests/cases/`, fault patches in `tests/faults/`, the list of known misses in `tests/misses` |
 
 The limits file `signoff/comparator.limits.toml` is a copy of the project's lock and is never edited here. `signoff/pending` started as the locked pending list and only loses rows as parts are built, or has them narrowed. It is the one list of unmet figures and unbuilt parts, and CI prints it. Tests that fail today stay in the suite and are named in `tests/misses`, where they are run and printed but do not fail `make test`.

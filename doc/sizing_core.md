@@ -52,7 +52,7 @@ The model runs the sequences of the benches.
 | Integration gain | The judged evaluation is taken again from the same state with both input signs, so that the memory of the earlier decisions cancels. The gain is the difference of (outp - outn) + (y - x) per volt of input, read when the outputs' common mode has fallen by \|Vthp\| in the conventional latch and when clkd crosses half the supply in the variant, because the latch n devices see that sum between their gate-source voltages |
 | Offset sigma | sqrt(sigma1^2 + (sigma3 / A)^2 + (sigma5 / A)^2), where A is the integration gain and each pair's sigma is sqrt(2) Avt / sqrt(W L) with the kit's Pelgrom coefficient |
 | Noise | sqrt(4 k T gamma / (gm1 t) + 2 k T / (CL A^2)), with gamma = 1, gm1 at half the supply and t the integration time |
-| Energy | One decision of warm-up and two of alternating sign at 1.2 V, with the corner's process and temperature. The supply energy is the charge drawn from vdd over the two decisions times vdd, halved. The clock energy is the gate capacitance on clk times vdd squared |
+| Energy | One decision of warm-up and two of alternating sign at 1.2 V, with the corner's process and temperature. The supply energy is the charge drawn from vdd over the two decisions times vdd, halved. The clock energy is vdd times the charge that the clock input delivers on its rising edge and through the high phase. It integrates each clocked gate's tabulated capacitance over the clock swing, at the node levels of the edge and of the high phase, adds the overlap charge of drain and source, and adds 0.292 fF of wiring per um of clocked gate width, the clk capacitance of the extracted layout at commit 5c689f6 over its 18 um of clocked gates |
 | Clock-stopped current | As the leakage bench takes it, the clock low for 5 us from the reset state and then high for 5 us after one decision of 10 mV, each current being the charge drawn over the last 500 ns of its state |
 
 \|Vthp\| is the threshold of M5 at half the supply. Where M5 already carries the criterion's current at zero gate drive (pfet_01v8_lvt at L = 0.35 um at ff and 125 C), the conventional latch's integration is read after a fall of 50 mV instead.
