@@ -24,12 +24,12 @@ First review
      - A halved input device cannot fail the sigma row, because a sigma is taken about the mean
      - high
      - Locked row offset_systematic, two fault entries, ramp over at least ±50 mV
-     - not built: ``comparator:spec:offset_systematic*``, ``unbuilt:bench:offset_ramp``, ``unbuilt:fault:input_half_width_lvs``, ``unbuilt:fault:input_half_width_offset``
+     - ``benches/offset.sp`` ramps inp over ±50 mV and back at 0.2 mV a cycle, and the row offset_systematic judges its mean trip point at the nine corners (tests offset-1.1 to 4.2, with offsets of ±3 mV, trips beyond the span and hysteresis of both signs). The block reads -0.7 mV to -0.1 mV at eight corners and the edge of the span at sf_1v0_m40, where it is not reset (``comparator:spec:offset_systematic*``, ``signoff run`` at commit 53da2f8). The two fault entries are not written: ``unbuilt:fault:input_half_width_lvs``, ``unbuilt:fault:input_half_width_offset``
    * - 3
      - Noise fitted at one fixed input is biased by offset and reads zero when all decisions agree
      - high
      - Trip point first, decisions at several levels, mean and sigma fitted together, identical outcomes fail
-     - not built: ``comparator:spec:noise_rms*``, ``unbuilt:bench:noise_transient``
+     - ``benches/noise.tcl`` takes the trip points from the offset bench, decides at seven levels about each, and fits one sigma with a mean for each preset group. Levels that all give one outcome are a failed measure (test noise-1.3 and noise-2.5 to 2.9), 0.2 mV of offset with 0.5 mV of noise reads as 0.5 mV (noise-1.2), and the fit's standard error matches a hand calculation (noise-2.2). The block reads 0.263 mV to 0.546 mV at seven corners and gives no value at ss_1v0_125 and sf_1v0_m40 (``comparator:spec:noise_rms*``, ``signoff run`` at commit 53da2f8). The comparison with the model's noise in ``make compare`` is not built (``unbuilt:study:model_agreement``)
    * - 4
      - The first variant's static tail current and latch offset break energy, offset and noise
      - high
@@ -44,7 +44,7 @@ First review
      - No size of the conventional latch meets both the ss_1v0_125 delay and the hot 1.2 V energy
      - high
      - None in the plan, the conventional latch is the reference topology
-     - Measured at every corner by ``signoff run``. The searched conventional latch meets the energy row after extraction (227.8 fJ of supply energy at ff_1v4_125, 270.7 fJ predicted with the clock) and the steady delay at ss_1v0_125 (1.40 ns), but takes 4.15 ns at ss_1v0_125 after a stopped clock (``signoff run signoff/comparator.toml`` at commit 5c689f6). The delay row stays in ``comparator:spec:delay_1mv*``, and the Sizing study and the three attempts at the delay row give the analysis
+     - Measured at every corner by ``signoff run``. With the clock share counted, the searched conventional latch drew 308.8 fJ at ff_1v4_125 after extraction and missed the energy row. With its tail narrowed from 15 um to 12 um it draws 295.7 fJ there (225.9 fJ from the supply and 69.8 fJ from the clock) and keeps the steady delay at ss_1v0_125 within the row (1.43 ns), but takes 4.26 ns at ss_1v0_125 after a stopped clock (``signoff run signoff/comparator.toml`` at commit 53da2f8, Benches of comparator_conventional). The delay row stays in ``comparator:spec:delay_1mv*``, and the Sizing study and the three attempts at the delay row give the analysis
    * - 7
      - An undecided cycle prints no delay, so an out-of-reach row has no value
      - medium
@@ -69,17 +69,17 @@ First review
      - Offset and noise were evaluated only at tt
      - medium
      - Both at every corner in the tool, sigma row at tt and fs_1v0_m40, ``make mc`` for the rest
-     - ``tclsh sizer/searchsizer.tcl predict`` gives offset and noise at all nine corners. The benches are not built: ``comparator:spec:offset_sigma*``, ``unbuilt:run:montecarlo_500``
+     - ``tclsh sizer/searchsizer.tcl predict`` gives offset and noise at all nine corners. ``signoff run`` measures the offset sigma over 40 samples at tt (1.887 mV) and fs_1v0_m40 (1.798 mV), and the noise at every corner where it can be fitted (commit 53da2f8). The 500-sample run and the other corners are not built: ``unbuilt:run:montecarlo_500``
    * - 12
      - CI time does not close on two cores at the first budgets
      - medium
      - Tighter budgets, bench times measured on two cores and set as ``minutes``
-     - CI time budget (``doc/ci_budget.md``), measured for the three benches built so far
+     - CI time budget (``doc/ci_budget.md``), measured for every bench under two cores. The offset bench meets its 15 s budget on average and the noise bench exceeds its 90 s budget, and the whole CI run stays within 60 minutes
    * - 13
      - The kickback stretch row conflicts with the offset row
      - low
      - None, a stretch row printed with its figure
-     - not built: ``unbuilt:bench:kickback``
+     - ``benches/kickback.sp`` holds each input on 1 pF behind a kit switch (tests kickback-1.1 to 2.6 against C/(C + 1 pF) times the clock step). The block kicks 6.9 mV to 46.2 mV, missing the stretch row at every corner, worst at ff_1v4_125 (``signoff run`` at commit 53da2f8). A stretch row gates nothing, so it has no pending row
    * - 14
      - The variant decided with the wrong sign at ss_1v0_125
      - medium
@@ -109,5 +109,5 @@ The three cases were found by reading the plan. Each was checked with the shorte
      - The delay bench now holds the clock low for 10 us after three cycles and judges the first decision after it, for both signs, beside the steady cycle. For the searched conventional latch after extraction it adds 0.27 ns at tt (1.83 ns against 1.56 ns) and 2.75 ns at ss_1v0_125, and the first decision misses the 1.5 ns row at both (``signoff run`` at commit 5c689f6). The row stays in ``comparator:spec:delay_1mv*`` with its figure. The clocked reset of x and y is a move of the search for both topologies, and neither search took it. Taken in the hand-written sizes of the third attempt at the delay row, it makes the first decision after the stop as fast as the steady one at tt (1.71 ns against 1.70 ns), but with L = 0.35 um p devices and a ten times wider latch that circuit misses the energy and clock-stopped current rows
    * - 3
      - The trnoise sources of the noise bench are sized from a static state in which the variant's input pair does not integrate
-     - not built yet
-     - The noise bench must take each device's noise at its bias during integration, from a copy frozen with clk high, clkd low and the internal nodes at their transient voltages, inject it at that device, and check the sigma against an independent calculation. The bench stands in ``unbuilt:bench:noise_transient`` and ``comparator:spec:noise_rms*``
+     - fixed in the bench
+     - The noise bench freezes every transistor alone at the node voltages of the middle of the integration, with the clock high and a delayed clock low where there is one, reads its drain current noise with ``.noise``, and injects a random current of that density between its drain and source while the clock is high. With sources on the input devices only it gave 0.309 ± 0.024 mV at tt against the input pair's estimate of 0.256 mV (Benches of comparator_conventional, Checks of the benches). The block's noise row stands in ``comparator:spec:noise_rms*`` for the two corners without a value

@@ -39,3 +39,16 @@ The sizing core adds the operating-point tables, which `make test` builds for th
 The fault `tail_quarter_width` writes the netlist and the layout again in a copy of the project and runs the specification over nine corners on it.
 
 `CI=true taskset -c 0,1 bash .ci/run` with HOME set to a new empty folder took 9 min 18 s on a fresh clone of commit 4a2e0a6 and exited 0, with `make test` at 268 passed, 0 failed and one listed miss (models-4.1). In that run `signoff` reported 35 s for the specification over nine corners and 212 s for the two fault runs. The table build, which ran two at once, and `make test` took most of the rest.
+
+## After the remaining benches
+
+The offset, noise and kickback benches and the clock share of the energy bench were timed with `taskset -c 0,1 signoff sim signoff/comparator.toml BENCH -j 2` (two runs at a time on two cores) over the nine corners, and the offset bench also over its 80 mismatch samples. The offset, kickback and energy times were taken on the layout of commit 4222224 (a tail of 15 um), and the noise times at commit 53da2f8 under `taskset -c 2,3`. The times include the extraction and the set-up by `signoff`.
+
+| Bench | Runs | Mean per run (s) | Slowest run (s) | Budget per run in the plan (s) | minutes |
+|---|---|---|---|---|---|
+| offset | 9 corners and 80 samples | 13.3 | 21.4 | 15 | 4 |
+| noise | 9 corners | 149 | 208 | 90 | 8 |
+| kickback | 9 corners | 2.2 | 2.5 | 10 | 1 |
+| energy | 9 corners | 2.6 | 2.9 | 10 | 1 |
+
+The offset bench runs a 10 us ramp of 1010 cycles at a step of 100 ps, and a shorter ramp would give up the 0.2 mV resolution. The noise bench is over its budget, because it runs the offset bench first for its trip points, and then one to three passes of 280 decisions with a random current in every transistor at a step of at most 100 ps. The noise run at sf_1v0_m40 stops after the offset ramps (12 s), because they find no trip point. Its `minutes` is about 2.4 times the slowest run, and the others' about nine times, as before. The nine noise runs took 11 min 25 s of wall time on two cores, and the offset runs 9 min 55 s.

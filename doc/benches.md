@@ -1,0 +1,89 @@
+# Benches of comparator_conventional
+
+Every bench is a plain ngspice deck under `benches/`, apart from the noise bench, which is a Tcl command that writes and runs its own decks. `signoff run signoff/comparator.toml` runs each bench at the nine corners of the specification on the extracted netlist of `[vars] top`, and runs the offset bench also on 40 mismatch samples at tt and at fs_1v0_m40. Each output carries 20 fF, the clock runs at 100 MHz with the evaluation in its second half and 50 ps edges, and the input common mode is half the supply.
+
+| Bench | File | Stimulus | Figures | Rows |
+|---|---|---|---|---|
+| delay | benches/delay.sp | 1 mV of each sign, three cycles, then the clock stopped low for 10 us | delay_ns, resolved | delay_1mv, delay_1mv_tt |
+| offset | benches/offset.sp | inp ramped from -50 mV to +50 mV about inn and back, 0.2 mV a cycle | offset_mv, hysteresis_mv, trips_found | offset_systematic, offset_sigma |
+| noise | benches/noise.tcl | decisions at levels about the trip points, with a random current in every transistor | noise_mv, noise_error_mv | noise_rms |
+| kickback | benches/kickback.sp | each input held on 1 pF behind a kit switch that opens before the clock rises | kickback_mv | kickback |
+| energy | benches/energy.sp | 1 mV of alternating sign at 1.2 V | energy_fj, energy_supply_fj, energy_clock_fj | energy_1v2 |
+| leakage | benches/leakage.sp | the clock stopped low for 5 us, then high | idd_ua | idd_stopped |
+
+## Delay
+
+The delay is timed from the clock crossing half the supply to the output difference reaching half the supply with the sign that the input sets, for both signs, on the third cycle and on the first cycle after the stop. A cycle that does not decide within the 5 ns half period prints 5 ns and `resolved = 0`. `make delay-sweep` runs the same deck at 0.5, 1, 2, 5, 10 and 50 mV through `signoff sim ... delay --at vin=...` and writes `doc/delay_sweep.md`.
+
+## Offset
+
+inn is held at half the supply and inp starts 50 mV below it for ten cycles, which are not judged, because the first decision after the operating point has the wrong sign at ss_1v0_m40. inp then rises to 50 mV above inn over 500 cycles and falls back over 500 more. Each decision is read from the sign of outp - outn 100 ps before the clock falls, and paired with the input difference at its own clock rise. The upward trip point is the midpoint between the last decision below and the next decision above on the rising ramp, and the downward one the reverse. `offset_mv` is their mean and `hysteresis_mv` the upward trip point minus the downward one, so a comparator that holds its last decision shows a positive hysteresis.
+
+A ramp that never reaches the new sign takes the far edge of the span as its trip point, and one whose first decision already has the new sign takes the near edge. When either ramp finds no trip point, `offset_mv` is set to 50 mV with the sign of the mean, so the row fails instead of reading a mean that can lie inside ±4 mV. `trips_found` says how many ramps found one.
+
+The transient keeps a maximum step of 100 ps. At tt and at the cold corners the trip points agreed to 0.01 mV with a run at 10 ps. At ss_1v0_125, where the outputs are only partly resolved when sampled, they moved by up to 0.4 mV between steps of 100 ps and 10 ps.
+
+## Noise
+
+The input-referred noise is fitted to decisions at several input levels, with the noise of each transistor injected as a random current sized from the device's own noise at its bias during integration. The command runs these steps in the run folder that signoff gives it.
+
+1. The offset bench, on the block as it is, gives the upward and downward trip points without noise. A ramp that finds no trip point stops the bench.
+2. A transient at the mean of the two trip points takes every node voltage of the block in the middle of the integration of the third cycle. The integration is taken to end when the output common mode has fallen to three quarters of the supply, or when a delayed clock inside the block rises, and lasts the whole evaluation phase when neither happens.
+3. Each transistor of the netlist is copied alone with its four terminals held at those voltages, so that it is frozen with the clock high, a delayed clock low and the internal nodes at their transient values. An ngspice `.noise` run of each copy reads its drain current noise through a unit current-controlled source at 1 MHz and at 1/(2 T), where T is the integration time. The density at 1/(2 T) sizes its source.
+4. The input pair's noise over the integration, referred to the input as sqrt(S / (2 gm^2 T)), gives the first spacing of the levels (`noise_estimate_mv`).
+5. A copy of the block gets one random current between the drain and the source of every transistor. Each is a Gaussian value held for a step of T/5, at most 100 ps and a divisor of 5 ns, with an rms of sqrt(S / (2 step)), and flows only while the clock is high. The density is that of the integration, and during reset the tail is off and the input pair carries no current, so a source left on through reset would add a random walk on x and y that the circuit does not have.
+6. Decisions are taken in pairs of cycles. A preset cycle with an input 20 mV beyond both trip points sets the latch's memory, and the next cycle is measured. The latch remembers its last decision because x and y are not reset, by about 1.4 mV at tt and 60 mV at ss_1v0_125, so a measured decision that followed another measured decision would mix that memory into the noise. Group below follows a preset below and has its levels about the upward trip point, and group above the reverse. The levels are -2, -1, -0.5, 0, 0.5, 1 and 2 times the spacing, 20 decisions each.
+7. A probit fit with one mean for each group and one sigma for both gives `noise_mv`, the trip points with noise (`noise_trip_up_mv`, `noise_trip_down_mv`) and the standard error of the sigma (`noise_error_mv`) from the inverse of the information matrix. A further pass recentres the levels on the fitted means with the fitted sigma as spacing while the standard error exceeds 10% of the sigma, and the passes are pooled, up to three. Levels that all give one outcome are narrowed by four, and levels that lie wholly on one side are moved and widened by four.
+
+A fit needs two levels or more with both outcomes in each group and levels on both sides of each trip point. Otherwise the decisions are a failed measure, the command exits with an error, and the row has no value at that corner.
+
+The noise sources are ngspice `trrandom` sources, not `trnoise`. With `.option seed=1`, two runs of a 10 kohm resistor's noise current on 1 pF gave 65.1 uV and 62.4 uV rms with `trnoise` and 63.6 uV twice with `trrandom`, so only `trrandom` repeats, and the bench is then repeatable. ngspice keeps the first seed that a deck sets, so each pass writes the header with a seed of its own (1001, 1002, 1003), because passes with one seed draw the same values and pooled passes would not be independent. A mismatch sample fixes the seed for its devices, so the bench refuses to run on one.
+
+## Kickback
+
+Each input is driven through a sky130_fd_pr__nfet_01v8 switch (W = 4 um, L = 0.15 um) from a source at half the supply ± 5 mV onto a node held by 1 pF. The switch gates swing to 1.8 V, the devices' rating, because at 1.0 V and -40 C a switch gated at vdd does not settle a node at half the supply. The switches close 0.5 ns after the clock falls and open 0.5 ns before it rises, so the held nodes float through every decision. Two blocks, one for each input sign, are driven this way. `kickback_mv` is the largest |v(held) - v(held at 14.9 ns)| from 14.9 ns to 20.5 ns, over the second decision, for each of the four held nodes, so the switch's own charge at opening is not counted. The input is 10 mV and not 1 mV, because at ss_1v0_125 the reset still moves x and y when the switches open and took up to 3 mV off the held difference.
+
+## Energy
+
+The input changes sign in every reset phase. Over four cycles after two of start-up, `energy_supply_fj` is the charge from the supply times vdd per decision, and `energy_clock_fj` is vdd times the net charge that the clock source delivers from the start of each rising edge to the start of the falling edge, per decision. That charge comes back on the falling edge and a clock driver dumps it to ground, so a whole-cycle integral would be near zero. `energy_fj` is their sum and is the figure of the row. Taking only the positive part of the clock current instead counted the step-to-step ringing of the trapezoidal rule at the 10 ps step, and read 89.6 fJ at tt, where a run with the gear method and a run at 1 ps gave 74.1 fJ and 73.7 fJ and the net charge reads 73.6 fJ.
+
+## Clock-stopped current
+
+The clock stays low for 5 us from the start and then high after one decision of 10 mV. `idd_ua` is the mean supply current over the last 500 ns of each state, printed first with the clock low and then with it high.
+
+## Checks of the benches
+
+The bench tests run each bench on behavioural stand-ins through `signoff sim` (`make test`).
+
+| Bench | Tests | What they check |
+|---|---|---|
+| delay | benches-1.1 to 1.4 | a known delay, outputs that fall together, the wrong sign, the first decision after the stop |
+| offset | offset-1.1 to 4.2 | offsets of ±3 mV within 0.3 mV, a trip just inside the span, trips beyond it on either side and in either ramp, hysteresis of both signs, outputs that never differ, a garbled and a missing figure |
+| noise | noise-1.1 to 3.14 | 0.5 mV of injected noise within 20% and three standard errors, 0.2 mV of offset with 0.5 mV of noise read as 0.5 mV, no noise a failed measure, the fit against exact tallies, its standard error against a hand calculation and against the spread of 200 fits, the source amplitude against kT/C in a second simulation, the netlist reader |
+| kickback | kickback-1.1 to 2.6 | coupling of 10 fF and more from the clock against C/(C + 1 pF) times the clock step, unequal coupling in both orders, a garbled, missing or infinite figure |
+| energy | benches-2.1 to 2.3 | 100 fF charged from the supply, 50 fF on the clock against C vdd^2, supply and clock shares together |
+| leakage | benches-3.1 | both clock levels, in order |
+
+Runs of the noise bench on the extracted block of commit 53da2f8 check it against the calculation and against its own step. With sources on the input devices only, it gave 0.309 ± 0.024 mV at tt and 0.470 ± 0.037 mV at ff_1v4_125, against the input pair's estimates of 0.256 mV and 0.320 mV. The estimate takes the integration to end when the output common mode has fallen by a quarter of the supply, and the input pair goes on integrating after that, so it reads low. With the step limit halved to 50 ps at tt the bench gave 0.342 ± 0.027 mV, against 0.292 ± 0.022 mV at 100 ps, a difference of 1.4 combined standard errors. With 25 ps at ff_1v4_125 it gave 0.554 ± 0.045 mV, against 0.546 ± 0.045 mV at 57.5 ps. These runs replace the bench's noisy copy with one that keeps only the chosen sources or changes the step limit, through a script outside the project (the procedures of benches/noise.tcl with the step limit set and the list of devices filtered).
+
+## Figures at the nine corners
+
+The figures below are those of `signoff run signoff/comparator.toml` at commit 53da2f8, on the extracted layout of the conventional latch with the 12 um tail. Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
+
+| Corner | Delay (ns) | Offset (mV) | Hysteresis (mV) | Noise (mV) | Kickback (mV) | Energy (fJ) | Clock-stopped current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.50 / 1.62 / 1.70 / 1.87 | -0.2 | 1.18 | 0.292 ± 0.022 | 26.3 | 241.3 / 178.3 / 63.0 | 2.56e-05 / 0.000403 |
+| ss_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -0.2 | -0.02 | 0.271 ± 0.021 | 7.4 | 192.2 / 135.1 / 57.1 | 1.22e-05 / 3.42e-06 |
+| ss_1v0_125 | 1.42 / 1.43 / 3.92 / 4.26 | -0.1 | 62.98 | no value | 18.9 | 248.4 / 184.1 / 64.3 | 0.00112 / 0.00759 |
+| ff_1v4_m40 | 0.82 / 0.94 / 0.83 / 0.96 | -0.4 | -0.02 | 0.274 ± 0.021 | 34.9 | 224.7 / 162.1 / 62.6 | 1.95e-05 / 4.02e-05 |
+| ff_1v4_125 | 1.04 / 1.24 / 1.06 / 1.27 | -0.5 | 0.18 | 0.546 ± 0.045 | 46.2 | 295.7 / 225.9 / 69.8 | 0.00226 / 0.238 |
+| sf_1v0_m40 | n.r. / n.r. / n.r. / n.r. | 50.0 | 0.00 | no value | 14.1 | 200.7 / 142.5 / 58.2 | 1.35e-05 / 4.68e-06 |
+| fs_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -0.4 | -0.02 | 0.263 ± 0.020 | 6.9 | 208.9 / 147.3 / 61.6 | 1.2e-05 / 0.000219 |
+| sf_1v4_125 | 1.87 / n.r. / 1.16 / 1.50 | -0.7 | 3.38 | 0.538 ± 0.043 | 45.9 | 248.5 / 183.5 / 65.1 | 0.0027 / 0.0036 |
+| fs_1v4_125 | 1.23 / 1.40 / 1.27 / 1.44 | -0.4 | -0.02 | 0.468 ± 0.037 | 40.2 | 290.9 / 222.4 / 68.5 | 0.00105 / 0.526 |
+
+With mismatch, the offset sigma of 40 samples is 1.887 mV at tt and 1.798 mV at fs_1v0_m40, against 4 mV.
+
+The rows that these figures leave unmet stand in `signoff/pending`. The offset at sf_1v0_m40 reads the edge of the span, because the reset devices do not bring the losing output back up within the 5 ns low phase there, so the latch keeps one decision over the whole ramp. The noise has no value at sf_1v0_m40 for the same reason, and none at ss_1v0_125, where the latch's memory of its last decision moves the trip point by tens of mV. After a preset beyond both trip points no level about the downward trip point gave both outcomes within the three passes. The kickback row, a stretch row, is missed at every corner, by up to 46.2 mV at ff_1v4_125, because the 24 um input devices couple the tail's fall onto the held nodes.
+
+The tail of the searched sizes was 15 um. With it the extracted block drew 308.8 fJ at ff_1v4_125 (227.8 fJ from the supply and 81.0 fJ from the clock), over the 300 fJ of energy_1v2. A tail of 12 um over the same four fingers draws 295.7 fJ there, keeps the steady delay at ss_1v0_125 within the row (1.42 ns and 1.43 ns), and adds 0.03 ns to 0.05 ns to the steady delay at tt. Input devices of 20 um instead, or both changes, also met the energy row, but took the steady delay at ss_1v0_125 to 1.79 ns and 1.93 ns. The 15 um figures come from `signoff sim signoff/comparator.toml energy` with the energy bench of commit ef42808 on the layout of commit 4222224, and the three others from `signoff sim signoff/comparator.toml energy delay leakage` with the same bench on layouts drawn from edited copies of that sizes file.
