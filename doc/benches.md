@@ -21,7 +21,7 @@ inn is held at half the supply and inp starts 50 mV below it for ten cycles, whi
 
 A ramp that never reaches the new sign takes the far edge of the span as its trip point, and one whose first decision already has the new sign takes the near edge. When either ramp finds no trip point, `offset_mv` is set to 50 mV with the sign of the mean, so the row fails instead of reading a mean that can lie inside ±4 mV. `trips_found` says how many ramps found one.
 
-The transient keeps a maximum step of 100 ps. At tt and at the cold corners the trip points agreed to 0.01 mV with a run at 10 ps. At ss_1v0_125, where the outputs are only partly resolved when sampled, they moved by up to 0.4 mV between steps of 100 ps and 10 ps.
+The transient keeps a maximum step of 100 ps. The decks that `signoff sim signoff/comparator.toml offset` wrote for the layout of commit 4222224 were run again with ngspice at steps down to 10 ps. At tt and at the cold corners the trip points agreed to 0.01 mV with the run at 10 ps. At ss_1v0_125, where the outputs are only partly resolved when sampled, they moved by up to 0.4 mV between steps of 100 ps and 10 ps.
 
 ## Noise
 
@@ -32,20 +32,20 @@ The input-referred noise is fitted to decisions at several input levels, with th
 3. Each transistor of the netlist is copied alone with its four terminals held at those voltages, so that it is frozen with the clock high, a delayed clock low and the internal nodes at their transient values. An ngspice `.noise` run of each copy reads its drain current noise through a unit current-controlled source at 1 MHz and at 1/(2 T), where T is the integration time. The density at 1/(2 T) sizes its source.
 4. The input pair's noise over the integration, referred to the input as sqrt(S / (2 gm^2 T)), gives the first spacing of the levels (`noise_estimate_mv`).
 5. A copy of the block gets one random current between the drain and the source of every transistor. Each is a Gaussian value held for a step of T/5, at most 100 ps and a divisor of 5 ns, with an rms of sqrt(S / (2 step)), and flows only while the clock is high. The density is that of the integration, and during reset the tail is off and the input pair carries no current, so a source left on through reset would add a random walk on x and y that the circuit does not have.
-6. Decisions are taken in pairs of cycles. A preset cycle with an input 20 mV beyond both trip points sets the latch's memory, and the next cycle is measured. The latch remembers its last decision because x and y are not reset, by about 1.4 mV at tt and 60 mV at ss_1v0_125, so a measured decision that followed another measured decision would mix that memory into the noise. Group below follows a preset below and has its levels about the upward trip point, and group above the reverse. The levels are -2, -1, -0.5, 0, 0.5, 1 and 2 times the spacing, 20 decisions each.
+6. Decisions are taken in pairs of cycles. A preset cycle with an input 20 mV beyond both trip points sets the latch's memory, and the next cycle is measured. The latch remembers its last decision because x and y are not reset, and the offset ramps show it as a hysteresis of 1.18 mV at tt and 62.98 mV at ss_1v0_125 (Figures at the nine corners), so a measured decision that followed another measured decision would mix that memory into the noise. Group below follows a preset below and has its levels about the upward trip point, and group above the reverse. The levels are -2, -1, -0.5, 0, 0.5, 1 and 2 times the spacing, 20 decisions each.
 7. A probit fit with one mean for each group and one sigma for both gives `noise_mv`, the trip points with noise (`noise_trip_up_mv`, `noise_trip_down_mv`) and the standard error of the sigma (`noise_error_mv`) from the inverse of the information matrix. A further pass recentres the levels on the fitted means with the fitted sigma as spacing while the standard error exceeds 10% of the sigma, and the passes are pooled, up to three. Levels that all give one outcome are narrowed by four, and levels that lie wholly on one side are moved and widened by four.
 
 A fit needs two levels or more with both outcomes in each group and levels on both sides of each trip point. Otherwise the decisions are a failed measure, the command exits with an error, and the row has no value at that corner.
 
-The noise sources are ngspice `trrandom` sources, not `trnoise`. With `.option seed=1`, two runs of a 10 kohm resistor's noise current on 1 pF gave 65.1 uV and 62.4 uV rms with `trnoise` and 63.6 uV twice with `trrandom`, so only `trrandom` repeats, and the bench is then repeatable. ngspice keeps the first seed that a deck sets, so each pass writes the header with a seed of its own (1001, 1002, 1003), because passes with one seed draw the same values and pooled passes would not be independent. A mismatch sample fixes the seed for its devices, so the bench refuses to run on one.
+The noise sources are ngspice `trrandom` sources, not `trnoise`. With `.option seed=1`, two ngspice runs of a probe deck outside the project, a 10 kohm resistor's noise current on 1 pF, gave 65.1 uV and 62.4 uV rms with `trnoise` and 63.6 uV twice with `trrandom`, so only `trrandom` repeats, and the bench is then repeatable. ngspice keeps the first seed that a deck sets, so each pass writes the header with a seed of its own (1001, 1002, 1003), because passes with one seed draw the same values and pooled passes would not be independent. A mismatch sample fixes the seed for its devices, so the bench refuses to run on one.
 
 ## Kickback
 
-Each input is driven through a sky130_fd_pr__nfet_01v8 switch (W = 4 um, L = 0.15 um) from a source at half the supply ± 5 mV onto a node held by 1 pF. The switch gates swing to 1.8 V, the devices' rating, because at 1.0 V and -40 C a switch gated at vdd does not settle a node at half the supply. The switches close 0.5 ns after the clock falls and open 0.5 ns before it rises, so the held nodes float through every decision. Two blocks, one for each input sign, are driven this way. `kickback_mv` is the largest |v(held) - v(held at 14.9 ns)| from 14.9 ns to 20.5 ns, over the second decision, for each of the four held nodes, so the switch's own charge at opening is not counted. The input is 10 mV and not 1 mV, because at ss_1v0_125 the reset still moves x and y when the switches open and took up to 3 mV off the held difference.
+Each input is driven through a sky130_fd_pr__nfet_01v8 switch (W = 4 um, L = 0.15 um) from a source at half the supply ± 5 mV onto a node held by 1 pF. The switch gates swing to 1.8 V, the devices' rating, because at 1.0 V and -40 C a switch gated at vdd does not settle a node at half the supply. The switches close 0.5 ns after the clock falls and open 0.5 ns before it rises, so the held nodes float through every decision. Two blocks, one for each input sign, are driven this way. `kickback_mv` is the largest |v(held) - v(held at 14.9 ns)| from 14.9 ns to 20.5 ns, over the second decision, for each of the four held nodes, so the switch's own charge at opening is not counted. The input is 10 mV and not 1 mV, because at ss_1v0_125 the reset still moves x and y when the switches open, and in `signoff sim signoff/comparator.toml kickback` on the layout of commit 4222224 it took up to 3 mV off the held difference.
 
 ## Energy
 
-The input changes sign in every reset phase. Over four cycles after two of start-up, `energy_supply_fj` is the charge from the supply times vdd per decision, and `energy_clock_fj` is vdd times the net charge that the clock source delivers from the start of each rising edge to the start of the falling edge, per decision. That charge comes back on the falling edge and a clock driver dumps it to ground, so a whole-cycle integral would be near zero. `energy_fj` is their sum and is the figure of the row. Taking only the positive part of the clock current instead counted the step-to-step ringing of the trapezoidal rule at the 10 ps step, and read 89.6 fJ at tt, where a run with the gear method and a run at 1 ps gave 74.1 fJ and 73.7 fJ and the net charge reads 73.6 fJ.
+The input changes sign in every reset phase. Over four cycles after two of start-up, `energy_supply_fj` is the charge from the supply times vdd per decision, and `energy_clock_fj` is vdd times the net charge that the clock source delivers from the start of each rising edge to the start of the falling edge, per decision. That charge comes back on the falling edge and a clock driver dumps it to ground, so a whole-cycle integral would be near zero. `energy_fj` is their sum and is the figure of the row. Taking only the positive part of the clock current instead counted the step-to-step ringing of the trapezoidal rule at the 10 ps step. On the layout of commit 4222224 at tt, `signoff sim signoff/comparator.toml energy` read 89.6 fJ that way and 73.6 fJ with the net charge of the bench of commit ef42808, and a probe deck outside the project with the same stimulus gave 74.1 fJ with the gear method and 73.7 fJ at a 1 ps step.
 
 ## Clock-stopped current
 
