@@ -188,31 +188,89 @@ proc ::noisebench::trip {folder header netlist cellname} {
     return [dict create below [expr {$offset + $hysteresis / 2.0}] above [expr {$offset - $hysteresis / 2.0}]]
 }
 
+# true when a device gated by each of two nets has the other on its drain or
+# source, as in a cross-coupled pair, whichever way round the netlist writes
+# the drain and the source
+proc ::noisebench::cross_coupled {cell first second} {
+    set found {}
+    foreach device [dict get $cell devices] {
+        set gate [dict get $device gate]
+        set channel [list [dict get $device drain] [dict get $device source]]
+        if {$gate eq $first && $second in $channel} {
+            dict set found $first 1
+        }
+        if {$gate eq $second && $first in $channel} {
+            dict set found $second 1
+        }
+    }
+    return [expr {[dict size $found] == 2}]
+}
+
+# The measures that end the integration, chosen by the nets of the cell. Each
+# is a time after the clock edge, and the earliest one that happens ends the
+# integration. A latch whose outputs are its own cross-coupled nodes
+# (comparator_conventional, comparator_dualfoot) integrates until the output
+# common mode has fallen to three quarters of the supply, or until a delayed
+# clock inside the block rises. In the double-tail latch clkd only ends the
+# precharge and the outputs move only after the latch has decided, so there
+# the integration ends when the common mode of fn and fp has fallen to half the
+# supply, or when the higher latch node has risen to a quarter of it. A cell
+# without transistors is a behavioural stand-in that decides on its outputs.
+proc ::noisebench::criterion {cell} {
+    set nets [dict get $cell nets]
+    set doubletail {fn fp latchp latchn}
+    set named 0
+    foreach net $doubletail {
+        if {$net in $nets} {
+            incr named
+        }
+    }
+    if {$named == [llength $doubletail]} {
+        set lines "let quarter = half/2\n"
+        append lines "let first = ([probe $cell fn]+[probe $cell fp])/2\n"
+        append lines "let higher = ([probe $cell latchp]+[probe $cell latchn])/2+abs([probe $cell latchp]-[probe $cell latchn])/2\n"
+        append lines "meas tran fallen when first=\$&half fall=1 td=\$&edge\n"
+        append lines "meas tran started when higher=\$&quarter rise=1 td=\$&edge\n"
+        return [dict create kind doubletail ends {fallen started} lines $lines]
+    }
+    if {[llength [dict get $cell devices]] == 0 || [cross_coupled $cell outp outn]} {
+        set lines "let threshold = 1.5*half\n"
+        append lines "let common = (v(outp)+v(outn))/2\n"
+        append lines "meas tran fallen when common=\$&threshold fall=1 td=\$&edge\n"
+        set ends fallen
+        if {"clkd" in $nets} {
+            append lines "meas tran delayed when [probe $cell clkd]=\$&half rise=1 td=\$&edge\n"
+            lappend ends delayed
+        }
+        return [dict create kind outputs ends $ends lines $lines]
+    }
+    fail "[dict get $cell cell] has neither the double-tail's nets ([join $doubletail {, }]) nor outputs that are cross-coupled latch nodes, so the end of its integration is not known"
+}
+
 # The node voltages of the device under test in the middle of its integration
-# on the third cycle, at the trip point. The integration is taken to end when
-# the output common mode has fallen to three quarters of the supply, or when a
-# delayed clock inside the block rises, whichever comes first, and lasts the
-# whole evaluation phase when neither happens.
+# on the third cycle, at the trip point. The integration ends at the earliest
+# measure of the cell's criterion, and lasts the whole evaluation phase when
+# none happens.
 proc ::noisebench::bias {folder header netlist cell trip} {
     set cellname [dict get $cell cell]
     set nets [dict get $cell nets]
+    set criterion [criterion $cell]
     set deck "* comparator noise bench, node voltages during integration at the trip point\n"
     append deck ".include $header\n.include $netlist\n\n"
     append deck ".param level=$trip\n"
     append deck [stimulus $cellname "vplus inp 0 {vdd/2+level}\n"]
     append deck ".control\nset num_threads=1\ntran 10p 30n\n"
     append deck "let half = v(vdd)\[0\]/2\n"
-    append deck "let threshold = 1.5*half\n"
-    append deck "let common = (v(outp)+v(outn))/2\n"
-    append deck "let edge = -1\nlet fallen = -1\nlet delayed = -1\n"
-    append deck "meas tran edge when v(clk)=\$&half rise=3\n"
-    append deck "meas tran fallen when common=\$&threshold fall=1 td=\$&edge\n"
-    if {"clkd" in $nets} {
-        append deck "meas tran delayed when [probe $cell clkd]=\$&half rise=1 td=\$&edge\n"
+    append deck "let edge = -1\n"
+    foreach end [dict get $criterion ends] {
+        append deck "let $end = -1\n"
     }
+    append deck "meas tran edge when v(clk)=\$&half rise=3\n"
+    append deck [dict get $criterion lines]
     append deck "let integration = 30n-edge\n"
-    append deck "if fallen > edge\n  let integration = fallen-edge\nend\n"
-    append deck "if delayed > edge and delayed-edge < integration\n  let integration = delayed-edge\nend\n"
+    foreach end [dict get $criterion ends] {
+        append deck "if $end > edge and $end-edge < integration\n  let integration = $end-edge\nend\n"
+    }
     append deck "let freeze = edge+integration/2\n"
     append deck "print edge integration freeze\n"
     set index 0
@@ -222,7 +280,7 @@ proc ::noisebench::bias {folder header netlist cell trip} {
     }
     append deck ".endc\n.end\n"
 
-    set values [simulate $folder bias $deck {fallen delayed}]
+    set values [simulate $folder bias $deck [dict get $criterion ends]]
     set edge [value $values edge "the bias run"]
     if {$edge <= 0} {
         fail "the bias run found no third clock edge"
@@ -334,9 +392,11 @@ proc ::noisebench::noisy_cell {cell devices step} {
 }
 
 # The input of each cycle. Every measured decision follows a preset cycle with
-# a large input of a known sign, beyond both trip points, because the latch remembers its last decision
-# (x and y are not reset) and the measured decision would otherwise depend on
-# the one before. Group below follows a preset below the trip point and has its
+# a large input of a known sign, beyond both trip points, because the
+# conventional latch remembers its last decision (x and y are not reset) and
+# the measured decision would otherwise depend on the one before. The
+# double-tail latch resets its latch nodes to ground, and takes the same
+# schedule. Group below follows a preset below the trip point and has its
 # levels about the upward trip point, group above the reverse. The multiples of
 # the spacing come in a fixed interleaved order, and the run starts with
 # warm-up pairs that are not counted.

@@ -191,7 +191,7 @@ proc ::comparator::check_floorplan {sizes} {
     if {[dict get $sizes topology] ne "conventional"} {
         error "layout: only the conventional topology is drawn, not [dict get $sizes topology]"
     }
-    foreach name [searchsizer::topology::option_names] {
+    foreach name [searchsizer::topology::option_names [dict get $sizes topology]] {
         if {[dict get $sizes options $name] != 0} {
             error "layout: the form with $name 1 is not drawn, only the one with every option 0"
         }

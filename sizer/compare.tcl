@@ -289,8 +289,40 @@ proc ::searchsizer::compare::compared_figures {predictions_csv predicted corners
     return $figures
 }
 
-# Returns one dict per compared figure and corner, in table order.
-proc ::searchsizer::compare::rows {predictions_csv run_folder corners} {
+# The comparator cells that the bench decks of a run instantiate, as a dict of
+# cell and the first deck that names it. signoff writes each deck beside its
+# log as run.sp, and a bench instantiates the cell on an x line that ends with
+# its name. A run whose folders hold no deck names no cell.
+proc ::searchsizer::compare::run_cells {run_folder} {
+    set cells [dict create]
+    foreach deck [lsort [glob -nocomplain -types f -directory $run_folder */*/run.sp]] {
+        foreach line [split [read_text $deck] \n] {
+            if {[regexp -nocase {^x\S*\s.*\s(comparator_[A-Za-z0-9_]+)\s*$} $line -> cell]} {
+                # ngspice reads names in any case
+                set cell [string tolower $cell]
+                if {![dict exists $cells $cell]} {
+                    dict set cells $cell $deck
+                }
+            }
+        }
+    }
+    return $cells
+}
+
+# Refuses a run whose decks instantiate a comparator cell other than that of the
+# predictions' topology, comparator_TOPOLOGY.
+proc ::searchsizer::compare::check_cell {run_folder topology} {
+    set cell comparator_$topology
+    dict for {other deck} [run_cells $run_folder] {
+        if {$other ne $cell} {
+            fail $deck "the run measured $other, not $cell of the predictions"
+        }
+    }
+}
+
+# Returns one dict per compared figure and corner, in table order. With a
+# topology, the run must be of that topology's cell where its decks name one.
+proc ::searchsizer::compare::rows {predictions_csv run_folder corners {topology ""}} {
     variable typical_corner
     variable typical_bound
     variable other_bound
@@ -300,6 +332,9 @@ proc ::searchsizer::compare::rows {predictions_csv run_folder corners} {
     }
     if {[llength [lsort -unique $corners]] != [llength $corners]} {
         return -code error "compare: a corner is given twice in '$corners'"
+    }
+    if {$topology ne ""} {
+        check_cell $run_folder $topology
     }
     set predicted [predictions $predictions_csv]
     set figures [compared_figures $predictions_csv $predicted $corners]
@@ -411,7 +446,7 @@ proc ::searchsizer::compare::unbenched_rows {predictions_csv corners} {
 proc ::searchsizer::compare::report_options {arguments} {
     variable netlists
 
-    set options [dict create -topology "" -netlist "" -unbenched 0 -level 1]
+    set options [dict create -topology "" -netlist "" -unbenched 0 -level 1 -predicted ""]
     if {[llength $arguments] % 2 != 0} {
         return -code error "compare: options '$arguments' are not in pairs"
     }
@@ -433,6 +468,13 @@ proc ::searchsizer::compare::report_options {arguments} {
     if {($topology eq "") != ($netlist eq "")} {
         return -code error "compare: the topology and the netlist are given together or not at all"
     }
+    set predicted [dict get $options -predicted]
+    if {$predicted ne "" && ![regexp {^[a-z][a-z0-9_]*$} $predicted]} {
+        return -code error "compare: topology '$predicted' is not a lower-case name"
+    }
+    if {$predicted ne "" && $topology ne "" && $predicted ne $topology} {
+        return -code error "compare: the predictions are of $predicted, but the title names $topology"
+    }
     if {[dict get $options -unbenched] ni {0 1}} {
         return -code error "compare: -unbenched '[dict get $options -unbenched]', not 0 or 1"
     }
@@ -451,6 +493,8 @@ proc ::searchsizer::compare::sentence_case {text} {
 # -netlist name the topology and what the run measured in the title, -unbenched 1
 # adds the figures that have no bench yet, and -level sets the heading level of
 # the title. Below level 1 the report is a section and does not call itself a file.
+# -predicted names the predictions' topology without a title. With either, a run
+# whose decks instantiate another comparator cell is refused.
 proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name args} {
     variable compared
     variable unbenched
@@ -460,7 +504,7 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
     variable other_bound
 
     set options [report_options $args]
-    set rows [rows $predictions_csv $run_folder $corners]
+    set rows [rows $predictions_csv $run_folder $corners [predicted_topology $options]]
     set extra_rows {}
     if {[dict get $options -unbenched]} {
         set extra_rows [unbenched_rows $predictions_csv $corners]
@@ -553,10 +597,20 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
     return "[join $lines \n]\n"
 }
 
-# Returns the {figure corner} pairs that miss, in table order.
-proc ::searchsizer::compare::misses {predictions_csv run_folder corners run_name} {
+# The topology of the predictions, as -predicted or -topology gives it.
+proc ::searchsizer::compare::predicted_topology {options} {
+    if {[dict get $options -predicted] ne ""} {
+        return [dict get $options -predicted]
+    }
+    return [dict get $options -topology]
+}
+
+# Returns the {figure corner} pairs that miss, in table order. The options are
+# those of report; only the topology is used.
+proc ::searchsizer::compare::misses {predictions_csv run_folder corners run_name args} {
+    set options [report_options $args]
     set pairs {}
-    foreach row [rows $predictions_csv $run_folder $corners] {
+    foreach row [rows $predictions_csv $run_folder $corners [predicted_topology $options]] {
         if {[dict get $row agreement] eq "miss"} {
             lappend pairs [list [dict get $row figure] [dict get $row corner]]
         }

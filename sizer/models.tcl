@@ -28,6 +28,19 @@ namespace eval ::searchsizer::models {
     # output voltages at which the integration current is sampled
     variable fall_points 8
 
+    # The double-tail's latch starts when its higher node has risen by this
+    # fraction of the supply, and its integration gain is read there.
+    variable latch_start 0.1
+
+    # latch pairs of the double-tail, each referred to the input by the shift
+    # of the trip point that one sigma at the gate of its first device gives
+    variable latch_pairs {{M5 M6} {M7 M8} {M9 M10}}
+
+    # the trip point is found to this fraction of its bracket, and to no
+    # less than the floor, V
+    variable trip_tolerance 0.02
+    variable trip_floor 10e-6
+
 }
 
 # equations, each on plain SI numbers so that the tests can check their units
@@ -590,6 +603,9 @@ proc ::searchsizer::models::transient_leakage {circuit} {
 proc ::searchsizer::models::integration_gain {circuit state edges sizes} {
     variable input_step
     variable half_period
+    if {[dict get $sizes topology] eq "doubletail"} {
+        return [doubletail_gain $circuit $state $edges]
+    }
     set vdd [dict get $circuit vdd]
     set variant [expr {[dict get $sizes topology] eq "dualfoot"}]
     set end [expr {25e-9 + $half_period}]
@@ -620,6 +636,168 @@ proc ::searchsizer::models::integration_gain {circuit state edges sizes} {
     lassign $differences plus minus
     return [dict create gain [expr {($plus - $minus) / (2.0 * $input_step)}] \
         time [expr {([lindex $times 0] + [lindex $times 1]) / 2.0 - 25e-9}]]
+}
+
+# Integration gain of the double-tail: fp - fn per volt of input when the
+# higher latch node has risen by latch_start of the supply. Until then M9 and
+# M10 hold the latch near ground and pass it the first stage's imbalance, and
+# after it the latch's own imbalance grows on its own. Both signs are taken
+# from the same state, as in the other topologies.
+proc ::searchsizer::models::doubletail_gain {circuit state edges} {
+    variable input_step
+    variable half_period
+    variable latch_start
+    set level [expr {$latch_start * [dict get $circuit vdd]}]
+    set end [expr {25e-9 + $half_period}]
+    set done [list apply {{level sample} {
+        lassign $sample time fn fp latchp latchn
+        expr {max($latchp, $latchn) >= $level}
+    }} $level]
+    set differences {}
+    set times {}
+    foreach sign {1 -1} {
+        set vin [expr {$sign * $input_step}]
+        set found ""
+        foreach sample [searchsizer::transient::probe $circuit $state $edges 25e-9 $end $vin \
+                {fn fp latchp latchn} $done] {
+            lassign $sample time fn fp
+            if {[{*}$done $sample]} {
+                set found [list $time [expr {$fp - $fn}]]
+                break
+            }
+        }
+        if {$found eq ""} {
+            return [dict create gain unresolved time unresolved]
+        }
+        lappend times [lindex $found 0]
+        lappend differences [lindex $found 1]
+    }
+    lassign $differences plus minus
+    return [dict create gain [expr {($plus - $minus) / (2.0 * $input_step)}] \
+        time [expr {([lindex $times 0] + [lindex $times 1]) / 2.0 - 25e-9}]]
+}
+
+# Sign of the decision of one evaluation from a state at its clock edge, read
+# at the latch nodes, because the outputs may not have been reset. The latch
+# has committed once latchp - latchn reaches a tenth of the supply, looked at
+# every 0.5 ns, and the sign at the end of the half period counts when it
+# does not.
+proc ::searchsizer::models::decision_sign {circuit state edges edge vin} {
+    variable half_period
+    set vdd [dict get $circuit vdd]
+    set time $edge
+    set stop [expr {$edge + $half_period}]
+    while {$time < $stop - 1e-15} {
+        set next [expr {min($time + 0.5e-9, $stop)}]
+        set state [dict get [searchsizer::transient::run $circuit $state $edges $time $next $vin] state]
+        set time $next
+        set difference [expr {[dict get $state latchp] - [dict get $state latchn]}]
+        if {abs($difference) >= $vdd / 10.0} break
+    }
+    return [expr {$difference >= 0 ? 1 : -1}]
+}
+
+# Input at which the decision from a state changes sign. The search steps out
+# from centre, doubling the width, until the sign changes, and then halves
+# the bracket. Returns unresolved when no input within a quarter of the
+# supply changes the sign.
+proc ::searchsizer::models::trip_input {circuit state edges edge centre width} {
+    variable trip_tolerance
+    variable trip_floor
+    set reach [expr {[dict get $circuit vdd] / 4.0}]
+    set sign [decision_sign $circuit $state $edges $edge $centre]
+    set near $centre
+    set far [expr {$centre - $sign * $width}]
+    while {[decision_sign $circuit $state $edges $edge $far] == $sign} {
+        set near $far
+        set width [expr {2.0 * $width}]
+        if {$width > $reach} {
+            return unresolved
+        }
+        set far [expr {$centre - $sign * $width}]
+    }
+    set tolerance [expr {max($trip_floor, $trip_tolerance * abs($far - $centre))}]
+    while {abs($far - $near) > $tolerance} {
+        set middle [expr {($near + $far) / 2.0}]
+        if {[decision_sign $circuit $state $edges $edge $middle] == $sign} {
+            set near $middle
+        } else {
+            set far $middle
+        }
+    }
+    return [expr {($near + $far) / 2.0}]
+}
+
+proc ::searchsizer::models::device_sigma {sizes name} {
+    set device [device $sizes $name]
+    return [pair_sigma [searchsizer::optable::pelgrom [dict get $device model]] \
+        [dict get $device w] [dict get $device l]]
+}
+
+# Offset sigma of the double-tail: the input pair's sigma in quadrature with
+# each latch pair's, referred to the input. A latch pair is referred by one
+# sigma at the gate of its first device and the input that balances it, from
+# the trip point without it, so that the memory of the earlier decisions
+# cancels. The gain only sets the first width of the search. Returns the
+# sigma and each pair's share, in V, or unresolved.
+proc ::searchsizer::models::doubletail_offset {circuit state edges sizes gain} {
+    variable latch_pairs
+    variable input_step
+    set sigma1 [device_sigma $sizes M1]
+    set result [dict create M1 $sigma1]
+    set base [trip_input $circuit $state $edges 25e-9 0.0 [expr {$input_step / 2.0}]]
+    if {$base eq "unresolved"} {
+        return [dict create sigma unresolved]
+    }
+    dict set result trip $base
+    set total [expr {$sigma1 ** 2}]
+    foreach pair $latch_pairs {
+        set name [lindex $pair 0]
+        set sigma [device_sigma $sizes $name]
+        set width [expr {[string is double -strict $gain] && $gain > 1.0 ? $sigma / $gain : $sigma}]
+        set trip [trip_input [searchsizer::transient::shifted $circuit $name $sigma] $state $edges 25e-9 $base $width]
+        if {$trip eq "unresolved"} {
+            return [dict create sigma unresolved]
+        }
+        set referred [expr {abs($trip - $base)}]
+        dict set result $name $referred
+        set total [expr {$total + $referred ** 2}]
+    }
+    dict set result sigma [expr {sqrt($total)}]
+    return $result
+}
+
+# Offset and noise of the double-tail at the corner's supply. The noise is
+# the input pair's over the integration and the kT/C of the latch nodes
+# referred through the integration gain.
+proc ::searchsizer::models::doubletail_figures {corner sizes delay gm1} {
+    variable boltzmann
+    variable noise_gamma
+    set circuit [dict get $delay circuit]
+    set gain [dict get $delay gain gain]
+    set time [dict get $delay gain time]
+    set result [dict create]
+    set offset [doubletail_offset $circuit [dict get $delay before] [bench_edges] $sizes $gain]
+    if {[dict get $offset sigma] eq "unresolved"} {
+        foreach name {offset_sigma_mv offset_input_mv offset_latch_p_mv offset_latch_n_mv offset_transfer_mv offset_trip_mv} {
+            dict set result $name unresolved
+        }
+    } else {
+        dict set result offset_sigma_mv [expr {1e3 * [dict get $offset sigma]}]
+        foreach name {M1 M5 M7 M9 trip} figure {offset_input_mv offset_latch_p_mv offset_latch_n_mv offset_transfer_mv offset_trip_mv} {
+            dict set result $figure [expr {1e3 * [dict get $offset $name]}]
+        }
+    }
+    set latch [dict get $circuit capacitance latchp]
+    set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
+    if {$gain eq "unresolved" || $gain <= 0} {
+        dict set result noise_mv unresolved
+    } else {
+        dict set result noise_mv [expr {1e3 * [noise_sigma $kt $noise_gamma $gm1 $time $latch $gain]}]
+    }
+    dict set result latch_ff [expr {$latch * 1e15}]
+    dict set result fn_ff [expr {[dict get $circuit capacitance fn] * 1e15}]
+    return $result
 }
 
 # Supply and clock energy of one decision at vdd, over two decisions of
@@ -662,13 +840,23 @@ proc ::searchsizer::models::latch {root corner sizes {energy_vdd 1.2}} {
     variable integration_floor
     variable boltzmann
     variable noise_gamma
+    set topology [dict get $sizes topology]
+    foreach name [dict keys [searchsizer::topology::devices $topology [dict get $sizes options]]] {
+        if {![dict exists $sizes devices $name]} {
+            return -code error "models: device $name of the $topology topology is missing from the sizes"
+        }
+    }
     set tables [tables $root $corner $sizes]
     set vdd [dict get $corner vdd]
+    set double [expr {$topology eq "doubletail"}]
+
     # A short p device at the fast hot corners passes the threshold criterion's
     # current already at zero Vgs, so it has no |Vthp| by that criterion. The
-    # conventional latch's integration then ends at the floor below.
+    # conventional latch's integration then ends at the floor below. The
+    # double-tail reads its integration at its latch nodes and needs none.
+    set vthp 0.0
     set p5 [device $sizes M5]
-    if {[catch {searchsizer::optable::vth [dict get $tables [dict get $p5 model]] [dict get $p5 l] [expr {$vdd / 2.0}]} vthp]} {
+    if {!$double && [catch {searchsizer::optable::vth [dict get $tables [dict get $p5 model]] [dict get $p5 l] [expr {$vdd / 2.0}]} vthp]} {
         if {![string match "*already at Vgs = 0" $vthp]} {
             return -code error $vthp
         }
@@ -718,7 +906,9 @@ proc ::searchsizer::models::latch {root corner sizes {energy_vdd 1.2}} {
     set gm1 [expr {[searchsizer::optable::lookup [dict get $tables [dict get $m1 model]] gm \
         [dict get $m1 l] $vcm $vcm 0.0] * [dict get $m1 w]}]
     set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
-    if {$gain eq "unresolved" || $gain <= 0} {
+    if {$double} {
+        set result [dict merge $result [doubletail_figures $corner $sizes $delay $gm1]]
+    } elseif {$gain eq "unresolved" || $gain <= 0} {
         dict set result offset_sigma_mv unresolved
         dict set result noise_mv unresolved
     } else {
@@ -739,7 +929,9 @@ proc ::searchsizer::models::latch {root corner sizes {energy_vdd 1.2}} {
     dict set result gain $gain
     dict set result integration_ns [expr {$time eq "unresolved" ? "unresolved" : $time * 1e9}]
     dict set result gm1_us [expr {$gm1 * 1e6}]
-    dict set result vthp_v $vthp
+    if {!$double} {
+        dict set result vthp_v $vthp
+    }
     dict set result cl_ff [expr {[dict get $delay circuit capacitance outp] * 1e15}]
     return $result
 }

@@ -49,6 +49,9 @@ namespace eval ::searchsizer::optable {
 
     variable cache
     variable key ""
+
+    # the most ngspice runs at once; empty for nproc
+    variable job_most ""
 }
 
 proc ::searchsizer::optable::kit_root {} {
@@ -327,11 +330,49 @@ proc ::searchsizer::optable::current {folder text} {
     return [file readable [file join $folder off.txt]]
 }
 
+# The most ngspice runs at once: job_most where it is set, nproc otherwise.
 proc ::searchsizer::optable::job_limit {} {
+    variable job_most
+    if {[string is integer -strict $job_most] && $job_most > 0} {
+        return $job_most
+    }
     if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count
+}
+
+# A run is made in a staging folder of its own beside its table, named after
+# the builder's process, and only a complete run is renamed into the table's
+# place. So a reader never sees a table half written, and two builders of the
+# same table, in one tree or in two processes, never write into one folder.
+proc ::searchsizer::optable::staging_folder {folder} {
+    return $folder.[pid].tmp
+}
+
+# Puts a complete run in place of its table. A table that another builder put
+# in place meanwhile is of the same deck and is kept; a stale or failed one is
+# moved aside first. mv -T renames a folder only onto a missing or empty one,
+# where Tcl's file rename would move it into an existing folder.
+proc ::searchsizer::optable::publish {staged folder text} {
+    if {[current $folder $text]} {
+        file delete -force $staged
+        return
+    }
+    if {[file exists $folder]} {
+        set aside $folder.[pid].old
+        file delete -force $aside
+        if {![catch {exec mv -T -- $folder $aside}]} {
+            file delete -force $aside
+        }
+    }
+    if {[catch {exec mv -T -- $staged $folder} message]} {
+        if {[current $folder $text]} {
+            file delete -force $staged
+            return
+        }
+        return -code error "optable: $staged could not take the place of $folder: $message"
+    }
 }
 
 # Every pair of process and temperature from the two lists.
@@ -352,14 +393,20 @@ proc ::searchsizer::optable::pairs {{processes ""} {temperatures ""}} {
 }
 
 # Builds every table that is missing or stale for the given pairs of process and
-# temperature, at most nproc ngspice runs at once, and prints progress as each
-# pair is completed.
-proc ::searchsizer::optable::build {root {pairs ""} {report puts}} {
-    variable models
+# temperature, at most job_limit ngspice runs at once, and prints progress as
+# each pair is completed. models restricts the build to some of the models.
+# Each run is made in a staging folder and renamed into place when complete.
+proc ::searchsizer::optable::build {root {pairs ""} {report puts} {models ""}} {
     variable jobs
     variable failures
     if {$pairs eq ""} {
         set pairs [pairs]
+    }
+    if {$models eq ""} {
+        set models $::searchsizer::optable::models
+    }
+    foreach model $models {
+        kind $model
     }
     set queue {}
     set total 0
@@ -376,11 +423,6 @@ proc ::searchsizer::optable::build {root {pairs ""} {report puts}} {
             set text [deck $model $process $temperature]
             incr total
             if {[current $folder $text]} continue
-            file delete -force $folder
-            file mkdir $folder
-            set channel [open [file join $folder run.sp] w]
-            puts -nonewline $channel $text
-            close $channel
             lappend queue [list $model $process $temperature $folder]
         }
     }
@@ -400,25 +442,47 @@ proc ::searchsizer::optable::build {root {pairs ""} {report puts}} {
         dict incr remaining "$process $temperature"
     }
     while {[llength $queue] > 0 || [dict size $jobs] > 0} {
+        set skipped ""
         while {[llength $queue] > 0 && [dict size $jobs] < $limit} {
             set item [lindex $queue 0]
             set queue [lrange $queue 1 end]
             lassign $item model process temperature folder
-            set command "cd '$folder' && exec ngspice -b run.sp > run.log 2> run.err"
+            set text [deck $model $process $temperature]
+
+            # another builder may have put the table in place since
+            if {[current $folder $text]} {
+                set skipped $item
+                break
+            }
+            set staged [staging_folder $folder]
+            file delete -force $staged
+            file mkdir $staged
+            set channel [open [file join $staged run.sp] w]
+            puts -nonewline $channel $text
+            close $channel
+            set command "cd '$staged' && exec ngspice -b run.sp > run.log 2> run.err"
             set channel [open |[list sh -c $command 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list ::searchsizer::optable::finished $channel]
-            dict set jobs $channel $item
+            dict set jobs $channel [linsert $item end $staged]
         }
-        vwait ::searchsizer::optable::event
-        set ended $::searchsizer::optable::event
-        set item [dict get $jobs $ended]
-        dict unset jobs $ended
-        lassign $item model process temperature folder
+        if {$skipped ne ""} {
+            set item $skipped
+        } else {
+            vwait ::searchsizer::optable::event
+            set ended $::searchsizer::optable::event
+            set item [dict get $jobs $ended]
+            dict unset jobs $ended
+            lassign $item model process temperature folder staged
+            set text [deck $model $process $temperature]
+            if {![current $staged $text]} {
+                lappend failures "$model $process $temperature C, see [file join $staged run.log]"
+            } elseif {[catch {publish $staged $folder $text} message]} {
+                lappend failures "$model $process $temperature C: $message"
+            }
+        }
+        lassign $item model process temperature
         incr done
-        if {![current $folder [deck $model $process $temperature]]} {
-            lappend failures "$model $process $temperature C, see [file join $folder run.log]"
-        }
         dict incr remaining "$process $temperature" -1
         if {[dict get $remaining "$process $temperature"] == 0} {
             {*}$report "tables: $process, $temperature C done ($done of [expr {$done + [llength $queue] + [dict size $jobs]}] runs)"

@@ -29,25 +29,84 @@ namespace eval ::searchsizer::search {
     variable finger_least 0.42
     variable width_most 120.0
 
-    # groups of devices sized together
+    # groups of devices sized together, for each topology
     variable groups {
-        tail {Mtail}
-        pair {M1 M2}
-        latch_n {M3 M4}
-        latch_p {M5 M6}
-        reset {M7 M8}
-        feet {M13 M14}
-        chain_first {Mdn1 Mdp1}
-        chain_second {Mdn2 Mdp2}
-        reset_xy {Mrx Mry}
+        conventional {
+            tail {Mtail}
+            pair {M1 M2}
+            latch_n {M3 M4}
+            latch_p {M5 M6}
+            reset {M7 M8}
+            reset_xy {Mrx Mry}
+        }
+        dualfoot {
+            tail {Mtail}
+            pair {M1 M2}
+            latch_n {M3 M4}
+            latch_p {M5 M6}
+            reset {M7 M8}
+            feet {M13 M14}
+            chain_first {Mdn1 Mdp1}
+            chain_second {Mdn2 Mdp2}
+            reset_xy {Mrx Mry}
+        }
+        doubletail {
+            tail1 {Mtail1}
+            pair {M1 M2}
+            precharge {M3 M4}
+            tail2 {Mtail2}
+            latch_p {M5 M6}
+            latch_n {M7 M8}
+            transfer {M9 M10}
+            output_n {Mon Mop}
+            output_p {Mpon Mpop}
+            clock_first {Mcn1 Mcp1}
+            clock_first_n {Mcn1}
+            clock_second {Mcn2 Mcp2}
+            boost {Mboost}
+        }
+    }
+
+    # n devices that may take nfet_01v8 in place of nfet_01v8_lvt, because
+    # they sit off with the full supply across them while the clock is stopped
+    variable standard_groups {
+        conventional {
+            tail {Mtail}
+        }
+        dualfoot {
+            tail {Mtail}
+            feet {M13 M14}
+        }
+        doubletail {
+            tail1 {Mtail1}
+            clock_first_n {Mcn1}
+            clock_second_n {Mcn2}
+            output_n {Mon Mop}
+        }
     }
 
     # devices that must keep an even finger count, for the common centroid of
     # the pair and the tail on the centre line
-    variable even_fingers {Mtail M1 M2}
+    variable even_fingers {Mtail Mtail1 M1 M2}
 
-    # size of Mrx and Mry when the option is first taken
-    variable reset_size {model pfet_01v8_lvt w 1.0 l 0.35 nf 1}
+    # the corner of each figure of the trade-off between delay, offset and
+    # clock-stopped current
+    variable tradeoff_corners {
+        delay ss_1v0_m40
+        offset fs_1v0_m40
+        idd fs_1v4_125
+    }
+
+    # devices that an option adds, at their size when the option is first taken
+    variable option_devices {
+        reset_xy {
+            Mrx {model pfet_01v8_lvt w 1.0 l 0.35 nf 1}
+            Mry {model pfet_01v8_lvt w 1.0 l 0.35 nf 1}
+        }
+        boost {
+            Mboost {model nfet_01v8_lvt w 2.0 l 1.0 nf 1}
+        }
+    }
 }
 
 # The table that the corner selector reads: the delay row takes the slower of
@@ -212,11 +271,16 @@ proc ::searchsizer::search::resize {sizes name w} {
 # stride of 2 takes two steps of width and length at once.
 proc ::searchsizer::search::moves {sizes lengths {stride 1}} {
     variable groups
+    variable standard_groups
     variable width_step
-    variable reset_size
+    variable option_devices
+    set topology [dict get $sizes topology]
+    if {![dict exists $groups $topology]} {
+        return -code error "search: no groups for the topology '$topology'"
+    }
     set result {}
     set devices [dict get $sizes devices]
-    dict for {group members} $groups {
+    dict for {group members} [dict get $groups $topology] {
         if {![dict exists $devices [lindex $members 0]]} continue
 
         # width
@@ -252,9 +316,8 @@ proc ::searchsizer::search::moves {sizes lengths {stride 1}} {
         }
     }
 
-    # the standard-threshold n device for the tail and the feet
-    foreach group {tail feet} {
-        set members [dict get $groups $group]
+    # the standard-threshold n device where it leaks with the clock stopped
+    dict for {group members} [dict get $standard_groups $topology] {
         if {![dict exists $devices [lindex $members 0]]} continue
         set model [dict get $devices [lindex $members 0] model]
         set other [expr {$model eq "nfet_01v8_lvt" ? "nfet_01v8" : "nfet_01v8_lvt"}]
@@ -273,14 +336,14 @@ proc ::searchsizer::search::moves {sizes lengths {stride 1}} {
     }
 
     # options
-    foreach option [searchsizer::topology::option_names] {
+    foreach option [searchsizer::topology::option_names $topology] {
         set next $sizes
         set value [expr {1 - [dict get $sizes options $option]}]
         dict set next options $option $value
-        if {$option eq "reset_xy"} {
-            foreach name {Mrx Mry} {
+        if {[dict exists $option_devices $option]} {
+            dict for {name device} [dict get $option_devices $option] {
                 if {$value} {
-                    dict set next devices $name $reset_size
+                    dict set next devices $name $device
                 } else {
                     dict unset next devices $name
                 }
@@ -297,7 +360,9 @@ proc ::searchsizer::search::moves {sizes lengths {stride 1}} {
 # away are tried once, and the search stops when none of those does either,
 # or after budget candidates. evaluate is a command prefix called with a list of
 # sizes and a list of corners, which returns a list of dicts of corner and
-# figures. A candidate met again is not evaluated again.
+# figures. A candidate met again is not evaluated again. Every candidate
+# evaluated is kept in the result's list evaluated, with its round, move and
+# figures, and taken 1 where the search moved to it.
 proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts}} {
     set corners [dict keys [dict get $spec corners]]
     set figures [lindex [{*}$evaluate [list $start] $corners] 0]
@@ -307,6 +372,8 @@ proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts
     set seen [dict create $start $best]
     set count 1
     set history [list [list start $best]]
+    set evaluated [list [dict create candidate 1 round 0 move start taken 1 \
+        sizes $start figures $figures]]
     set reached [reach [dict create] $best]
     {*}$report "search: start, [summary $best]"
     set round 0
@@ -324,20 +391,27 @@ proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts
         }
         if {[llength $neighbours] == 0} break
         set results [{*}$evaluate [lmap pair $neighbours {lindex $pair 1}] $corners]
-        incr count [llength $neighbours]
         set improved 0
         foreach pair $neighbours result $results {
             lassign $pair description sizes
             set candidate [score $spec $result [area $sizes]]
             dict set seen $sizes $candidate
             set reached [reach $reached $candidate]
+            incr count
+            lappend evaluated [dict create candidate $count round $round \
+                move "$description[expr {$stride > 1 ? ", two steps" : ""}]" taken 0 \
+                sizes $sizes figures $result]
             if {[better $candidate $best]} {
                 set best $candidate
                 set best_figures $result
                 set incumbent $sizes
                 set move $description
                 set improved 1
+                set chosen [expr {[llength $evaluated] - 1}]
             }
+        }
+        if {$improved} {
+            lset evaluated $chosen [dict replace [lindex $evaluated $chosen] taken 1]
         }
         if {!$improved && $stride == 1} {
             {*}$report "search: round $round ($count candidates), no neighbour is better, trying steps twice as long"
@@ -359,7 +433,7 @@ proc ::searchsizer::search::run {spec start evaluate lengths budget {report puts
         {*}$report "search: stopped at the budget of $budget candidates"
     }
     return [dict create sizes $incumbent score $best figures $best_figures history $history \
-        candidates $count reached $reached]
+        candidates $count reached $reached evaluated $evaluated]
 }
 
 # The best worst-corner figure of each row over every candidate scored, as
@@ -543,11 +617,281 @@ proc ::searchsizer::search::stop_workers {} {
     set servers [dict create]
 }
 
-proc ::searchsizer::search::write_history {result path} {
-    set channel [open $path w]
-    foreach step [dict get $result history] {
-        lassign $step move score
-        puts $channel "$move: [summary $score]"
+# Writes every candidate that the search evaluated, one a line, as a Tcl
+# dict of candidate, round, move, taken, sizes and figures. The dicts are
+# rebuilt so that a sizes file's line breaks do not split a line.
+proc ::searchsizer::search::write_history {result path {generator sizer/search.tcl}} {
+    set lines [list "# generated by $generator, do not edit" \
+        "# every candidate that the search evaluated, one a line"]
+    foreach entry [dict get $result evaluated] {
+        set sizes [dict get $entry sizes]
+        dict set sizes options [list {*}[dict get $sizes options]]
+        dict set sizes devices [dict map {name device} [dict get $sizes devices] {list {*}$device}]
+        set figures [dict map {corner values} [dict get $entry figures] {list {*}$values}]
+        set line [list candidate [dict get $entry candidate] round [dict get $entry round] \
+            move [dict get $entry move] taken [dict get $entry taken] sizes $sizes figures $figures]
+        if {[string first \n $line] >= 0} {
+            return -code error "search: candidate [dict get $entry candidate] does not fit on one line of the history"
+        }
+        lappend lines $line
     }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Reads a history that write_history wrote and returns its candidates, each
+# with the key line added. A garbled line or a history without a candidate is
+# an error.
+proc ::searchsizer::search::read_history {path} {
+    if {![file readable $path]} {
+        return -code error "search: history $path: file not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set candidates {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set where "history $path line $number"
+        if {[catch {dict size $line}]} {
+            return -code error "search: $where is not a dict"
+        }
+        foreach key {candidate round move taken sizes figures} {
+            if {![dict exists $line $key]} {
+                return -code error "search: $where has no $key"
+            }
+        }
+        if {[catch {dict size [dict get $line figures]}]} {
+            return -code error "search: $where has figures that are not a dict of corner and figures"
+        }
+        foreach key {topology devices} {
+            if {[catch {dict get $line sizes $key}]} {
+                return -code error "search: $where has sizes without $key"
+            }
+        }
+        lappend candidates [dict replace $line line $number]
+    }
+    if {[llength $candidates] == 0} {
+        return -code error "search: history $path has no candidate"
+    }
+    return $candidates
+}
+
+# One figure of a candidate at a corner, as a number or unresolved where the
+# figure may be unresolved.
+proc ::searchsizer::search::history_figure {candidate corner figure unresolved} {
+    set where "candidate [dict get $candidate candidate]"
+    if {[dict exists $candidate line]} {
+        append where " (line [dict get $candidate line])"
+    }
+    set figures [dict get $candidate figures]
+    if {![dict exists $figures $corner]} {
+        return -code error "search: $where has no figures at corner $corner"
+    }
+    set values [dict get $figures $corner]
+    if {[catch {dict exists $values $figure} present] || !$present} {
+        return -code error "search: $where has no figure $figure at corner $corner"
+    }
+    set value [dict get $values $figure]
+    if {$unresolved && $value eq "unresolved"} {
+        return $value
+    }
+    if {[catch {searchsizer::corners::decimal "$figure at $corner" $value} number]} {
+        return -code error "search: $where has $figure '$value' at corner $corner, not a number"
+    }
+    return $number
+}
+
+# The three figures of the trade-off and the energy at its worst corner, as
+# a dict of delay, offset, idd and energy {corner value}. The delay is the
+# slower of the steady and the after-stop decision, and the current the
+# greater of the two clock levels.
+proc ::searchsizer::search::tradeoff_point {candidate} {
+    variable tradeoff_corners
+    set corner [dict get $tradeoff_corners delay]
+    set delays [lmap figure {delay_steady_ns delay_stop_ns} {
+        history_figure $candidate $corner $figure 1
+    }]
+    if {"unresolved" in $delays} {
+        set delay unresolved
+    } else {
+        set delay [tcl::mathfunc::max {*}$delays]
+    }
+    set offset [history_figure $candidate [dict get $tradeoff_corners offset] offset_sigma_mv 1]
+    set corner [dict get $tradeoff_corners idd]
+    set idd [tcl::mathfunc::max [history_figure $candidate $corner idd_low_ua 0] \
+        [history_figure $candidate $corner idd_high_ua 0]]
+
+    set energies [dict create]
+    dict for {name values} [dict get $candidate figures] {
+        dict set energies $name [history_figure $candidate $name energy_fj 1]
+    }
+
+    # the greatest energy, as the selector takes it for a row with a max
+    set energy [searchsizer::corners::worst {max 1} $energies]
+    return [dict create delay $delay offset $offset idd $idd energy $energy]
+}
+
+proc ::searchsizer::search::rank {value} {
+    return [expr {$value eq "unresolved" ? Inf : $value}]
+}
+
+# 1 if point a is dominated by point b: b is no worse in every figure of the
+# trade-off and better in one. Unresolved is worse than any number.
+proc ::searchsizer::search::dominated {a b} {
+    set better 0
+    foreach key {delay offset idd} {
+        set x [rank [dict get $a $key]]
+        set y [rank [dict get $b $key]]
+        if {$y > $x} {
+            return 0
+        }
+        if {$y < $x} {
+            set better 1
+        }
+    }
+    return $better
+}
+
+# The candidates on the edge of the trade-off, those that no other candidate
+# dominates, each with its point added, ordered by delay. Equal points are
+# all kept.
+proc ::searchsizer::search::edge {candidates} {
+    set points [lmap candidate $candidates {
+        dict replace $candidate point [tradeoff_point $candidate]
+    }]
+    set result {}
+    foreach a $points {
+        set kept 1
+        foreach b $points {
+            if {[dominated [dict get $a point] [dict get $b point]]} {
+                set kept 0
+                break
+            }
+        }
+        if {$kept} {
+            lappend result $a
+        }
+    }
+    return [lsort -command ::searchsizer::search::edge_order $result]
+}
+
+proc ::searchsizer::search::edge_order {a b} {
+    foreach key {delay offset idd} {
+        set x [rank [dict get $a point $key]]
+        set y [rank [dict get $b point $key]]
+        if {$x < $y} {
+            return -1
+        }
+        if {$x > $y} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Devices and options named briefly, devices of equal size together, each
+# device as W/L in um with its model where with_model is 1.
+proc ::searchsizer::search::size_list {devices options with_model} {
+    set texts [dict create]
+    dict for {name device} $devices {
+        if {$device eq ""} {
+            set text none
+        } else {
+            set text "[shown [dict get $device w]]/[shown [dict get $device l]]"
+            if {$with_model} {
+                append text " [dict get $device model]"
+            }
+        }
+        dict lappend texts $text $name
+    }
+    set parts [lmap {text names} $texts {string cat [join $names " "] " " $text}]
+    dict for {option value} $options {
+        lappend parts "$option $value"
+    }
+    return [join $parts ", "]
+}
+
+# The sizes and options of a candidate that differ from those of the start,
+# with the model where it differs.
+proc ::searchsizer::search::differences {sizes start} {
+    set names [dict keys [dict get $start devices]]
+    foreach name [dict keys [dict get $sizes devices]] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    set devices [dict create]
+    set models 0
+    foreach name $names {
+        set device ""
+        if {[dict exists $sizes devices $name]} {
+            set device [dict get $sizes devices $name]
+        }
+        set origin ""
+        if {[dict exists $start devices $name]} {
+            set origin [dict get $start devices $name]
+        }
+        if {$device eq $origin} continue
+        dict set devices $name $device
+        if {$device ne "" && $origin ne "" && [dict get $device model] ne [dict get $origin model]} {
+            set models 1
+        }
+    }
+    set options [dict create]
+    if {[dict exists $sizes options]} {
+        dict for {option value} [dict get $sizes options] {
+            if {![dict exists $start options $option] || [dict get $start options $option] ne $value} {
+                dict set options $option $value
+            }
+        }
+    }
+    if {[dict size $devices] == 0 && [dict size $options] == 0} {
+        return "as the start"
+    }
+    return [size_list $devices $options $models]
+}
+
+# The Markdown text of the edge's table, each row naming the sizes in which
+# it differs from start, the first candidate of the search.
+proc ::searchsizer::search::tradeoff_markdown {points start generator} {
+    variable tradeoff_corners
+    if {[llength $points] == 0} {
+        return -code error "search: the trade-off has no point"
+    }
+    set delay_corner [dict get $tradeoff_corners delay]
+    set offset_corner [dict get $tradeoff_corners offset]
+    set idd_corner [dict get $tradeoff_corners idd]
+    set options [dict create]
+    if {[dict exists $start sizes options]} {
+        set options [dict get $start sizes options]
+    }
+    set start_sizes [size_list [dict get $start sizes devices] $options 1]
+    set lines [list "<!-- generated by $generator, do not edit -->" \
+        "# Trade-off of the search" "" \
+        "Each row is a candidate of the search that no other candidate dominates. A candidate is dominated when another is no worse in the delay at $delay_corner, the offset sigma at $offset_corner and the clock-stopped current at $idd_corner, and better in one of them. The delay is the slower of the steady decision and the decision after a stopped clock, and an unresolved delay is worse than any number. The current is the greater of the two clock levels. The energy is the greatest over the corners, at the supply of the energy row." \
+        "" \
+        "Sizes are W/L in um. Each row names the sizes and options in which it differs from the start of the search, candidate [dict get $start candidate], which has $start_sizes." \
+        "" \
+        "| Candidate | Move | Sizes that differ | Delay at $delay_corner (ns) | Offset sigma at $offset_corner (mV) | Clock-stopped current at $idd_corner (uA) | Energy (fJ) |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach point $points {
+        lassign [dict get $point point energy] energy_corner energy
+        lappend lines "| [dict get $point candidate] | [dict get $point move]\
+            | [differences [dict get $point sizes] [dict get $start sizes]]\
+            | [shown [dict get $point point delay]] | [shown [dict get $point point offset]]\
+            | [shown [dict get $point point idd]] | [shown $energy] at $energy_corner |"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc ::searchsizer::search::write_tradeoff {points start path generator} {
+    set text [tradeoff_markdown $points $start $generator]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
     close $channel
 }

@@ -9,11 +9,12 @@ proc usage {} {
        tclsh sizer/searchsizer.tcl netlist -sizes FILE -out FILE.spice
        tclsh sizer/searchsizer.tcl tables ?-limits FILE?
        tclsh sizer/searchsizer.tcl predict -sizes FILE ?-limits FILE? ?-out FILE.csv?
-       tclsh sizer/searchsizer.tcl size -topology conventional|dualfoot -start FILE ?-budget N? ?-out FILE? ?-limits FILE?
+       tclsh sizer/searchsizer.tcl size -topology conventional|dualfoot|doubletail -start FILE ?-budget N? ?-out FILE? ?-limits FILE?
+       tclsh sizer/searchsizer.tcl tradeoff -history FILE -out FILE.md
        tclsh sizer/searchsizer.tcl evaluate -sizes FILE -corner NAME ?-limits FILE?
        tclsh sizer/searchsizer.tcl serve -corner NAME ?-limits FILE?
        tclsh sizer/searchsizer.tcl compare -predictions FILE.csv -run FOLDER -name TEXT -out FILE.md ?-limits FILE?
-           ?-topology NAME -netlist schematic|extracted? ?-unbenched? ?-level N?"
+           ?-topology NAME -netlist schematic|extracted? ?-predicted NAME? ?-unbenched? ?-level N?"
     exit 2
 }
 
@@ -88,7 +89,7 @@ proc main {argv} {
         }
         size {
             set parsed [options $rest {
-                {topology.arg "" "conventional or dualfoot"}
+                {topology.arg "" "conventional, dualfoot or doubletail"}
                 {start.arg "" "sizes file to start from"}
                 {budget.arg 400 "most candidates to evaluate"}
                 {out.arg "" "sizes file to write, sizes/TOPOLOGY.tcl by default"}
@@ -134,6 +135,18 @@ proc main {argv} {
             searchsizer::search::write_history $result [file join $folder history.txt]
             puts "size: wrote $out after [dict get $result candidates] candidates"
         }
+        tradeoff {
+            set parsed [options $rest {
+                {history.arg "" "history of a search, build/search/TOPOLOGY/history.txt"}
+                {out.arg "" "markdown file to write"}
+            } {history out}]
+            set history [dict get $parsed history]
+            set candidates [searchsizer::search::read_history $history]
+            set points [searchsizer::search::edge $candidates]
+            searchsizer::search::write_tradeoff $points [lindex $candidates 0] [dict get $parsed out] \
+                "sizer/searchsizer.tcl tradeoff -history $history"
+            puts "tradeoff: wrote [dict get $parsed out], [llength $points] of [llength $candidates] candidates on the edge"
+        }
         serve {
             set parsed [options $rest {
                 {corner.arg "" "corner of the limits file"}
@@ -178,25 +191,30 @@ proc main {argv} {
                 {limits.arg "signoff/comparator.limits.toml" "limits file"}
                 {topology.arg "" "topology named in the title, with -netlist"}
                 {netlist.arg "" "schematic or extracted, what the run measured"}
+                {predicted.arg "" "topology of the predictions, without a title; the run must be of its cell"}
                 {unbenched "add the predicted figures that have no bench yet"}
                 {level.arg 1 "heading level of the title"}
             } {predictions run name out}]
             set topology [dict get $parsed topology]
-            if {$topology ne "" && ![searchsizer::topology::known $topology]} {
-                puts stderr "searchsizer: unknown topology '$topology'"
-                exit 2
+            set predicted [dict get $parsed predicted]
+            foreach name [list $topology $predicted] {
+                if {$name ne "" && ![searchsizer::topology::known $name]} {
+                    puts stderr "searchsizer: unknown topology '$name'"
+                    exit 2
+                }
             }
             set spec [searchsizer::spec::load [dict get $parsed limits]]
             set corners [dict keys [dict get $spec corners]]
             set text [searchsizer::compare::report [dict get $parsed predictions] \
                 [dict get $parsed run] $corners [dict get $parsed name] \
-                -topology $topology -netlist [dict get $parsed netlist] \
+                -topology $topology -netlist [dict get $parsed netlist] -predicted $predicted \
                 -unbenched [dict get $parsed unbenched] -level [dict get $parsed level]]
             set channel [open [dict get $parsed out] w]
             puts -nonewline $channel $text
             close $channel
             set misses [searchsizer::compare::misses [dict get $parsed predictions] \
-                [dict get $parsed run] $corners [dict get $parsed name]]
+                [dict get $parsed run] $corners [dict get $parsed name] \
+                -topology $topology -netlist [dict get $parsed netlist] -predicted $predicted]
             puts "compare: wrote [dict get $parsed out], [llength $misses] misses"
         }
         default usage

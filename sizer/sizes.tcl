@@ -53,7 +53,7 @@ proc ::searchsizer::sizes::load {path} {
         return -code error "sizes: $path: cell '[dict get $body cell]' is not $expected_cell"
     }
 
-    if {[catch {searchsizer::topology::options [dict get $body options]} message]} {
+    if {[catch {searchsizer::topology::options $topology [dict get $body options]} message]} {
         return -code error "sizes: $path: [string map {{topology: } {}} $message]"
     }
     set options [dict get $body options]

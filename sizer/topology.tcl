@@ -34,14 +34,54 @@ namespace eval ::searchsizer::topology {
         Mdp2 {p clkd clkb vdd vdd}
     }
 
-    # clocked reset of x and y, an option of both topologies
+    # The double-tail latch: the input pair discharges fn and fp, which M3 and
+    # M4 precharge on clkd, one gate after clk, so that the charge which the
+    # falling tail1 pushes into fn and fp at the edge is taken up before they
+    # turn off. M9 and M10 hold the latch at ground in reset and hand it the
+    # first stage's imbalance, and an inverter from each latch node drives
+    # each loaded output.
+    set table(doubletail) {
+        Mtail1 {n tail1 clk vss vss}
+        M1 {n fn inp tail1 vss}
+        M2 {n fp inn tail1 vss}
+        M3 {p fn clkd vdd vdd}
+        M4 {p fp clkd vdd vdd}
+        Mtail2 {p tail2 clkb vdd vdd}
+        M5 {p latchp latchn tail2 vdd}
+        M6 {p latchn latchp tail2 vdd}
+        M7 {n latchp latchn vss vss}
+        M8 {n latchn latchp vss vss}
+        M9 {n latchp fn vss vss}
+        M10 {n latchn fp vss vss}
+        Mon {n outn latchp vss vss}
+        Mpon {p outn latchp vdd vdd}
+        Mop {n outp latchn vss vss}
+        Mpop {p outp latchn vdd vdd}
+        Mcn1 {n clkb clk vss vss}
+        Mcp1 {p clkb clk vdd vdd}
+        Mcn2 {n clkd clkb vss vss}
+        Mcp2 {p clkd clkb vdd vdd}
+    }
+
+    # clocked reset of x and y, an option of the conventional latch and the variant
     variable reset_devices {
         Mrx {p x clk vdd vdd}
         Mry {p y clk vdd vdd}
     }
 
-    # options of a sizes file, each 0 or 1
-    variable option_names {series_p reset_xy}
+    # The boosted first stage of the double-tail: an n device used as a
+    # capacitor, its gate on clkb and its drain and source on tail1, which
+    # kicks tail1 below ground when clkb falls one gate after the clock edge.
+    variable boost_devices {
+        Mboost {n tail1 clkb tail1 vss}
+    }
+
+    # options of a sizes file for each topology, each 0 or 1
+    variable option_table {
+        conventional {series_p reset_xy}
+        dualfoot {series_p reset_xy}
+        doubletail {series_p boost}
+    }
 
     variable port_list {clk inp inn outp outn vdd vss}
 }
@@ -51,14 +91,18 @@ proc ::searchsizer::topology::known {name} {
     return [info exists table($name)]
 }
 
-proc ::searchsizer::topology::option_names {} {
-    variable option_names
-    return $option_names
+proc ::searchsizer::topology::option_names {name} {
+    variable option_table
+    if {![dict exists $option_table $name]} {
+        return -code error "topology: unknown topology '$name'"
+    }
+    return [dict get $option_table $name]
 }
 
-# Checks an options dict and returns it; every option must be given, as 0 or 1.
-proc ::searchsizer::topology::options {options} {
-    variable option_names
+# Checks an options dict of a topology and returns it; every option of the
+# topology must be given, as 0 or 1, and no other.
+proc ::searchsizer::topology::options {name options} {
+    set option_names [option_names $name]
     if {[catch {dict size $options}]} {
         return -code error "topology: options '$options' are not a dict"
     }
@@ -79,16 +123,24 @@ proc ::searchsizer::topology::options {options} {
 }
 
 # The sized devices of a topology with its options, as name {kind d g s b}.
-proc ::searchsizer::topology::devices {name {options {series_p 0 reset_xy 0}}} {
+proc ::searchsizer::topology::devices {name {options ""}} {
     variable table
     variable reset_devices
+    variable boost_devices
     if {![info exists table($name)]} {
         return -code error "topology: unknown topology '$name'"
     }
-    options $options
+    if {$options eq ""} {
+        set options [lmap option [option_names $name] {list $option 0}]
+        set options [concat {*}$options]
+    }
+    options $name $options
     set result $table($name)
-    if {[dict get $options reset_xy]} {
+    if {[dict exists $options reset_xy] && [dict get $options reset_xy]} {
         set result [dict merge $result $reset_devices]
+    }
+    if {[dict exists $options boost] && [dict get $options boost]} {
+        set result [dict merge $result $boost_devices]
     }
     return $result
 }

@@ -65,21 +65,31 @@ proc ::searchsizer::transient::circuit {tables sizes vdd} {
             dict set perimeter d [expr {[dict get $perimeter d] + $pd}]
             dict set perimeter s [expr {[dict get $perimeter s] + $ps}]
         }
+        set vds [expr {$drain eq $source ? 0.0 : $half}]
         foreach terminal {d g s} net [list $drain $gate $source] {
             if {$net in $sources} continue
             if {$net ni $nodes} {
                 lappend nodes $net
             }
             if {$terminal eq "g"} {
-                set value [searchsizer::optable::capacitance $table g $l $w 0.0 0.0 $half $half 0.0]
+                set value [searchsizer::optable::capacitance $table g $l $w 0.0 0.0 $half $vds 0.0]
             } else {
                 set value [searchsizer::optable::capacitance $table $terminal $l $w \
-                    [dict get $area $terminal] [dict get $perimeter $terminal] $half $half 0.0]
+                    [dict get $area $terminal] [dict get $perimeter $terminal] $half $vds 0.0]
             }
             if {![dict exists $capacitance $net]} {
                 dict set capacitance $net 0.0
             }
             dict set capacitance $net [expr {[dict get $capacitance $net] + $value}]
+        }
+
+        # A device with its drain on its source is a MOS capacitor (Mboost). Its
+        # channel couples the gate to that node with the mean gate capacitance
+        # of a swing over the supply at zero vds, and it carries no current.
+        if {$drain eq $source} {
+            set value [expr {[gate_swing $table $l $w $vdd 0.0 0.0] / $vdd}]
+            lappend coupling [list $gate $drain $value] [list $drain $gate $value]
+            continue
         }
 
         # Gate-drain coupling between two nodes, and the kick of a clock edge
@@ -98,7 +108,7 @@ proc ::searchsizer::transient::circuit {tables sizes vdd} {
         }
         set planes [searchsizer::optable::planes $table $l]
         lappend devices [list $instance $kind $drain $gate $source $bulk $w $planes \
-            [off_scale $table $planes $l [expr {double($w) / $nf}] $half]]
+            [off_scale $table $planes $l [expr {double($w) / $nf}] $half] 0.0]
     }
     foreach net $nodes {
         set value [expr {[dict get $capacitance $net] + $wire_capacitance}]
@@ -244,6 +254,25 @@ proc ::searchsizer::transient::device_current {kind planes w scale vd vg vs vb} 
     return [list $current [expr {$gm * $w}] [expr {$gds * $w}]]
 }
 
+# The circuit with a voltage in series with the gate of one instance, as a
+# threshold offset of that device.
+proc ::searchsizer::transient::shifted {circuit instance volts} {
+    set devices {}
+    set found 0
+    foreach device [dict get $circuit devices] {
+        if {[lindex $device 0] eq $instance} {
+            lset device 9 $volts
+            set found 1
+        }
+        lappend devices $device
+    }
+    if {!$found} {
+        return -code error "transient: no instance $instance in the circuit"
+    }
+    dict set circuit devices $devices
+    return $circuit
+}
+
 # clock voltage at a time, for a list of edges {time level}
 proc ::searchsizer::transient::clock_level {edges vdd time} {
     variable clock_edge
@@ -311,8 +340,9 @@ proc ::searchsizer::transient::run {circuit voltages edges start stop vin {large
         }
         set drawn 0.0
         foreach device $devices {
-            lassign $device instance kind drain gate source bulk w planes scale
-            lassign [device_current $kind $planes $w $scale $v($drain) $v($gate) $v($source) $v($bulk)] i gm gds
+            lassign $device instance kind drain gate source bulk w planes scale shift
+            lassign [device_current $kind $planes $w $scale $v($drain) [expr {$v($gate) + $shift}] \
+                $v($source) $v($bulk)] i gm gds
             if {[info exists current($drain)]} {
                 set current($drain) [expr {$current($drain) - $i}]
                 set conductance($drain) [expr {$conductance($drain) + $gds}]
@@ -373,13 +403,14 @@ proc ::searchsizer::transient::run {circuit voltages edges start stop vin {large
     return [dict create state $state supply $supply decided $decided steps $steps drawn $drawn]
 }
 
-# Node voltages at the start of a reset phase: the outputs and clkb at the
-# supply, the p-stack middles at the supply, every other node at ground.
+# Node voltages at the start of a reset phase: the outputs, clkb, the
+# double-tail's fn and fp and the p-stack middles at the supply, every other
+# node at ground.
 proc ::searchsizer::transient::initial {circuit} {
     set vdd [dict get $circuit vdd]
     set state [dict create]
     foreach net [dict get $circuit nodes] {
-        if {$net in {outp outn clkb} || [string match *_mid $net]} {
+        if {$net in {outp outn clkb fn fp} || [string match *_mid $net]} {
             dict set state $net $vdd
         } else {
             dict set state $net 0.0

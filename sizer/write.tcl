@@ -189,7 +189,7 @@ proc ::searchsizer::write::sizes {sizes path generator} {
     lappend lines [list topology $topology]
     lappend lines [list cell [dict get $sizes cell]]
     set ordered {}
-    foreach option [searchsizer::topology::option_names] {
+    foreach option [searchsizer::topology::option_names $topology] {
         lappend ordered $option [dict get $options $option]
     }
     lappend lines [list options $ordered]

@@ -15,7 +15,9 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-set report [file join $root build tests tcltest.out]
+# A report of this run's own, so that runs started together do not write into
+# one file. Its text is printed below, and the file is removed at the end.
+set report [file join $root build tests tcltest-[pid].out]
 file mkdir [file dirname $report]
 file delete $report
 tcltest::configure -testdir $here -file {*.test} -outfile $report -errfile $report -verbose {pass body error}
@@ -27,6 +29,7 @@ tcltest::runAllTests
 set channel [open $report r]
 set text [read $channel]
 close $channel
+file delete $report
 puts $text
 
 set passed 0

@@ -10,12 +10,12 @@ proc case {name} {
 
 set run_name "signoff run signoff/comparator.toml at commit abc1234"
 
-proc compare_report {predictions {corners {tt ss_1v0_125 ss_1v0_m40}} {run run}} {
-    searchsizer::compare::report [case $predictions] [case $run] $corners $::run_name
+proc compare_report {predictions {corners {tt ss_1v0_125 ss_1v0_m40}} {run run} args} {
+    searchsizer::compare::report [case $predictions] [case $run] $corners $::run_name {*}$args
 }
 
-proc compare_misses {predictions {corners {tt ss_1v0_125 ss_1v0_m40}} {run run}} {
-    searchsizer::compare::misses [case $predictions] [case $run] $corners $::run_name
+proc compare_misses {predictions {corners {tt ss_1v0_125 ss_1v0_m40}} {run run} args} {
+    searchsizer::compare::misses [case $predictions] [case $run] $corners $::run_name {*}$args
 }
 
 proc study_report {predictions args} {
@@ -378,5 +378,89 @@ test compare-9.8 {a heading level past 5 is an error} -body {
 test compare-9.9 {the report without options is the model agreement report} -body {
     string equal [study_report predictions.csv] [compare_report predictions.csv]
 } -result 1
+
+# the cell of the run: signoff writes each bench's deck beside its log as
+# run.sp, and run_of_conventional is the run case with decks that instantiate
+# comparator_conventional, as the delay, energy and leakage benches do
+test compare-10.1 {a run whose decks instantiate another cell than the predictions' topology is refused} -body {
+    compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} run_of_conventional -predicted dualfoot
+} -returnCodes error -match glob -result {compare: *run_of_conventional/delay/ss_1v0_125/run.sp: the run measured comparator_conventional, not comparator_dualfoot of the predictions}
+
+test compare-10.2 {a run of another cell is refused when the title names the topology} -body {
+    compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} run_of_conventional -topology dualfoot -netlist schematic
+} -returnCodes error -match glob -result {compare: *run_of_conventional/delay/ss_1v0_125/run.sp: the run measured comparator_conventional, not comparator_dualfoot of the predictions}
+
+test compare-10.3 {the misses of a run of another cell are refused too} -body {
+    compare_misses predictions.csv {tt ss_1v0_125 ss_1v0_m40} run_of_conventional -predicted dualfoot
+} -returnCodes error -match glob -result {compare: *run_of_conventional/*: the run measured comparator_conventional, not comparator_dualfoot of the predictions}
+
+test compare-10.4 {a run of the predictions' own cell gives the report of the run without decks} -body {
+    list [string equal [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} run_of_conventional \
+        -predicted conventional] [compare_report predictions.csv]] \
+        [string equal [compare_misses predictions.csv {tt ss_1v0_125 ss_1v0_m40} run_of_conventional \
+        -predicted conventional] [compare_misses predictions.csv]]
+} -result {1 1}
+
+test compare-10.5 {predictions of one topology and a title of another are an error} -body {
+    compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} run -predicted dualfoot \
+        -topology conventional -netlist extracted
+} -returnCodes error -result {compare: the predictions are of dualfoot, but the title names conventional}
+
+test compare-10.6 {the compare verb refuses a run of another cell and writes no report} -setup {
+    set out [file join [testhelpers::root] build tests compare wrong_cell.md]
+    file delete -force [file dirname $out]
+    file mkdir [file dirname $out]
+} -body {
+    set status [catch {exec tclsh [file join [testhelpers::root] sizer searchsizer.tcl] compare \
+        -predictions [case predictions.csv] -run [case run_of_conventional] -name test \
+        -out $out -predicted dualfoot 2>@1} message]
+    list $status [string match {*the run measured comparator_conventional, not comparator_dualfoot*} $message] \
+        [file exists $out]
+} -result {1 1 0}
+
+# make compare reads the run of the topology's own measurement: the signoff
+# run for the [vars] top of signoff/comparator.toml, make study's schematic
+# run for any other
+proc make_compare {topology args} {
+    set root [testhelpers::root]
+    catch {exec make -C $root --no-print-directory {*}$args compare TOPOLOGY=$topology 2>@1} output
+    return $output
+}
+
+proc compare_line {output} {
+    regsub -all {\\\n\s*} $output { } output
+    foreach line [split $output \n] {
+        if {[string match "tclsh sizer/searchsizer.tcl compare *" $line]} {
+            return $line
+        }
+    }
+    return -code error "no compare line in: $output"
+}
+
+test compare-11.1 {make compare of the conventional latch reads the signoff run and writes doc/model_agreement.md} -body {
+    set line [compare_line [make_compare conventional -n -o predict]]
+    list [regexp -- {--run build/signoff/comparator/spec } $line] [regexp -- {--out doc/model_agreement.md( |$)} $line] \
+        [regexp -- {-predicted conventional( |$)} $line]
+} -result {1 1 1}
+
+test compare-11.2 {make compare of the dual-foot variant reads its study run and writes a report of its own} -body {
+    set line [compare_line [make_compare dualfoot -n -o predict]]
+    list [regexp -- {--run build/study/dualfoot/sim/spec } $line] \
+        [regexp -- {--out doc/model_agreement_dualfoot.md( |$)} $line] [regexp -- {-predicted dualfoot( |$)} $line]
+} -result {1 1 1}
+
+test compare-11.3 {make compare of the variant stops with a message when its study run is missing} -setup {
+    set scratch [file join [testhelpers::root] build tests compare make_missing]
+    file delete -force $scratch
+    file mkdir [file join $scratch signoff]
+    file copy [file join [testhelpers::root] signoff comparator.toml] [file join $scratch signoff]
+} -body {
+    set status [catch {exec make -C $scratch -f [file join [testhelpers::root] Makefile] --no-print-directory \
+        -o predict compare TOPOLOGY=dualfoot 2>@1} output]
+    list $status [string match {*build/study/dualfoot/sim/spec*make study*} $output] \
+        [file exists [file join $scratch doc model_agreement_dualfoot.md]]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1 0}
 
 cleanupTests

@@ -51,3 +51,47 @@ proc ::testhelpers::root {} {
 proc ::testhelpers::within {value expected fraction} {
     return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
 }
+
+# Junction area and perimeter of each device's terminals in one extraction of
+# tests/fixtures/series_p_extracted.spice (series1 or series2), Magic's flat
+# netlist of M5 and M5s in series. A device is M5's when it touches outn and
+# M5s's when it touches vdd; mid is named m5_mid, as topology::instances names
+# the middle node. Returns a dict of "instance net" and {area perimeter},
+# summed over the instance's fingers, in sorted keys.
+proc ::testhelpers::extracted_junctions {case} {
+    variable root
+    set path [file join $root tests fixtures series_p_extracted.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set section ""
+    set totals [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\* NGSPICE file created from (\S+)\.ext} $line -> section]} continue
+        if {$section ne $case || ![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) \S+ (.*)$} $line -> drain gate source bulk rest]} {
+            continue
+        }
+        set parameters [dict create]
+        foreach {match key value} [regexp -all -inline {(\w+)=(\S+)} $rest] {
+            dict set parameters $key $value
+        }
+        set instance [expr {"outn" in [list $drain $source] ? "M5" : "M5s"}]
+        foreach net [list $drain $source] area {ad as} perimeter {pd ps} {
+            if {$net eq "mid"} {
+                set net m5_mid
+            }
+            set key "$instance $net"
+            lassign [expr {[dict exists $totals $key] ? [dict get $totals $key] : {0.0 0.0}}] a p
+            dict set totals $key [list [expr {$a + [dict get $parameters $area]}] \
+                [expr {$p + [dict get $parameters $perimeter]}]]
+        }
+    }
+    if {[dict size $totals] == 0} {
+        return -code error "$path has no extraction $case"
+    }
+    set result {}
+    foreach key [lsort [dict keys $totals]] {
+        lappend result $key [lmap value [dict get $totals $key] {format %.6g $value}]
+    }
+    return $result
+}

@@ -395,4 +395,224 @@ test models-5.6 {an end level that is not a number is an error} -body {
     clock_model $searched_conventional $clock_start [dict replace $clock_end outn low]
 } -returnCodes error -result {transient: level of outn is 'low', not a number}
 
+# The middle node of p devices in series in the lumped transient: the
+# junctions of M5's source and M5s's drain as Magic extracts the pair
+# (tests/fixtures/series_p_extracted.spice, made by
+# tests/cases/extract_series_p.tcl), each with its device's intrinsic part, at
+# half the supply on every terminal, plus the wiring of every node. One finger
+# of 1.5 um: 0.435 um2 and 3.58 um on each side of the node.
+test models-6.1 {the lumped transient puts the extracted junctions of both series devices on their middle node} -body {
+    set series [searchsizer::sizes::load [file join $root tests cases layout_series_p.tcl]]
+    set tables [searchsizer::models::tables $root $tt_corner $series]
+    set model [dict get [searchsizer::transient::circuit $tables $series 1.2] capacitance m5_mid]
+    set table [dict get $tables pfet_01v8_lvt]
+    set extracted [testhelpers::extracted_junctions series1]
+    set hand $searchsizer::transient::wire_capacitance
+    foreach instance {M5 M5s} terminal {s d} {
+        lassign [dict get $extracted "$instance m5_mid"] area perimeter
+        set hand [expr {$hand + [searchsizer::optable::capacitance $table $terminal 0.5 1.5 \
+            $area $perimeter 0.6 0.6 0.0]}]
+    }
+    list [close_to $model $hand 1e-9] [dict get $extracted {M5 m5_mid}] [dict get $extracted {M5s m5_mid}]
+} -result {1 {0.435 3.58} {0.435 3.58}}
+
+# the double-tail latch
+
+set doubletail [searchsizer::sizes::load [file join $root tests cases doubletail_sizes.tcl]]
+set doubletail_tt [searchsizer::models::latch $root $tt_corner $doubletail]
+
+# figures of an ngspice run of tests/cases/doubletail_sizes.tcl, one name and
+# value a line after the line that names the command
+proc fixture {name} {
+    global root
+    set channel [open [file join $root tests fixtures $name] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![string match "# written by *" [lindex $lines 0]]} {
+        return -code error "fixture $name does not name the command that wrote it"
+    }
+    set figures [dict create]
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            return -code error "fixture $name: garbled line '$line'"
+        }
+        dict set figures {*}$line
+    }
+    return $figures
+}
+
+# Time for fn to fall from 0.9 V to 0.7 V in the judged evaluation, from the
+# model's node voltages every 20 ps, interpolated at both levels.
+proc fall_time {root corner sizes} {
+    set tables [searchsizer::models::tables $root $corner $sizes]
+    set vdd [dict get $corner vdd]
+    set circuit [searchsizer::transient::circuit $tables $sizes $vdd]
+    set edges [searchsizer::models::bench_edges]
+    set warm [searchsizer::transient::run $circuit [searchsizer::transient::initial $circuit] $edges 0.0 25e-9 1e-3]
+    set times {}
+    set previous {}
+    foreach sample [searchsizer::transient::probe $circuit [dict get $warm state] $edges 25e-9 27e-9 1e-3 fn] {
+        lassign $sample time fn
+        if {[llength $previous] > 0} {
+            lassign $previous last level
+            foreach threshold {0.9 0.7} {
+                if {$level > $threshold && $fn <= $threshold} {
+                    dict set times $threshold [expr {$last + ($time - $last) * ($level - $threshold) / ($level - $fn)}]
+                }
+            }
+        }
+        set previous [list $time $fn]
+    }
+    return [expr {[dict get $times 0.7] - [dict get $times 0.9]}]
+}
+
+# The hand calculation of the fall: tail1 settles where Mtail1 carries what
+# M1 and M2 pass with fn at 0.8 V, and each side's half of that current
+# discharges C(fn), the drain of M1 and M3, the gate of M9 and the wiring.
+proc first_stage_balance {context sizes vdd vt} {
+    set vcm [expr {$vdd / 2.0}]
+    expr {[searchsizer::models::current $context $sizes Mtail1 $vdd $vt 0.0] \
+        - 2.0 * [searchsizer::models::current $context $sizes M1 [expr {$vcm - $vt}] [expr {0.8 - $vt}] $vt]}
+}
+
+test models-7.1 {the double-tail's fn falls at tt at I(Mtail1) / 2 over C(fn) from the tables, within 25%} -body {
+    set context [dict create tables [searchsizer::models::tables $root $tt_corner $doubletail]]
+    set vdd 1.2
+    set half 0.6
+    set vt [searchsizer::models::bisect [list ::first_stage_balance $context $doubletail $vdd] 0.0 0.3]
+    set current [searchsizer::models::current $context $doubletail M1 [expr {$half - $vt}] [expr {0.8 - $vt}] $vt]
+    set capacitance [expr {[searchsizer::models::capacitance $context $doubletail M1 d $half $half 0.0] \
+        + [searchsizer::models::capacitance $context $doubletail M3 d $half $half 0.0] \
+        + [searchsizer::models::capacitance $context $doubletail M9 g $half $half 0.0] \
+        + $searchsizer::transient::wire_capacitance}]
+    set hand [expr {0.2 * $capacitance / $current}]
+    set model [fall_time $root $tt_corner $doubletail]
+    list [close_to $model $hand 0.25] [format %.0f [expr {$hand * 1e12}]]
+} -result {1 164}
+
+test models-7.2 {the double-tail's steady delay at tt is within 35% of an ngspice run of the same sizes} -body {
+    set run [fixture doubletail_delay_tt.txt]
+    close_to [dict get $doubletail_tt delay_steady_ns] [dict get $run delay_steady_ns] 0.35
+} -result 1
+
+test models-7.3 {the double-tail's delay after a 10 us stop at tt is within 35% of the same run} -body {
+    set run [fixture doubletail_delay_tt.txt]
+    close_to [dict get $doubletail_tt delay_stop_ns] [dict get $run delay_stop_ns] 0.35
+} -result 1
+
+test models-7.4 {the offset of one sigma of the latch p pair referred to the input at tt is within a factor of 2 of an injected-offset ngspice run} -body {
+    set run [fixture doubletail_offset_tt.txt]
+    set ratio [expr {[dict get $doubletail_tt offset_latch_p_mv] / [dict get $run offset_latch_p_mv]}]
+    expr {$ratio >= 0.5 && $ratio <= 2.0}
+} -result 1
+
+test models-7.5 {the double-tail's offset sigma is the input pair's and each latch pair's share in quadrature} -body {
+    set f $doubletail_tt
+    set hand [expr {sqrt([dict get $f offset_input_mv] ** 2 + [dict get $f offset_latch_p_mv] ** 2 \
+        + [dict get $f offset_latch_n_mv] ** 2 + [dict get $f offset_transfer_mv] ** 2)}]
+    set input [expr {1e3 * [searchsizer::models::pair_sigma [searchsizer::optable::pelgrom nfet_01v8_lvt] 8.0 0.7]}]
+    list [close_to [dict get $f offset_sigma_mv] $hand 1e-9] [close_to [dict get $f offset_input_mv] $input 1e-9]
+} -result {1 1}
+
+test models-7.6 {the double-tail gives every figure that predict writes, in their units} -body {
+    set bad {}
+    foreach {name low high} {delay_steady_ns 0.3 5 delay_stop_ns 0.3 5 offset_sigma_mv 0.5 50 noise_mv 0.05 5 \
+            energy_supply_fj 20 1000 energy_clock_fj 1 200 energy_fj 20 1000 idd_low_ua 1e-6 10 idd_high_ua 1e-6 10} {
+        set value [dict get $doubletail_tt $name]
+        if {![string is double -strict $value] || $value < $low || $value > $high} {
+            lappend bad "$name $value"
+        }
+    }
+    set bad
+} -result {}
+
+test models-7.7 {only Mtail1, Mcn1 and Mcp1 of the double-tail take their gate charge from the clock input} -body {
+    set tables [searchsizer::models::tables $root $tt_corner $doubletail]
+    set start {tail1 0.2 clkb 1.2}
+    set end {tail1 0.0 clkb 0.0}
+    lsort [dict keys [dict get [searchsizer::transient::clock_charge $tables $doubletail 1.2 $start $end] devices]]
+} -result {Mcn1 Mcp1 Mtail1}
+
+test models-7.8 {Mboost kicks tail1 below ground at tt when clkb falls, and tail1 stays above ground without it} -body {
+    set boosted [searchsizer::sizes::load [file join $root tests cases doubletail_boost.tcl]]
+    set levels {}
+    foreach sizes [list $doubletail $boosted] {
+        set tables [searchsizer::models::tables $root $tt_corner $sizes]
+        set circuit [searchsizer::transient::circuit $tables $sizes 1.2]
+        set edges [searchsizer::models::bench_edges]
+        set warm [searchsizer::transient::run $circuit [searchsizer::transient::initial $circuit] $edges 0.0 25e-9 1e-3]
+        set run [searchsizer::transient::run $circuit [dict get $warm state] $edges 25e-9 25.3e-9 1e-3]
+        lappend levels [expr {[dict get $run state tail1] < 0.0}]
+    }
+    set levels
+} -result {0 1}
+
+test models-7.9 {a sizes file of the double-tail without M9 is refused, naming it} -body {
+    searchsizer::sizes::load [file join $root tests cases doubletail_no_m9.tcl]
+} -returnCodes error -match glob -result {sizes: *doubletail_no_m9.tcl: device M9 is missing}
+
+test models-7.10 {sizes of the double-tail without M10 are refused by the model, naming it} -body {
+    set missing $doubletail
+    dict unset missing devices M10
+    searchsizer::models::latch $root $tt_corner $missing
+} -returnCodes error -result {models: device M10 of the doubletail topology is missing from the sizes}
+
+test models-7.11 {a garbled width in a sizes file of the double-tail is refused} -body {
+    searchsizer::sizes::load [file join $root tests cases doubletail_garbled.tcl]
+} -returnCodes error -match glob -result {sizes: *doubletail_garbled.tcl: device M10 has w '0.4x2', not a positive number}
+
+test models-7.12 {a garbled width in sizes handed to the model fails} -body {
+    set garbled $doubletail
+    dict set garbled devices M10 w 0.4x2
+    searchsizer::models::latch $root $tt_corner $garbled
+} -returnCodes error -match glob -result {*0.4x2*}
+
+# With the clock stopped the devices that hold the full supply set the current.
+# Low: the latch tail, the second clock inverter's p device, the first's n
+# device and both output n devices. High, after a decision with latchp high:
+# the losing latch p device M6, the precharge devices, the first clock
+# inverter's p device, the low output's p device, the second clock inverter's
+# n device, the high output's n device, and M7 and M9 on latchp.
+proc stopped_hand {root corner sizes names} {
+    set context [dict create tables [searchsizer::models::tables $root $corner $sizes]]
+    set total 0.0
+    foreach name $names {
+        set total [expr {$total + [searchsizer::models::off $context $sizes $name [dict get $corner vdd]]}]
+    }
+    return $total
+}
+
+set hot {process fs vdd 1.4 temp 125}
+set hot_circuit [searchsizer::transient::circuit [searchsizer::models::tables $root $hot $doubletail] $doubletail 1.4]
+set hot_stopped [searchsizer::models::transient_leakage $hot_circuit]
+
+test models-7.13 {the double-tail's current with the clock stopped low at fs, 1.4 V, 125 C is the off current of the devices that hold the supply, within 10%} -body {
+    close_to [lindex $hot_stopped 0] [stopped_hand $root $hot $doubletail {Mtail2 Mcp2 Mcn1 Mon Mop}] 0.1
+} -result 1
+
+test models-7.14 {the double-tail's current with the clock stopped high at fs, 1.4 V, 125 C is the off current of the devices that hold the supply, within 10%} -body {
+    close_to [lindex $hot_stopped 1] [stopped_hand $root $hot $doubletail {M6 M3 M4 Mcp1 Mpon Mcn2 Mop M7 M9}] 0.1
+} -result 1
+
+set sf_hot {process sf vdd 1.4 temp 125}
+set sf_hot_delay [searchsizer::models::transient_delay [searchsizer::models::tables $root $sf_hot $doubletail] $doubletail 1.4 0.05]
+
+test models-7.15 {the double-tail's steady delay at sf_1v4_125 is within 35% of an ngspice run of the same sizes} -body {
+    set run [fixture doubletail_delay_sf_1v4_125.txt]
+    set delay [dict get $sf_hot_delay steady delay]
+    list [string is double -strict $delay] [expr {[string is double -strict $delay] && [close_to [expr {$delay * 1e9}] [dict get $run delay_steady_ns] 0.35]}]
+} -result {1 1}
+
+test models-7.16 {the double-tail's delay after a 10 us stop at sf_1v4_125 is within 35% of the same run} -body {
+    set run [fixture doubletail_delay_sf_1v4_125.txt]
+    close_to [expr {[dict get $sf_hot_delay stopped delay] * 1e9}] [dict get $run delay_stop_ns] 0.35
+} -result 1
+
+test models-7.17 {the offset of one sigma of the latch p pair referred to the input at fs_1v0_m40, where the offset row binds, is within a factor of 2 of an injected-offset ngspice run} -body {
+    set run [fixture doubletail_offset_fs_1v0_m40.txt]
+    set figures [searchsizer::models::latch $root {process fs vdd 1.0 temp -40} $doubletail]
+    set ratio [expr {[dict get $figures offset_latch_p_mv] / [dict get $run offset_latch_p_mv]}]
+    expr {$ratio >= 0.5 && $ratio <= 2.0}
+} -result 1
+
 cleanupTests

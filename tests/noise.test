@@ -247,4 +247,125 @@ test noise-3.13 {a figure that a run did not print is an error} -body {
     ::noisebench::value {noise_mv 1.2} offset_mv "the offset run"
 } -returnCodes error -result {noise: the offset run did not print offset_mv}
 
+# the end of the integration
+proc criterion_of {netlist cellname} {
+    ::noisebench::criterion [::noisebench::read_cell $netlist $cellname]
+}
+
+proc doubletail_case {name} {
+    file join [testhelpers::root] tests cases doubletail_$name.spice
+}
+
+test noise-4.1 {the double-tail's integration ends on fn and fp falling or a latch node rising, not on clkd or the outputs} -body {
+    set criterion [criterion_of [doubletail_case cell] comparator_doubletail]
+    set lines [dict get $criterion lines]
+    list [dict get $criterion kind] [dict get $criterion ends] \
+        [lmap net {fn fp latchp latchn} {string match "*v(xdut.$net)*" $lines}] \
+        [string match *clkd* $lines] [string match *outp* $lines]
+} -result {doubletail {fallen started} {1 1 1 1} 0 0}
+
+test noise-4.2 {the conventional latch keeps the output common mode, and the dual-foot variant adds its delayed clock} -body {
+    lmap topology {conventional dualfoot} {
+        set criterion [criterion_of [file join [testhelpers::root] cells comparator_$topology.spice] comparator_$topology]
+        list [dict get $criterion kind] [dict get $criterion ends] [lindex [split [dict get $criterion lines] \n] 2]
+    }
+} -result {{outputs fallen {meas tran fallen when common=$&threshold fall=1 td=$&edge}} {outputs {fallen delayed} {meas tran fallen when common=$&threshold fall=1 td=$&edge}}}
+
+test noise-4.3 {a behavioural stand-in without transistors decides on its outputs} -body {
+    set criterion [criterion_of [file join [testhelpers::root] tests cases standin_noise_known.spice] comparator_conventional]
+    list [dict get $criterion kind] [dict get $criterion ends]
+} -result {outputs fallen}
+
+test noise-4.4 {a double-tail whose internal nets have generated names, as extracted without labels, fails} -body {
+    criterion_of [doubletail_case unnamed] comparator_doubletail
+} -returnCodes error -match glob -result {noise: comparator_doubletail has neither the double-tail's nets*}
+
+test noise-4.5 {a double-tail with three of its four nets named fails} -body {
+    criterion_of [doubletail_case no_latchn] comparator_doubletail
+} -returnCodes error -match glob -result {*has neither the double-tail's nets*}
+
+test noise-4.6 {a cross-coupled pair is found with drain and source either way round, and a one-way coupling is not one} -body {
+    set both [dict create devices {
+        {drain outn gate outp source x}
+        {drain y gate outn source outp}
+    }]
+    set one [dict create devices {
+        {drain outn gate outp source x}
+        {drain outn gate clk source vdd}
+    }]
+    list [::noisebench::cross_coupled $both outp outn] [::noisebench::cross_coupled $both outn outp] \
+        [::noisebench::cross_coupled $one outp outn]
+} -result {1 1 0}
+
+# A stand-in whose fn and fp fall linearly from 1.2 V to 0 over twice the time
+# given, from the third clock edge, and whose latchp rises linearly to 1.2 V
+# over four times the time given, so that each reaches its criterion exactly
+# that time after the edge. An empty time leaves the net where it starts.
+proc timed_doubletail {name fall start} {
+    set edge 25.025e-9
+    set text "* comparator_doubletail stand-in with fn, fp and latchp moving at set times\n"
+    append text ".subckt comparator_doubletail clk inp inn outp outn vdd vss\n"
+    foreach net {fn fp} {
+        if {$fall eq ""} {
+            append text "v$net $net vss 1.2\n"
+        } else {
+            append text [format "v%s %s vss pwl(0 1.2 %.6g 1.2 %.6g 0)\n" $net $net $edge [expr {$edge + 2.0 * $fall}]]
+        }
+    }
+    if {$start eq ""} {
+        append text "vlatchp latchp vss 0\n"
+    } else {
+        append text [format "vlatchp latchp vss pwl(0 0 %.6g 0 %.6g 1.2)\n" $edge [expr {$edge + 4.0 * $start}]]
+    }
+    append text "vlatchn latchn vss 0\nrp outp vdd 10k\nrn outn vdd 10k\n.ends\n"
+    return [write_case $name.spice $text]
+}
+
+test noise-4.7 {the double-tail's integration ends at the earlier of its two measures, in either order, and lasts the evaluation when neither happens} -body {
+    set folder [file join [testhelpers::root] build tests noise_bias]
+    file delete -force $folder
+    file mkdir $folder
+    set header [write_case header.spice "* supply of the bias cases\n.param vdd=1.2\n"]
+    set cell [dict create cell comparator_doubletail ports {clk inp inn outp outn vdd vss} body {} \
+        devices {{drain latchp gate fn source vss bulk vss} {drain latchn gate fp source vss bulk vss}} \
+        nets {latchp fn vss latchn fp}]
+    lmap {name fall start} {first 0.4e-9 0.7e-9 second 0.9e-9 0.3e-9 neither {} {}} {
+        set bias [::noisebench::bias $folder $header [timed_doubletail $name $fall $start] $cell 0]
+        format {%.3f %.2f} [expr {[dict get $bias integration] * 1e9}] [dict get $bias voltages fn]
+    }
+} -result {{0.400 0.90} {0.300 1.10} {4.975 1.20}}
+
+# the study's configuration of a topology, through its make rule
+proc study_config {stem args} {
+    set root [testhelpers::root]
+    exec make -s -C $root {*}$args build/study/$stem/comparator.toml 2>@1
+    set channel [open [file join $root build study $stem comparator.toml] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test noise-5.1 {the study's configuration gives the noise command the topology's cell through top and renames every deck's instance} -body {
+    set text [study_config doubletail]
+    set decks [regexp -all -inline -line {^deck = "build/study/doubletail/benches/[a-z]+\.sp"$} $text]
+    set renamed [lmap deck $decks {
+        set channel [open [file join [testhelpers::root] [lindex $deck 2]] r]
+        set copy [read $channel]
+        close $channel
+        set cells [lsort -unique [regexp -all -inline -line {comparator_\w+$} $copy]]
+        expr {$cells eq "comparator_doubletail"}
+    }]
+    list [regexp -line {^top = "comparator_doubletail"$} $text] \
+        [regexp -line {^command = "tclsh benches/noise.tcl \$top"$} $text] \
+        [string match *comparator_conventional* $text] [llength $decks] [lsort -unique $renamed]
+} -result {1 1 0 5 1}
+
+test noise-5.2 {a command bench that names the conventional cell stops the study's configuration} -body {
+    study_config doubletail_leftover STUDY_CONFIG=tests/cases/doubletail_study_leftover.toml
+} -returnCodes error -match glob -result {*doubletail_study_leftover.toml:*: comparator_conventional left in command = *}
+
+test noise-5.3 {a configuration without top stops the study's configuration} -body {
+    study_config doubletail_no_top STUDY_CONFIG=tests/cases/doubletail_study_no_top.toml
+} -returnCodes error -match glob -result {*0 top lines and 1 decks, not 1 and 1*}
+
 cleanupTests

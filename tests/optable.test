@@ -207,4 +207,113 @@ test optable-3.7 {a missing sweep file is an error} -setup {
     file delete -force $copy
 } -returnCodes error -match glob -result {optable: no current table for nfet_01v8 at tt, 27 C*}
 
+# Two builders of one table started at once, each a tclsh of its own
+# (tests/cases/optable_builder.tcl) on a scratch cache root, with one ngspice
+# run at a time each: one model at one process and temperature, so two runs in
+# all. While they run, the table's folder is polled as a reader finds it.
+# Returns the builders' exit statuses, the number of polls that found the
+# folder there but incomplete, whether the table is complete at the end, the
+# staging folders left beside it, and the length of the first id plane, or
+# the builders' output where a builder failed.
+proc race {name model process temperature {sizer ""}} {
+    if {$sizer eq ""} {
+        set sizer [file join [testhelpers::root] sizer]
+    }
+    set scratch [file join [testhelpers::root] build tests optable_race $name]
+    file delete -force $scratch
+    file mkdir $scratch
+    set script [file join [testhelpers::root] tests cases optable_builder.tcl]
+    set go [file join $scratch go]
+    set channels {}
+    foreach builder {a b} {
+        set channel [open |[list [info nameofexecutable] $script $sizer $scratch \
+            [file join $scratch ready_$builder] $go $model $process $temperature 2>@1] r]
+        fconfigure $channel -blocking 0
+        dict set channels $channel [dict create output "" status ""]
+    }
+    for {set wait 0} {![file exists [file join $scratch ready_a]] || ![file exists [file join $scratch ready_b]]} {incr wait} {
+        if {$wait > 1200} break
+        after 50
+    }
+    close [open $go w]
+
+    set folder [searchsizer::optable::run_folder $scratch $model $process $temperature]
+    set text [searchsizer::optable::deck $model $process $temperature]
+    set incomplete 0
+    set running [dict keys $channels]
+    while {[llength $running] > 0} {
+        foreach channel $running {
+            dict with channels $channel {append output [read $channel]}
+            if {[eof $channel]} {
+                fconfigure $channel -blocking 1
+                set status 0
+                if {[catch {close $channel} message options]} {
+                    set code [dict get $options -errorcode]
+                    set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+                }
+                dict set channels $channel status $status
+                set running [lsearch -all -inline -not -exact $running $channel]
+            }
+        }
+        if {[file exists $folder] && ![searchsizer::optable::current $folder $text]} {
+            incr incomplete
+        }
+        after 100
+    }
+    set statuses [lmap channel [dict keys $channels] {dict get $channels $channel status}]
+    if {$statuses ne {0 0}} {
+        return [list $statuses [lmap channel [dict keys $channels] {dict get $channels $channel output}]]
+    }
+    set complete [searchsizer::optable::current $folder $text]
+    set left [lmap path [glob -nocomplain $folder.*] {file tail $path}]
+    set planes ""
+    if {$complete} {
+        set table [searchsizer::optable::load $scratch $model $process $temperature]
+        set length [lindex [searchsizer::optable::device_lengths $model] 0]
+        set planes [llength [lindex [searchsizer::optable::planes $table $length] 0]]
+    }
+    return [list $statuses $incomplete $complete $left $planes]
+}
+
+test optable-4.1 {two builders of one table started at once both end without error, and a reader never finds the table incomplete} -body {
+    race concurrent nfet_01v8 tt 27
+} -result [list {0 0} 0 1 {} [llength $searchsizer::optable::vsb_values]]
+
+test optable-4.2 {a table is built in a staging folder and renamed into place, the table's folder missing until then} -setup {
+    set copy [copied_root staged nfet_01v8]
+    set folder [searchsizer::optable::run_folder $copy nfet_01v8 tt 27]
+    set staged [searchsizer::optable::staging_folder $folder]
+    file rename $folder $staged
+} -body {
+    set text [searchsizer::optable::deck nfet_01v8 tt 27]
+    set before [file exists $folder]
+    searchsizer::optable::publish $staged $folder $text
+    list $before [searchsizer::optable::current $folder $text] [file exists $staged]
+} -cleanup {
+    file delete -force $copy
+} -result {0 1 0}
+
+test optable-4.3 {a complete run takes the place of a stale table, and a current table is kept against a second run} -setup {
+    set copy [copied_root stale nfet_01v8]
+    set folder [searchsizer::optable::run_folder $copy nfet_01v8 tt 27]
+    set staged [searchsizer::optable::staging_folder $folder]
+    file copy $folder $staged
+    set channel [open [file join $folder run.sp] a]
+    puts $channel "* an older deck"
+    close $channel
+} -body {
+    set text [searchsizer::optable::deck nfet_01v8 tt 27]
+    set stale [searchsizer::optable::current $folder $text]
+    searchsizer::optable::publish $staged $folder $text
+    set replaced [searchsizer::optable::current $folder $text]
+    file copy $folder $staged
+    set channel [open [file join $staged marker] w]
+    close $channel
+    searchsizer::optable::publish $staged $folder $text
+    list $stale $replaced [file exists $staged] [file exists [file join $folder marker]] \
+        [glob -nocomplain -directory [file dirname $folder] *.old]
+} -cleanup {
+    file delete -force $copy
+} -result {0 1 0 0 {}}
+
 cleanupTests

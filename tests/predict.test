@@ -119,4 +119,23 @@ test predict-3.3 {predict stops on a limits file with the kit nokit} -body {
         --limits [file join $root tests cases limits_nokit.toml] 2>@1
 } -returnCodes error -match glob -result {*spec: *limits_nokit.toml:*nokit*}
 
+test predict-3.4 {predict runs the double-tail at all nine corners and writes every figure at each} -setup {
+    set path [file join $root build tests predict doubletail.csv]
+    file delete $path
+} -body {
+    set output [exec tclsh [file join $root sizer searchsizer.tcl] predict --sizes [file join $root tests cases doubletail_sizes.tcl] --out $path 2>@1]
+    set channel [open $path r]
+    set rows [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set missing {}
+    foreach corner [dict keys [dict get $spec corners]] {
+        foreach figure $searchsizer::predict::figures {
+            if {[lsearch -glob $rows "$corner,$figure,*"] < 0} {
+                lappend missing $corner,$figure
+            }
+        }
+    }
+    list [regexp -all -line {^predict: \S+ \(\d of 9, } $output] [llength $rows] $missing [regexp -all -line {^worst: } $output]
+} -result {9 81 {} 5}
+
 cleanupTests

@@ -42,4 +42,42 @@ test runner-1.5 {a missing list of misses fails the run} -body {
     lindex [run_suite 1.5 case-1.1 none] 0
 } -result 1
 
+# Two runs of one scratch copy of the suite started at once, each with its own
+# patterns; the two seconds of case-2.1 keep them running together. Returns the
+# exit status and last line of each run, and the report files left in the copy.
+proc run_together {name first second {runner ""}} {
+    set root [testhelpers::root]
+    if {$runner eq ""} {
+        set runner [file join $root tests all.tcl]
+    }
+    set directory [file join $root build tests runner $name tests]
+    file delete -force [file dirname $directory]
+    file mkdir $directory
+    file copy $runner [file join $directory all.tcl]
+    file copy [file join $root tests cases runner_case.tcl] [file join $directory case.test]
+    close [open [file join $directory misses] w]
+    set channels {}
+    foreach patterns [list $first $second] {
+        lappend channels [open |[list [info nameofexecutable] [file join $directory all.tcl] {*}$patterns 2>@1] r]
+    }
+    set result {}
+    foreach channel $channels {
+        set output [read $channel]
+        set status 0
+        if {[catch {close $channel} message options]} {
+            set code [dict get $options -errorcode]
+            set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+        }
+        lappend result [list $status [lindex [split [string trim $output] \n] end]]
+    }
+    lappend result [lmap path [glob -nocomplain -directory [file join [file dirname $directory] build tests] *] {
+        file tail $path
+    }]
+    return $result
+}
+
+test runner-2.1 {two runs started at once each report their own tests and leave no report file} -body {
+    run_together 2.1 {case-1.1 case-2.1} {case-1.2 case-2.1}
+} -result {{0 {2 passed, 0 failed}} {1 {1 passed, 1 failed}} {}}
+
 cleanupTests

@@ -1,0 +1,5 @@
+* run at ss_1v0_m40
+.include cells.spice
+xpositive clk inhigh inlow outp_positive outn_positive vdd vss comparator_conventional
+xnegative clk inlow inhigh outp_negative outn_negative vdd vss comparator_conventional
+.end

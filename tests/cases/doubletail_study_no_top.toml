@@ -1,0 +1,10 @@
+# a study configuration without a top in [vars]
+include = "signoff/comparator.limits.toml"
+
+[library]
+cells = ["comparator_conventional"]
+schematic = "build/netlist/{cell}.spice"
+
+[[bench]]
+name = "delay"
+deck = "benches/delay.sp"

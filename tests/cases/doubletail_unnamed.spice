@@ -1,0 +1,23 @@
+* comparator_doubletail with fn, fp, latchp and latchn under generated names, as extracted without labels on them
+.subckt comparator_doubletail clk inp inn outp outn vdd vss
+XMtail1 tail1 clk vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4.0 nf=1
+XM1 a_310_n120# inp tail1 vss sky130_fd_pr__nfet_01v8_lvt L=1.0 W=8.0 nf=1
+XM2 a_690_n120# inn tail1 vss sky130_fd_pr__nfet_01v8_lvt L=1.0 W=8.0 nf=1
+XM3 a_310_n120# clkd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=1.0 nf=1
+XM4 a_690_n120# clkd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=1.0 nf=1
+XMtail2 tail2 clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=6.0 nf=1
+XM5 a_240_880# a_760_880# tail2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.0 nf=1
+XM6 a_760_880# a_240_880# tail2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.0 nf=1
+XM7 a_240_880# a_760_880# vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1
+XM8 a_760_880# a_240_880# vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1
+XM9 a_240_880# a_310_n120# vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.0 nf=1
+XM10 a_760_880# a_690_n120# vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.0 nf=1
+XMon outn a_240_880# vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.0 nf=1
+XMpon outn a_240_880# vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=1.0 nf=1
+XMop outp a_760_880# vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2.0 nf=1
+XMpop outp a_760_880# vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=1.0 nf=1
+XMcn1 clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1
+XMcp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=4.0 nf=1
+XMcn2 clkd clkb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1
+XMcp2 clkd clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.0 W=2.0 nf=1
+.ends

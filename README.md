@@ -20,7 +20,7 @@ Other targets: `make schematic` writes the xschem schematic from `sizes/conventi
 | `make tables` | Runs the operating-point sweeps of the kit's devices at every process and temperature into `build/optables/`, keyed by a checksum of the kit's model files. A table that is current is not run again |
 | `make size-conventional`, `make size-dualfoot` | Searches for the sizes of a topology from its hand-written start in `sizes/start/` and writes `sizes/TOPOLOGY.tcl`, printing each step and, for a row that no size meets, the best figure and the corner that binds. `BUDGET` sets the most candidates (400) |
 | `make predict` | Predicts every figure of the sized block at the nine corners of the limits file, prints the worst corner of each binding row and writes `build/predict/conventional.csv` |
-| `make compare` | Compares the predictions with the figures of the last `signoff run` in `build/signoff/` and writes `doc/model_agreement.md`. Run `make signoff` first, on a clean tree, so that the named commit is the one that was measured |
+| `make compare` | Compares the predictions of `TOPOLOGY` with the figures of its own measurement. The cell that `signoff/comparator.toml` signs off (`[vars] top`, the conventional latch) is compared with the last `signoff run` in `build/signoff/` into `doc/model_agreement.md`; run `make signoff` first, on a clean tree, so that the named commit is the one that was measured. Any other topology is compared with the schematic run of `make study` in `build/study/TOPOLOGY/sim/spec` into `doc/model_agreement_TOPOLOGY.md`, and stops with a message when that run is missing. A run whose decks instantiate another cell is refused |
 | `make study` | Simulates the schematic of each topology with the delay, energy and leakage benches at the nine corners through `signoff sim`, compares the predictions, and writes `doc/sizing_study.md` from `doc/sizing_study.in.md`. `make study-extracted` takes the conventional figures from the last `signoff run` instead |
 | `make attempt-NAME` | Simulates the sizes of a recorded attempt at the delay row, `doc/attempts/NAME.tcl`, the same way, into `build/attempts/NAME/` |
 

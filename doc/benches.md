@@ -28,7 +28,7 @@ The transient keeps a maximum step of 100 ps. The decks that `signoff sim signof
 The input-referred noise is fitted to decisions at several input levels, with the noise of each transistor injected as a random current sized from the device's own noise at its bias during integration. The command runs these steps in the run folder that signoff gives it.
 
 1. The offset bench, on the block as it is, gives the upward and downward trip points without noise. A ramp that finds no trip point stops the bench.
-2. A transient at the mean of the two trip points takes every node voltage of the block in the middle of the integration of the third cycle. The integration is taken to end when the output common mode has fallen to three quarters of the supply, or when a delayed clock inside the block rises, and lasts the whole evaluation phase when neither happens.
+2. A transient at the mean of the two trip points takes every node voltage of the block in the middle of the integration of the third cycle. In a block whose outputs are its cross-coupled latch nodes, as in the conventional latch and the dual-foot variant, the integration is taken to end when the output common mode has fallen to three quarters of the supply, or when a delayed clock inside the block rises. The double-tail latch has a criterion of its own (The double-tail latch). The integration lasts the whole evaluation phase when no criterion is met.
 3. Each transistor of the netlist is copied alone with its four terminals held at those voltages, so that it is frozen with the clock high, a delayed clock low and the internal nodes at their transient values. An ngspice `.noise` run of each copy reads its drain current noise through a unit current-controlled source at 1 MHz and at 1/(2 T), where T is the integration time. The density at 1/(2 T) sizes its source.
 4. The input pair's noise over the integration, referred to the input as sqrt(S / (2 gm^2 T)), gives the first spacing of the levels (`noise_estimate_mv`).
 5. A copy of the block gets one random current between the drain and the source of every transistor. Each is a Gaussian value held for a step of T/5, at most 100 ps and a divisor of 5 ns, with an rms of sqrt(S / (2 step)), and flows only while the clock is high. The density is that of the integration, and during reset the tail is off and the input pair carries no current, so a source left on through reset would add a random walk on x and y that the circuit does not have.
@@ -59,7 +59,7 @@ The bench tests run each bench on behavioural stand-ins through `signoff sim` (`
 |---|---|---|
 | delay | benches-1.1 to 1.4 | a known delay, outputs that fall together, the wrong sign, the first decision after the stop |
 | offset | offset-1.1 to 4.2 | offsets of ±3 mV within 0.3 mV, a trip just inside the span, trips beyond it on either side and in either ramp, hysteresis of both signs, outputs that never differ, a garbled and a missing figure |
-| noise | noise-1.1 to 3.14 | 0.5 mV of injected noise within 20% and three standard errors, 0.2 mV of offset with 0.5 mV of noise read as 0.5 mV, no noise a failed measure, the fit against exact tallies, its standard error against a hand calculation and against the spread of 200 fits, the source amplitude against kT/C in a second simulation, the netlist reader |
+| noise | noise-1.1 to 5.3 | 0.5 mV of injected noise within 20% and three standard errors, 0.2 mV of offset with 0.5 mV of noise read as 0.5 mV, no noise a failed measure, the fit against exact tallies, its standard error against a hand calculation and against the spread of 200 fits, the source amplitude against kT/C in a second simulation, the netlist reader, the end of the integration for each topology and for a double-tail with unnamed nets, the earlier of the double-tail's two measures in either order, the study's configuration of the noise command |
 | kickback | kickback-1.1 to 2.6 | coupling of 10 fF and more from the clock against C/(C + 1 pF) times the clock step, unequal coupling in both orders, a garbled, missing or infinite figure |
 | energy | benches-2.1 to 2.3 | 100 fF charged from the supply, 50 fF on the clock against C vdd^2, supply and clock shares together |
 | leakage | benches-3.1 | both clock levels, in order |
@@ -87,3 +87,20 @@ With mismatch, the offset sigma of 40 samples is 1.887 mV at tt and 1.798 mV at 
 The rows that these figures leave unmet stand in `signoff/pending`. The offset at sf_1v0_m40 reads the edge of the span, because the reset devices do not bring the losing output back up within the 5 ns low phase there, so the latch keeps one decision over the whole ramp. The noise has no value at sf_1v0_m40 for the same reason, and none at ss_1v0_125, where the latch's memory of its last decision moves the trip point by tens of mV. After a preset beyond both trip points no level about the downward trip point gave both outcomes within the three passes. The kickback row, a stretch row, is missed at every corner, by up to 46.2 mV at ff_1v4_125, because the 24 um input devices couple the tail's fall onto the held nodes.
 
 The tail of the searched sizes was 15 um. With it the extracted block drew 308.8 fJ at ff_1v4_125 (227.8 fJ from the supply and 81.0 fJ from the clock), over the 300 fJ of energy_1v2. A tail of 12 um over the same four fingers draws 295.7 fJ there, keeps the steady delay at ss_1v0_125 within the row (1.42 ns and 1.43 ns), and adds 0.03 ns to 0.05 ns to the steady delay at tt. Input devices of 20 um instead, or both changes, also met the energy row, but took the steady delay at ss_1v0_125 to 1.79 ns and 1.93 ns. The 15 um figures come from `signoff sim signoff/comparator.toml energy` with the energy bench of commit ef42808 on the layout of commit 4222224, and the three others from `signoff sim signoff/comparator.toml energy delay leakage` with the same bench on layouts drawn from edited copies of that sizes file.
+
+## The double-tail latch
+
+The benches measure `comparator_doubletail` unchanged, apart from the end of the integration in the noise bench. In the double-tail latch clkd rises one gate after the clock and only ends the precharge of fn and fp, and the outputs move only after the latch has decided, so neither measure of step 2 marks the integration there. Its integration ends when the common mode of fn and fp has fallen to half the supply, or when the higher of latchp and latchn has risen to a quarter of the supply, whichever comes first. The bench chooses the criterion by the nets of the cell's subcircuit. A cell with transistors that has neither all four double-tail nets nor outputs that are cross-coupled latch nodes is a failed measure, so an extracted double-tail whose internal nets carry no labels is refused instead of being measured on its outputs. A cell without transistors, such as the behavioural stand-ins of the tests, is measured on its outputs.
+
+The noise sources flow only while the clock is high, as in the other topologies, because tail1 is off during reset and M9 and M10 then hold the latch nodes at ground.
+
+`make study` runs every bench of `signoff/comparator.toml` on the schematic netlist of each topology at the nine corners, the offset bench also on its 40 mismatch samples at tt and fs_1v0_m40. The benches can be narrowed on the command line (`make study STUDY_BENCHES="delay energy leakage"`), and `make build/study/doubletail/sim.done JOBS=3` runs the simulation step of one topology alone. With three runs at a time, that step took 18 minutes on the start sizes of the search (sizes/start/doubletail.tcl).
+
+| Bench | Runs | Wall time with three runs at a time |
+|---|---|---|
+| offset | 9 corners and 80 mismatch samples | 9.3 min |
+| noise | 9 corners | 8.8 min |
+| delay | 9 corners | 21 s |
+| energy, leakage, kickback | 9 corners each | 4 s to 9 s each |
+
+A noise run took 130 s to 206 s. On the start sizes the fall of fn and fp ended the integration at six corners, between 0.31 ns and 1.52 ns after the clock edge. At ss_1v0_125 the latch started first (1.24 ns), and at ss_1v0_m40 and fs_1v0_m40, where fn and fp never fell to half the supply, the latch started 4.89 ns and 4.31 ns after the edge.

@@ -1,6 +1,6 @@
 # Sizing core
 
-The sizing core of searchsizer predicts the figures of a sized comparator at every corner of the limits file from tables of the kit's devices, and searches for sizes that meet the binding rows. It is the Tcl package under `sizer/`, run as `tclsh sizer/searchsizer.tcl` with the verbs `tables`, `predict`, `size`, `evaluate`, `schematic`, `netlist` and `compare`. This note describes the tables, the model of both topologies and the search. The agreement of the model with the benches is given in Model agreement and in the Sizing study.
+The sizing core of searchsizer predicts the figures of a sized comparator at every corner of the limits file from tables of the kit's devices, and searches for sizes that meet the binding rows. It is the Tcl package under `sizer/`, run as `tclsh sizer/searchsizer.tcl` with the verbs `tables`, `predict`, `size`, `tradeoff`, `evaluate`, `schematic`, `netlist` and `compare`. This note describes the tables, the model of the three topologies and the search. The agreement of the model with the benches is given in Model agreement and in the Sizing study.
 
 ## Specification
 
@@ -8,7 +8,7 @@ The corners and rows are read from `signoff/comparator.limits.toml`, the one cop
 
 ## Operating-point tables
 
-`tclsh sizer/searchsizer.tcl tables` runs one ngspice deck for each device model, process (tt, ss, ff, sf, fs) and temperature (-40, 27, 125 C), 45 in all, with `libs.tech/combined/sky130.lib.spice`. Each run has a folder of its own under `build/optables/KEY/`, where KEY is the md5 checksum of the kit's model files, and at most `nproc` runs go at once, each with one thread. A run is taken again only when its folder lacks the deck that would be written now, a data file or the deck's last line, or when ngspice reported an error. `make test` builds only the nine pairs of process and temperature that the corners of the limits file need.
+`tclsh sizer/searchsizer.tcl tables` runs one ngspice deck for each device model, process (tt, ss, ff, sf, fs) and temperature (-40, 27, 125 C), 45 in all, with `libs.tech/combined/sky130.lib.spice`. Each run has a folder of its own under `build/optables/KEY/`, where KEY is the md5 checksum of the kit's model files, and at most `nproc` runs go at once, each with one thread. A run is taken again only when its folder lacks the deck that would be written now, a data file or the deck's last line, or when ngspice reported an error. Each run is made in a staging folder beside its table, named after the builder's process, and renamed into the table's place only when it is complete, so that a reader never finds a table half written, and two builds started together, which may both run a deck, end with the one complete table. `make test` builds only the nine pairs of process and temperature that the corners of the limits file need.
 
 | Model | Lengths (um) |
 |---|---|
@@ -24,7 +24,7 @@ The corners and rows are read from `signoff/comparator.limits.toml`, the one cop
 
 All values are magnitudes, so the p device is swept with negative voltages and read as the n device is. Currents and transconductances are interpolated on a log scale where all neighbouring points are positive, because below threshold they change by decades across the grid. A query more than 50 mV outside the grid, or at a length that has no table, is an error.
 
-The capacitance runs split each terminal's capacitance into a part per um of width and junction parts per um2 of area and per um of perimeter. The models then add the junctions of each terminal as Magic extracts the layout: a device of nf fingers has nf + 1 diffusions, an end diffusion belongs to its finger whole, and an inner one is split in halves. The schematic writer gives each finger's instance the same junction area and perimeter, so that the schematic and the extracted layout count a shared diffusion once.
+The capacitance runs split each terminal's capacitance into a part per um of width and junction parts per um2 of area and per um of perimeter. The models then add the junctions of each terminal as Magic extracts the layout: a device of nf fingers has nf + 1 diffusions, an end diffusion belongs to its finger whole, and an inner one is split in halves. The schematic writer gives each finger's instance the same junction area and perimeter, so that the schematic and the extracted layout count a shared diffusion once. With `series_p`, a p device and its series partner are each a cell of the kit's generator, as the layout script draws a device, so the node between them has diffusions of both devices and both are counted, by the writer and by the lumped transient alike. Magic's extraction of such a pair, with one and with two fingers, is kept in `tests/fixtures/series_p_extracted.spice`. The layout script itself does not draw `series_p` yet, and a layout that shared one diffusion between the two devices would have less junction on that node.
 
 The off current has its own table against the finger width, because it changes with the width far more than per-um scaling allows. At fs, 1.4 V and 125 C, pfet_01v8_lvt with L = 0.5 um leaks 0.349 uA per um as a 1 um finger (`make p-leakage`, commit 2e768e0) and 0.219 uA per um as a 2 um finger (`tclsh sizer/searchsizer.tcl tables`, commit c3a84b0). The width of 0.55 um is not tabulated, because the kit's card for pfet_01v8_lvt at that width and L = 1 um has a negative pclm at ff and -40 C, which stops the whole run.
 
@@ -32,7 +32,7 @@ The threshold is the gate-source voltage at which the drain current reaches 100 
 
 ## Lumped transient of the latch
 
-Both topologies are predicted by one model, a transient of the sized circuit in which every device current comes from the tables (`sizer/transient.tcl`). The circuit is built from the topology's drawn devices with their options, so the p devices in series, the clocked reset of x and y and the foot delay chain need no model of their own.
+Every topology is predicted by one model, a transient of the sized circuit in which every device current comes from the tables (`sizer/transient.tcl`). The circuit is built from the topology's drawn devices with their options, so the p devices in series, the clocked reset of x and y and the foot delay chain need no model of their own.
 
 | Part | Model |
 |---|---|
@@ -55,6 +55,17 @@ The model runs the sequences of the benches.
 | Energy | One decision of warm-up and two of alternating sign at 1.2 V, with the corner's process and temperature. The supply energy is the charge drawn from vdd over the two decisions times vdd, halved. The clock energy is vdd times the charge that the clock input delivers on its rising edge and through the high phase. It integrates each clocked gate's tabulated capacitance over the clock swing, at the node levels of the edge and of the high phase, adds the overlap charge of drain and source, and adds 0.292 fF of wiring per um of clocked gate width, the clk capacitance of the extracted layout at commit 5c689f6 over its 18 um of clocked gates |
 | Clock-stopped current | As the leakage bench takes it, the clock low for 5 us from the reset state and then high for 5 us after one decision of 10 mV, each current being the charge drawn over the last 500 ns of its state |
 
+### Double-tail latch
+
+The double-tail latch runs through the same transient, from its own devices and nets (fn, fp, tail1, tail2, latchp, latchn, clkb and clkd as nodes, fn and fp starting at the supply). The delay, energy and clock-stopped current are taken by the sequences above. Its integration and offset differ, because its latch starts from ground and is handed the first stage's imbalance through M9 and M10.
+
+| Figure | Model |
+|---|---|
+| Integration gain | fp - fn per volt of input, read when the higher latch node has risen to a tenth of the supply, with both input signs from the same state as above |
+| Offset sigma | The input pair's sigma in quadrature with the share of each latch pair (M5 and M6, M7 and M8, M9 and M10). A share is found by putting one pair sigma in series with the gate of one device of the pair and bisecting on the input for the trip point of the judged evaluation, measured from the trip point without the offset, so that the memory of earlier decisions cancels |
+| Noise | As above, with the latchp capacitance for CL |
+| Boost | Mboost, whose drain and source are both on tail1, carries no current and couples clkb into tail1 by its mean gate capacitance over a swing of the supply |
+
 \|Vthp\| is the threshold of M5 at half the supply. Where M5 already carries the criterion's current at zero gate drive (pfet_01v8_lvt at L = 0.35 um at ff and 125 C), the conventional latch's integration is read after a fall of 50 mV instead.
 
 ### Closed-form estimate
@@ -67,17 +78,18 @@ The delay model of section 2.6 of An 8-bit successive-approximation register ana
 
 | Move | Devices |
 |---|---|
-| 1.5 times wider or narrower | each group sized together: Mtail, M1 and M2, M3 and M4, M5 and M6, M7 and M8, M13 and M14, Mdn1 and Mdp1, Mdn2 and Mdp2, Mrx and Mry |
+| 1.5 times wider or narrower | each group sized together. Conventional latch and variant: Mtail, M1 and M2, M3 and M4, M5 and M6, M7 and M8, M13 and M14, Mdn1 and Mdp1, Mdn2 and Mdp2, Mrx and Mry. Double-tail latch: Mtail1, M1 and M2, M3 and M4, Mtail2, M5 and M6, M7 and M8, M9 and M10, Mon and Mop, Mpon and Mpop, Mcn1 and Mcp1, Mcn1 alone (the latch-tail edge), Mcn2 and Mcp2 (the precharge delay), Mboost |
 | One tabulated length longer or shorter | the same groups |
-| nfet_01v8 in place of nfet_01v8_lvt, and back | Mtail, and M13 and M14 |
+| nfet_01v8 in place of nfet_01v8_lvt, and back | Mtail, and M13 and M14. In the double-tail latch, Mtail1, Mcn1, Mcn2, and Mon with Mop |
 | Two p devices in series, or one | every p device (`series_p`) |
 | Clocked reset of x and y, or none | Mrx and Mry, at 1 um and 0.35 um when first taken (`reset_xy`) |
+| Boosted first stage, or none | Mboost, at 2 um and 1 um when first taken (`boost`, double-tail latch only) |
 
 A width is split into the fewest fingers of at most 5 um, with an even count for Mtail, M1 and M2, and each finger is rounded to a whole number of 10 nm. The kit's generator draws each half of a finger on the 5 nm grid, rounding up, so a finger of an odd number of 5 nm would be drawn 5 nm wider than its size, which LVS refuses on a finger under about 0.5 um. A finger under 0.42 um or a device over 120 um is not a neighbour.
 
 Candidates are ordered by the number of binding rows unmet at their worst corner, then by the shortfall, then by the energy at its worst corner, then by the total gate area. The shortfall adds the excess of each binding row over its limit at every corner, as a fraction of the limit. A delay that does not resolve counts with its late delay, or as 20 ns when it does not decide at all, and an offset or noise that the model cannot give adds 10. Because the count of unmet rows comes first, a row once met is never traded for a row that is out of reach. The systematic offset row has no model, because the lumped latch is symmetric, and the stretch rows are not searched.
 
-The search prints each round's move and figures, and at its end each binding row with its worst corner. A row that is not met is printed with the figure and corner of the chosen sizes and with the best figure that any candidate reached.
+The search prints each round's move and figures, and at its end each binding row with its worst corner. It writes every candidate it evaluated, with its sizes and figures, a line each into `build/search/TOPOLOGY/history.txt`. `tclsh sizer/searchsizer.tcl tradeoff -history FILE -out FILE.md` writes the candidates of a history that no other candidate beats in all three of the delay at ss_1v0_m40, the offset sigma at fs_1v0_m40 and the clock-stopped current at fs_1v4_125, as a table with the energy at its worst corner. A candidate that is no worse than another in all three and better in one beats it, and an unresolved figure is worse than any number. A row that is not met is printed with the figure and corner of the chosen sizes and with the best figure that any candidate reached.
 
 ## Known limits
 
