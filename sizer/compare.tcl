@@ -31,11 +31,20 @@ namespace eval ::searchsizer::compare {
     # what the energy bench prints, every one of which its log must hold
     variable energy_figures {energy_fj energy_supply_fj energy_clock_fj}
 
-    # predicted figures without a bench to compare with yet
+    # figures of the offset and noise benches, compared where the run holds
+    # those benches and otherwise listed without a measurement
     variable unbenched {
         offset_sigma_mv {name "offset sigma" unit mV format %.2f}
         noise_mv {name "input-referred noise" unit mV format %.3f}
     }
+
+    # A mismatch sample whose ramps find no trip point prints the edge of the
+    # offset bench's span as its offset.
+    variable offset_span_mv 50
+
+    # signoff writes the output of a command bench to command.log
+    variable noise_log command.log
+
     # what a run measured, as the title names it
     variable netlists {
         schematic "the schematic netlist"
@@ -265,6 +274,120 @@ proc ::searchsizer::compare::measured {run_folder corner} {
     return $result
 }
 
+# The folders of the mismatch samples of a corner, CORNER_sample_1 on, in
+# their order. A corner without samples has none, and a gap in the numbering
+# is an error.
+proc ::searchsizer::compare::sample_folders {run_folder corner} {
+    set offset_folder [file join $run_folder offset]
+    set prefix ${corner}_sample_
+    set numbered [dict create]
+    foreach folder [glob -nocomplain -types d -directory $offset_folder $prefix*] {
+        set number [string range [file tail $folder] [string length $prefix] end]
+        if {![regexp {^[1-9][0-9]*$} $number]} {
+            fail $folder "'$number' is not a sample number"
+        }
+        dict set numbered $number $folder
+    }
+    if {[dict size $numbered] == 0} {
+        return {}
+    }
+
+    set highest [tcl::mathfunc::max {*}[dict keys $numbered]]
+    set folders {}
+    for {set number 1} {$number <= $highest} {incr number} {
+        if {![dict exists $numbered $number]} {
+            fail [file join $offset_folder $prefix$number run.log] \
+                "file not found, though the samples of $corner go up to $highest"
+        }
+        lappend folders [dict get $numbered $number]
+    }
+    return $folders
+}
+
+# Returns the sample standard deviation of offset_mv about its mean, with n-1,
+# over the given sample folders, the sample count, and how many samples are at
+# the edge of the span.
+proc ::searchsizer::compare::offset_sigma {run_folder corner folders} {
+    variable offset_span_mv
+
+    set values {}
+    set edges 0
+    foreach folder $folders {
+        set path [file join $folder run.log]
+        set value [dict get [read_log $path "" [list ""] offset_mv] "" offset_mv]
+        lappend values $value
+        if {abs($value) >= $offset_span_mv} {
+            incr edges
+        }
+    }
+    set count [llength $values]
+    if {$count < 2} {
+        fail [lindex $folders 0] "one mismatch sample at $corner, which gives no sigma"
+    }
+
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create value [expr {sqrt($squares / ($count - 1))}] samples $count edges $edges]
+}
+
+# Returns the offset without mismatch at each corner as a dict of corner and
+# value, empty when the run has no such offset run at any of the corners.
+proc ::searchsizer::compare::nominal_offsets {run_folder corners} {
+    set present 0
+    foreach corner $corners {
+        if {[file isdirectory [file join $run_folder offset $corner]]} {
+            set present 1
+        }
+    }
+    set offsets [dict create]
+    if {!$present} {
+        return $offsets
+    }
+    foreach corner $corners {
+        set path [file join $run_folder offset $corner run.log]
+        dict set offsets $corner [dict get [read_log $path "" [list ""] offset_mv] "" offset_mv]
+    }
+    return $offsets
+}
+
+# True when the run holds a noise run at any of the corners.
+proc ::searchsizer::compare::has_noise {run_folder corners} {
+    foreach corner $corners {
+        if {[file isdirectory [file join $run_folder noise $corner]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Returns the measured noise at one corner with the standard error of its fit.
+# A noise bench that stopped with an error prints no noise_mv and ends its log
+# with a line of its own that starts with "noise:". That corner has the value
+# failed and the line as its reason. A log without either cannot be read.
+proc ::searchsizer::compare::noise {run_folder corner} {
+    variable noise_log
+
+    set path [file join $run_folder noise $corner $noise_log]
+    set text [read_text $path]
+    if {![regexp -line {^\s*noise_mv\s*=} $text]} {
+        set last ""
+        foreach line [split $text \n] {
+            if {[string trim $line] ne ""} {
+                set last [string trim $line]
+            }
+        }
+        if {![string match "noise: *" $last]} {
+            fail $path "no noise_mv, and the log does not end with an error line of the noise bench"
+        }
+        return [dict create value failed reason $last]
+    }
+    set figures [read_log $path "" [list ""] {noise_mv noise_error_mv}]
+    return [dict create value [dict get $figures "" noise_mv] error_mv [dict get $figures "" noise_error_mv]]
+}
+
 # The compared figures that the predictions give, in table order. An optional
 # figure is compared when it is given at every corner and left out when it is
 # given at none.
@@ -323,10 +446,6 @@ proc ::searchsizer::compare::check_cell {run_folder topology} {
 # Returns one dict per compared figure and corner, in table order. With a
 # topology, the run must be of that topology's cell where its decks name one.
 proc ::searchsizer::compare::rows {predictions_csv run_folder corners {topology ""}} {
-    variable typical_corner
-    variable typical_bound
-    variable other_bound
-
     if {[llength $corners] == 0} {
         return -code error "compare: no corners given"
     }
@@ -346,28 +465,68 @@ proc ::searchsizer::compare::rows {predictions_csv run_folder corners {topology 
     set rows {}
     foreach figure $figures {
         foreach corner $corners {
-            set bound [expr {$corner eq $typical_corner ? $typical_bound : $other_bound}]
-            set prediction [dict get $predicted $corner $figure]
-            set measurement [dict get $measured $corner $figure]
-            set value [dict get $measurement value]
-            set error ""
-            if {$prediction eq "unresolved" && $value eq "unresolved"} {
-                set agreement within
-            } elseif {$prediction eq "unresolved" || $value eq "unresolved" || $value == 0} {
-                set agreement miss
-            } else {
-                set error [expr {($prediction - $value) / $value * 100.0}]
+            lappend rows [row $figure $corner [dict get $predicted $corner $figure] \
+                [dict get $measured $corner $figure]]
+        }
+    }
 
-                # a value exactly at the bound can come out a few ulp past it
-                # (1.3 against 1.0 gives 30.000000000000004), so the bound has
-                # a margin far below the one decimal shown
-                set agreement [expr {abs($error) > $bound + 1e-9 ? "miss" : "within"}]
-            }
-            lappend rows [dict create figure $figure corner $corner bound $bound \
-                predicted $prediction measured $measurement error $error agreement $agreement]
+    # offset sigma at the corners with mismatch samples
+    foreach corner $corners {
+        set folders [sample_folders $run_folder $corner]
+        if {[llength $folders] == 0} continue
+        set measurement [offset_sigma $run_folder $corner $folders]
+        set row [row offset_sigma_mv $corner [statistical_prediction $predictions_csv $predicted $corner \
+            offset_sigma_mv] $measurement]
+
+        # a sigma with samples at the span edge is a lower bound, which cannot
+        # show agreement
+        if {[dict get $measurement edges] > 0} {
+            dict set row agreement miss
+        }
+        lappend rows $row
+    }
+
+    if {[has_noise $run_folder $corners]} {
+        foreach corner $corners {
+            lappend rows [row noise_mv $corner [statistical_prediction $predictions_csv $predicted $corner \
+                noise_mv] [noise $run_folder $corner]]
         }
     }
     return $rows
+}
+
+# One compared figure at one corner, with its error and agreement. A measured
+# value that failed, as a noise run that stopped with an error, is a miss
+# against any prediction.
+proc ::searchsizer::compare::row {figure corner prediction measurement} {
+    variable typical_corner
+    variable typical_bound
+    variable other_bound
+
+    set bound [expr {$corner eq $typical_corner ? $typical_bound : $other_bound}]
+    set value [dict get $measurement value]
+    set error ""
+    if {$prediction eq "unresolved" && $value eq "unresolved"} {
+        set agreement within
+    } elseif {$prediction eq "unresolved" || $value in {unresolved failed} || $value == 0} {
+        set agreement miss
+    } else {
+        set error [expr {($prediction - $value) / $value * 100.0}]
+
+        # a value exactly at the bound can come out a few ulp past it
+        # (1.3 against 1.0 gives 30.000000000000004), so the bound has
+        # a margin far below the one decimal shown
+        set agreement [expr {abs($error) > $bound + 1e-9 ? "miss" : "within"}]
+    }
+    return [dict create figure $figure corner $corner bound $bound \
+        predicted $prediction measured $measurement error $error agreement $agreement]
+}
+
+proc ::searchsizer::compare::statistical_prediction {predictions_csv predicted corner figure} {
+    if {![dict exists $predicted $corner $figure]} {
+        fail $predictions_csv "no $figure at corner $corner"
+    }
+    return [dict get $predicted $corner $figure]
 }
 
 proc ::searchsizer::compare::value_text {format value} {
@@ -377,11 +536,45 @@ proc ::searchsizer::compare::value_text {format value} {
     return [format $format $value]
 }
 
+# A table cell holds no bar, which markdown would read as a column.
+proc ::searchsizer::compare::cell_text {text} {
+    return [string map {| \\|} $text]
+}
+
+proc ::searchsizer::compare::edge_count_text {measurement} {
+    return "[dict get $measurement edges] of [dict get $measurement samples] at the span edge"
+}
+
+# The offset without mismatch, with a value that rounds to zero shown without
+# its sign.
+proc ::searchsizer::compare::nominal_text {value} {
+    variable offset_span_mv
+
+    set text [format %.2f $value]
+    if {$text eq "-0.00"} {
+        set text 0.00
+    }
+    if {abs($value) >= $offset_span_mv} {
+        append text " (at the span edge)"
+    }
+    return $text
+}
+
 proc ::searchsizer::compare::measured_text {format measurement} {
-    set text [value_text $format [dict get $measurement value]]
+    set value [dict get $measurement value]
+    if {$value eq "failed"} {
+        return "no value ([cell_text [dict get $measurement reason]])"
+    }
+    set text [value_text $format $value]
     if {[dict exists $measurement positive]} {
         append text " (positive [value_text $format [dict get $measurement positive]],\
             negative [value_text $format [dict get $measurement negative]])"
+    }
+    if {[dict exists $measurement edges] && [dict get $measurement edges] > 0} {
+        set text "at least $text ([edge_count_text $measurement])"
+    }
+    if {[dict exists $measurement error_mv]} {
+        append text " (standard error [format $format [dict get $measurement error_mv]])"
     }
     return $text
 }
@@ -389,6 +582,9 @@ proc ::searchsizer::compare::measured_text {format measurement} {
 proc ::searchsizer::compare::error_text {row} {
     set predicted [dict get $row predicted]
     set measured [dict get $row measured value]
+    if {$measured eq "failed"} {
+        return "no value"
+    }
     if {$predicted eq "unresolved" && $measured eq "unresolved"} {
         return "both not resolved"
     }
@@ -398,24 +594,59 @@ proc ::searchsizer::compare::error_text {row} {
     if {[dict get $row error] eq ""} {
         return "undefined"
     }
+
+    # against a lower bound of the measured value the error is an upper bound
+    if {[dict exists $row measured edges] && [dict get $row measured edges] > 0} {
+        return "at most [format %+.1f [dict get $row error]]"
+    }
     return [format %+.1f [dict get $row error]]
 }
 
-proc ::searchsizer::compare::miss_sentence {row} {
+proc ::searchsizer::compare::properties {figure} {
     variable compared
+    variable unbenched
+
+    if {[dict exists $compared $figure]} {
+        return [dict get $compared $figure]
+    }
+    return [dict get $unbenched $figure]
+}
+
+proc ::searchsizer::compare::miss_sentence {row} {
+    variable offset_span_mv
 
     set figure [dict get $row figure]
-    set format [dict get $compared $figure format]
-    set unit [dict get $compared $figure unit]
+    set properties [properties $figure]
+    set format [dict get $properties format]
+    set unit [dict get $properties unit]
     set predicted [dict get $row predicted]
-    set measured [dict get $row measured value]
-    set opening "At [dict get $row corner], the [dict get $compared $figure name]"
+    set measurement [dict get $row measured]
+    set measured [dict get $measurement value]
+    set opening "At [dict get $row corner], the [dict get $properties name]"
+    if {$measured eq "failed"} {
+        set failure "the noise bench gave no value ([dict get $measurement reason])"
+        if {$predicted eq "unresolved"} {
+            return "$opening is predicted not to resolve, and $failure."
+        }
+        return "$opening is predicted as [format $format $predicted] $unit, but $failure."
+    }
+    if {$measured eq "unresolved"} {
+        return "$opening is predicted as [format $format $predicted] $unit but did not resolve in the measurement."
+    }
+    set measured_text "[format $format $measured] $unit"
+    set edge_text ""
+    if {[dict exists $measurement edges] && [dict get $measurement edges] > 0} {
+        set measured_text "at least $measured_text"
+        set edge_text ", because [dict get $measurement edges] of [dict get $measurement samples] mismatch\
+            samples found no trip point within the ramp's span of $offset_span_mv mV either side, so agreement\
+            cannot be shown"
+    }
     if {$predicted eq "unresolved"} {
-        return "$opening is predicted not to resolve but measured as [format $format $measured] $unit."
+        return "$opening is predicted not to resolve but measured as $measured_text$edge_text."
     }
     set predicted_text "[format $format $predicted] $unit"
-    if {$measured eq "unresolved"} {
-        return "$opening is predicted as $predicted_text but did not resolve in the measurement."
+    if {$edge_text ne ""} {
+        return "$opening is predicted as $predicted_text and measured as $measured_text$edge_text."
     }
     if {[dict get $row error] eq ""} {
         return "$opening is predicted as $predicted_text and measured as zero, so its error is undefined."
@@ -424,14 +655,12 @@ proc ::searchsizer::compare::miss_sentence {row} {
         an error of [format %+.1f [dict get $row error]]% against a bound of [dict get $row bound]%."
 }
 
-# Returns the predicted figures that have no bench yet, one dict per figure and
-# corner in table order.
-proc ::searchsizer::compare::unbenched_rows {predictions_csv corners} {
-    variable unbenched
-
+# Returns the given figures of the offset and noise benches that the run does
+# not measure, one dict per figure and corner in table order.
+proc ::searchsizer::compare::unbenched_rows {predictions_csv corners figures} {
     set predicted [predictions $predictions_csv]
     set rows {}
-    foreach figure [dict keys $unbenched] {
+    foreach figure $figures {
         foreach corner $corners {
             if {![dict exists $predicted $corner $figure]} {
                 fail $predictions_csv "no $figure at corner $corner"
@@ -491,13 +720,16 @@ proc ::searchsizer::compare::sentence_case {text} {
 
 # Returns the markdown text of the model agreement report. -topology and
 # -netlist name the topology and what the run measured in the title, -unbenched 1
-# adds the figures that have no bench yet, and -level sets the heading level of
-# the title. Below level 1 the report is a section and does not call itself a file.
-# -predicted names the predictions' topology without a title. With either, a run
-# whose decks instantiate another comparator cell is refused.
+# adds the offset and noise figures that the run does not measure, and -level
+# sets the heading level of the title. Below level 1 the report is a section and
+# does not call itself a file. The offset and noise sections come after the
+# other compared figures wherever the run holds those benches. -predicted names
+# the predictions' topology without a title. With either, a run whose decks
+# instantiate another comparator cell is refused.
 proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name args} {
     variable compared
     variable unbenched
+    variable offset_span_mv
     variable netlists
     variable typical_corner
     variable typical_bound
@@ -505,9 +737,15 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
 
     set options [report_options $args]
     set rows [rows $predictions_csv $run_folder $corners [predicted_topology $options]]
+    set nominal [nominal_offsets $run_folder $corners]
+    set shown [lsort -unique [lmap row $rows {dict get $row figure}]]
+    set missing [lmap figure [dict keys $unbenched] {
+        if {$figure in $shown} continue
+        set figure
+    }]
     set extra_rows {}
     if {[dict get $options -unbenched]} {
-        set extra_rows [unbenched_rows $predictions_csv $corners]
+        set extra_rows [unbenched_rows $predictions_csv $corners $missing]
     }
 
     set level [dict get $options -level]
@@ -534,7 +772,6 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
             described in Sizing core."
     }
 
-    set shown [lsort -unique [lmap row $rows {dict get $row figure}]]
     dict for {figure properties} $compared {
         if {$figure ni $shown} continue
         set name [dict get $properties name]
@@ -563,19 +800,75 @@ proc ::searchsizer::compare::report {predictions_csv run_folder corners run_name
         }
     }
 
+    if {"offset_sigma_mv" in $shown} {
+        set properties [dict get $unbenched offset_sigma_mv]
+        set format [dict get $properties format]
+        lappend lines "" "$heading [sentence_case [dict get $properties name]] ([dict get $properties unit])" ""
+        lappend lines "The measured sigma is the sample standard deviation of offset_mv about its mean, with n-1\
+            in the denominator, over the mismatch samples of the offset bench at a corner. Only the corners\
+            with samples are compared. A sample whose ramps find no trip point prints the edge of the ramp's span\
+            of $offset_span_mv mV either side, so the sigma of a corner with such a sample is only a lower bound.\
+            That sigma is marked \"at least\", with the count of those samples, and its error \"at most\". The\
+            corner counts as a miss, because a lower bound cannot show agreement." ""
+        lappend lines "| Corner | Samples | Predicted | Measured | Error (%) | Agreement |" "|---|---|---|---|---|---|"
+        foreach row $rows {
+            if {[dict get $row figure] ne "offset_sigma_mv"} continue
+            lappend lines "| [dict get $row corner] | [dict get $row measured samples]\
+                | [value_text $format [dict get $row predicted]] | [measured_text $format [dict get $row measured]]\
+                | [error_text $row] | [dict get $row agreement] |"
+        }
+    }
+
+    if {[dict size $nominal] > 0} {
+        lappend lines "" "$heading Offset without mismatch (mV)" ""
+        lappend lines "The models have no offset without mismatch, because their lumped latch is symmetric. The\
+            offset that the offset bench measures at each corner without mismatch is listed and takes no part in\
+            the misses." ""
+        lappend lines "| Corner | Measured |" "|---|---|"
+        dict for {corner value} $nominal {
+            lappend lines "| $corner | [nominal_text $value] |"
+        }
+    }
+
+    if {"noise_mv" in $shown} {
+        set properties [dict get $unbenched noise_mv]
+        set format [dict get $properties format]
+        lappend lines "" "$heading [sentence_case [dict get $properties name]] ([dict get $properties unit])" ""
+        lappend lines "The noise bench fits the rms input-referred noise to decisions under transient noise and\
+            prints the standard error of the fit, which is given in parentheses and takes no part in the\
+            agreement. A corner where the bench stopped with an error has no value and shows the bench's last\
+            line as the reason. It counts as a miss whatever the prediction, because the error does not show\
+            whether the comparator resolves." ""
+        lappend lines "| Corner | Predicted | Measured | Error (%) | Agreement |" "|---|---|---|---|---|"
+        foreach row $rows {
+            if {[dict get $row figure] ne "noise_mv"} continue
+            lappend lines "| [dict get $row corner] | [value_text $format [dict get $row predicted]]\
+                | [measured_text $format [dict get $row measured]] | [error_text $row]\
+                | [dict get $row agreement] |"
+        }
+    }
+
     if {[dict get $options -unbenched]} {
         dict for {figure properties} $unbenched {
+            if {$figure ni $missing} continue
             set format [dict get $properties format]
             lappend lines "" "$heading [sentence_case [dict get $properties name]] ([dict get $properties unit])" ""
-            if {$figure eq [lindex [dict keys $unbenched] 0]} {
+            if {[llength $missing] == 2 && $figure eq [lindex $missing 0]} {
                 lappend lines "The offset and noise benches are not built yet, so the predicted offset sigma and\
                     noise are listed without a measurement and take no part in the misses." ""
+            } elseif {$missing eq "offset_sigma_mv"} {
+                lappend lines "The run has no mismatch samples of the offset bench, so the predicted offset sigma\
+                    is listed without a measurement and takes no part in the misses." ""
+            } elseif {$missing eq "noise_mv"} {
+                lappend lines "The run has no noise runs, so the predicted noise is listed without a measurement\
+                    and takes no part in the misses." ""
             }
             lappend lines "| Corner | Predicted | Measured |" "|---|---|---|"
+            set absent [expr {[llength $missing] == 2 ? "no bench yet" : "not in the run"}]
             foreach row $extra_rows {
                 if {[dict get $row figure] ne $figure} continue
                 lappend lines "| [dict get $row corner] | [value_text $format [dict get $row predicted]]\
-                    | no bench yet |"
+                    | $absent |"
             }
         }
     }

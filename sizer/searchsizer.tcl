@@ -192,7 +192,7 @@ proc main {argv} {
                 {topology.arg "" "topology named in the title, with -netlist"}
                 {netlist.arg "" "schematic or extracted, what the run measured"}
                 {predicted.arg "" "topology of the predictions, without a title; the run must be of its cell"}
-                {unbenched "add the predicted figures that have no bench yet"}
+                {unbenched "add the offset and noise predictions that the run does not measure"}
                 {level.arg 1 "heading level of the title"}
             } {predictions run name out}]
             set topology [dict get $parsed topology]

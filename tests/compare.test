@@ -463,4 +463,197 @@ test compare-11.3 {make compare of the variant stops with a message when its stu
     file delete -force $scratch
 } -result {1 1 0}
 
+# offset sigma over the mismatch samples
+proc hand_sigma {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ([llength $values] - 1))}]
+}
+
+test compare-12.1 {the measured offset sigma is the sample standard deviation with n-1 of the samples at tt} -body {
+    set sigma [hand_sigma {1.0 -2.0 3.0 0.0}]
+    list [table_row [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} offset_known] "Offset sigma (mV)" tt] \
+        [format %.2f $sigma] [format %+.1f [expr {(2.1 - $sigma) / $sigma * 100}]]
+} -result {{tt 4 2.10 2.08 +0.9 within} 2.08 +0.9}
+
+test compare-12.2 {an offset sigma past the bound at another corner is a miss} -body {
+    set sigma [hand_sigma {6.0 2.0 4.0}]
+    list [table_row [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} offset_known] \
+        "Offset sigma (mV)" ss_1v0_m40] [format %+.1f [expr {(3.2 - $sigma) / $sigma * 100}]]
+} -result {{ss_1v0_m40 3 3.20 2.00 +60.0 miss} +60.0}
+
+test compare-12.3 {only the corners with mismatch samples are compared, in the order given} -body {
+    list [table_corners [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} offset_known] "Offset sigma (mV)"] \
+        [table_corners [compare_report predictions.csv {ss_1v0_m40 ss_1v0_125 tt} offset_known] "Offset sigma (mV)"]
+} -result {{tt ss_1v0_m40} {ss_1v0_m40 tt}}
+
+test compare-12.4 {the report says that the sigma is taken about the mean with n-1} -body {
+    string match {*sample standard deviation of offset_mv about its mean, with n-1 in the denominator*} \
+        [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} offset_known]
+} -result 1
+
+test compare-12.5 {samples at +50 and -50 mV are at the span edge and one at 49.9 mV is not, so the sigma is a lower bound and a miss} -body {
+    set sigma [hand_sigma {1.0 -2.0 49.9 50.0 -50.0}]
+    list [table_row [compare_report predictions.csv tt offset_span_edge] "Offset sigma (mV)" tt] \
+        [format %.2f $sigma] [format %+.1f [expr {(2.1 - $sigma) / $sigma * 100}]]
+} -result {{tt 5 2.10 {at least 41.88 (2 of 5 at the span edge)} {at most -95.0} miss} 41.88 -95.0}
+
+test compare-12.6 {a prediction within the bound of a lower bound is still a miss, and its sentence says why} -body {
+    set report [compare_report offset_span_edge/predictions_near.csv tt offset_span_edge]
+    list [lrange [table_row $report "Offset sigma (mV)" tt] 4 5] [lsearch -inline -glob [section $report Misses] {- *}] \
+        [compare_misses offset_span_edge/predictions_near.csv tt offset_span_edge]
+} -result {{{at most +0.3} miss} {- At tt, the offset sigma is predicted as 42.00 mV and measured as at least 41.88 mV, because 2 of 5 mismatch samples found no trip point within the ramp's span of 50 mV either side, so agreement cannot be shown.} {{offset_sigma_mv tt}}}
+
+test compare-12.7 {the offset misses come after those of the other figures} -body {
+    compare_misses predictions.csv {tt ss_1v0_125 ss_1v0_m40} offset_known
+} -result {{delay_stop_ns ss_1v0_125} {delay_stop_ns ss_1v0_m40} {offset_sigma_mv ss_1v0_m40}}
+
+test compare-12.8 {a predicted unresolved offset against a measured sigma is a miss} -body {
+    table_row [compare_report predictions_unresolved_offset.csv {tt ss_1v0_125 ss_1v0_m40} offset_known] \
+        "Offset sigma (mV)" ss_1v0_m40
+} -result {ss_1v0_m40 3 {not resolved} 2.00 {one not resolved} miss}
+
+test compare-12.9 {a corner with samples and no offset prediction is an error} -body {
+    compare_report offset_known/predictions_missing_offset.csv {tt ss_1v0_125 ss_1v0_m40} offset_known
+} -returnCodes error -match glob -result {compare: *predictions_missing_offset.csv: no offset_sigma_mv at corner ss_1v0_m40}
+
+# mismatch sample faults
+test compare-13.1 {a gap in the sample numbering is an error naming the missing log} -body {
+    compare_report predictions.csv tt offset_gap
+} -returnCodes error -match glob -result {compare: *offset_gap/offset/tt_sample_3/run.log: file not found, though the samples of tt go up to 4}
+
+test compare-13.2 {a sample folder without its log is an error naming the file} -body {
+    compare_report predictions.csv tt offset_missing_log
+} -returnCodes error -match glob -result {compare: *offset_missing_log/offset/tt_sample_2/run.log: file not found}
+
+test compare-13.3 {a sample log without offset_mv is an error naming the file} -body {
+    compare_report predictions.csv tt offset_no_figure
+} -returnCodes error -match glob -result {compare: *offset_no_figure/offset/tt_sample_2/run.log: no offset_mv in the log}
+
+test compare-13.4 {a garbled offset line is an error naming the file} -body {
+    compare_report predictions.csv tt offset_garbled
+} -returnCodes error -match glob -result {compare: *offset_garbled/offset/tt_sample_2/run.log: line 4: garbled figure 'offset_mv = nan'}
+
+test compare-13.5 {a single sample gives no sigma and is an error} -body {
+    compare_report predictions.csv tt offset_one_sample
+} -returnCodes error -match glob -result {compare: *offset_one_sample/offset/tt_sample_1: one mismatch sample at tt, which gives no sigma}
+
+test compare-13.6 {a sample folder whose number is not a plain count is an error} -body {
+    compare_report predictions.csv tt offset_bad_number
+} -returnCodes error -match glob -result {compare: *offset_bad_number/offset/tt_sample_02: '02' is not a sample number}
+
+test compare-13.7 {the misses of a run with a faulty sample are refused too} -body {
+    compare_misses predictions.csv tt offset_gap
+} -returnCodes error -match glob -result {compare: *offset_gap/offset/tt_sample_3/run.log: file not found*}
+
+# offset without mismatch
+test compare-14.1 {the offset without mismatch is listed at every corner without a prediction} -body {
+    set report [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} offset_known]
+    lmap corner {tt ss_1v0_125 ss_1v0_m40} {table_row $report "Offset without mismatch (mV)" $corner}
+} -result {{tt 0.00} {ss_1v0_125 0.10} {ss_1v0_m40 -4.10}}
+
+test compare-14.2 {an offset without mismatch at the span edge is marked} -body {
+    table_row [compare_report predictions.csv tt offset_span_edge] "Offset without mismatch (mV)" tt
+} -result {tt {50.00 (at the span edge)}}
+
+test compare-14.3 {a nominal offset folder without its log is an error naming the file} -body {
+    compare_report predictions.csv tt offset_nominal_missing
+} -returnCodes error -match glob -result {compare: *offset_nominal_missing/offset/tt/run.log: file not found}
+
+# noise
+test compare-15.1 {a noise error just under the bound above the measurement is within} -body {
+    set report [compare_report noise_bounds/predictions_within_high.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds]
+    list [lrange [table_row $report "Input-referred noise (mV)" tt] 3 4] \
+        [lrange [table_row $report "Input-referred noise (mV)" ss_1v0_125] 3 4]
+} -result {{+29.9 within} {+49.9 within}}
+
+test compare-15.2 {a noise error just under the bound below the measurement is within} -body {
+    set report [compare_report noise_bounds/predictions_within_low.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds]
+    list [lrange [table_row $report "Input-referred noise (mV)" tt] 3 4] \
+        [lrange [table_row $report "Input-referred noise (mV)" ss_1v0_125] 3 4]
+} -result {{-29.9 within} {-49.9 within}}
+
+test compare-15.3 {a noise error just past the bound above the measurement is a miss} -body {
+    set report [compare_report noise_bounds/predictions_past_high.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds]
+    list [lrange [table_row $report "Input-referred noise (mV)" tt] 3 4] \
+        [lrange [table_row $report "Input-referred noise (mV)" ss_1v0_125] 3 4] \
+        [compare_misses noise_bounds/predictions_past_high.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds]
+} -result {{+30.1 miss} {+50.1 miss} {{delay_stop_ns ss_1v0_125} {delay_stop_ns ss_1v0_m40} {noise_mv tt} {noise_mv ss_1v0_125} {noise_mv ss_1v0_m40}}}
+
+test compare-15.4 {a noise error just past the bound below the measurement is a miss} -body {
+    set report [compare_report noise_bounds/predictions_past_low.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds]
+    list [lrange [table_row $report "Input-referred noise (mV)" tt] 3 4] \
+        [lrange [table_row $report "Input-referred noise (mV)" ss_1v0_125] 3 4]
+} -result {{-30.1 miss} {-50.1 miss}}
+
+test compare-15.5 {the measured noise shows the standard error of the fit} -body {
+    lindex [table_row [compare_report noise_bounds/predictions_within_high.csv {tt ss_1v0_125 ss_1v0_m40} \
+        noise_bounds] "Input-referred noise (mV)" tt] 2
+} -result {0.500 (standard error 0.050)}
+
+test compare-15.6 {a noise run that stopped with an error has no value, shows its last line and is a miss} -body {
+    set report [compare_report noise_bounds/predictions_within_high.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds]
+    list [table_row $report "Input-referred noise (mV)" ss_1v0_m40] [lsearch -inline -glob [section $report Misses] {- *noise*}]
+} -result {{ss_1v0_m40 0.610 {no value (noise: the decisions after the preset above do not fit a sigma (step): above -0.09 mV 0/20, above 0.01 mV 20/20, below -0.01 mV 0/20, below 0.09 mV 20/20)} {no value} miss} {- At ss_1v0_m40, the input-referred noise is predicted as 0.610 mV, but the noise bench gave no value (noise: the decisions after the preset above do not fit a sigma (step): above -0.09 mV 0/20, above 0.01 mV 20/20, below -0.01 mV 0/20, below 0.09 mV 20/20).}}
+
+test compare-15.7 {a noise run that stopped with an error is a miss against an unresolved prediction too} -body {
+    list [lrange [table_row [compare_report noise_bounds/predictions_within_low.csv {tt ss_1v0_125 ss_1v0_m40} \
+        noise_bounds] "Input-referred noise (mV)" ss_1v0_m40] 3 4] \
+        [compare_misses noise_bounds/predictions_within_low.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds]
+} -result {{{no value} miss} {{delay_stop_ns ss_1v0_125} {delay_stop_ns ss_1v0_m40} {noise_mv ss_1v0_m40}}}
+
+test compare-15.8 {a predicted unresolved noise against a measured value is a miss} -body {
+    table_row [compare_report noise_bounds/predictions_unresolved.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds] \
+        "Input-referred noise (mV)" tt
+} -result {tt {not resolved} {0.500 (standard error 0.050)} {one not resolved} miss}
+
+test compare-15.9 {a corner without a noise prediction is an error when the run has noise runs} -body {
+    compare_report predictions_missing_noise.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds
+} -returnCodes error -match glob -result {compare: *predictions_missing_noise.csv: no noise_mv at corner tt}
+
+# noise log faults
+test compare-16.1 {a noise log without noise_mv or an error line of the bench is an error naming the file} -body {
+    compare_report predictions.csv tt noise_truncated
+} -returnCodes error -match glob -result {compare: *noise_truncated/noise/tt/command.log: no noise_mv, and the log does not end with an error line of the noise bench}
+
+test compare-16.2 {a garbled noise figure is an error naming the file} -body {
+    compare_report predictions.csv tt noise_garbled
+} -returnCodes error -match glob -result {compare: *noise_garbled/noise/tt/command.log: line 8: garbled figure 'noise_mv = nan'}
+
+test compare-16.3 {a noise log without the standard error is an error naming the file} -body {
+    compare_report predictions.csv tt noise_missing_error
+} -returnCodes error -match glob -result {compare: *noise_missing_error/noise/tt/command.log: no noise_error_mv in the log}
+
+test compare-16.4 {a noise folder without its log is an error naming the file} -body {
+    compare_report predictions.csv tt noise_missing_log
+} -returnCodes error -match glob -result {compare: *noise_missing_log/noise/tt/command.log: file not found}
+
+# sections of the offset and noise benches
+test compare-17.1 {a run with offset samples and no noise runs compares the offset and lists the noise as not in the run} -body {
+    set report [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} offset_known -unbenched 1]
+    list [lrange [regexp -all -inline -line {^## .*$} $report] 7 end] \
+        [table_row $report "Input-referred noise (mV)" tt] \
+        [string match {*The run has no noise runs, so the predicted noise is listed without a measurement*} $report]
+} -result {{{## Offset sigma (mV)} {## Offset without mismatch (mV)} {## Input-referred noise (mV)} {## Misses}} {tt 0.450 {not in the run}} 1}
+
+test compare-17.2 {a run with noise runs and no offset samples compares the noise and lists the offset sigma as not in the run} -body {
+    set report [compare_report predictions.csv {tt ss_1v0_125 ss_1v0_m40} noise_bounds -unbenched 1]
+    list [lrange [regexp -all -inline -line {^## .*$} $report] 7 end] \
+        [table_row $report "Offset sigma (mV)" tt] \
+        [string match {*The run has no mismatch samples of the offset bench, so the predicted offset sigma*} $report]
+} -result {{{## Input-referred noise (mV)} {## Offset sigma (mV)} {## Misses}} {tt 2.10 {not in the run}} 1}
+
+test compare-17.3 {a run with both compares both and lists nothing without a measurement} -body {
+    set report [compare_report predictions.csv tt noise_with_offset -unbenched 1]
+    list [lrange [regexp -all -inline -line {^## .*$} $report] 7 end] [string match {*not in the run*} $report] \
+        [string match {*no bench yet*} $report]
+} -result {{{## Offset sigma (mV)} {## Offset without mismatch (mV)} {## Input-referred noise (mV)} {## Misses}} 0 0}
+
+test compare-17.4 {the offset and noise sections appear without -unbenched} -body {
+    lrange [regexp -all -inline -line {^## .*$} [compare_report predictions.csv tt noise_with_offset]] 7 end
+} -result {{## Offset sigma (mV)} {## Offset without mismatch (mV)} {## Input-referred noise (mV)} {## Misses}}
+
 cleanupTests

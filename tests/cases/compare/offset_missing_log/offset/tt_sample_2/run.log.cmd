@@ -1,0 +1,1 @@
+cd offset/tt_sample_2 && stdbuf -oL ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd offset/tt && stdbuf -oL ngspice -b run.sp
