@@ -34,6 +34,8 @@ The tables compare every prediction with its measurement. The delay and the ener
 
 @DUALFOOT@
 
+@DOUBLETAIL@
+
 @RUN@
 
 The first decision of the hand-written start of the variant, quoted in attempt 2, and the input of 2 mV at sf_1v4_125 were run on copies of the decks above, as the attempts describe, and are not part of `make study`.
