@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and a second review of the plan added three cases later. Each finding is listed with its severity, the change it made, and the test, bench or run that covers it. Where the part is not built yet, the pending row that stands for it is named instead. Test names refer to ``make test``, and rows of the form ``comparator:...`` or ``unbuilt:...`` are rows of ``signoff/pending``.
+The plan was reviewed once before any design work, a second review of the plan added three cases later, and a review of the double-tail change added findings 15 to 18. Each finding is listed with its severity, the change it made, and the test, bench or run that covers it. Where the part is not built yet, the pending row that stands for it is named instead. Test names refer to ``make test``, and rows of the form ``comparator:...`` or ``unbuilt:...`` are rows of ``signoff/pending``.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - The first variant's static tail current and latch offset break energy, offset and noise
      - high
      - The variant is the conventional stack with delayed feet on x and y
-     - ``comparator_dualfoot`` is sized by the search and written as a schematic and a netlist by the tool (``sizes/dualfoot.tcl``, ``cells/comparator_dualfoot.sch``). Its schematic meets the energy row (258.8 fJ of supply energy at ff_1v4_125) and the clock-stopped current row (0.886 uA with the clock high at fs_1v4_125) at the nine corners, and is predicted to miss the offset sigma row (35.8 mV at fs_1v0_m40) and the noise row (1.33 mV at fs_1v0_m40), whose benches are not built (``comparator:spec:offset_sigma*``, ``comparator:spec:noise_rms*``). Figures from ``make study-extracted`` at commit 5c689f6, in the Sizing study
+     - ``comparator_dualfoot`` is sized by the search and written as a schematic and a netlist by the tool (``sizes/dualfoot.tcl``, ``cells/comparator_dualfoot.sch``). Its schematic meets the energy row (258.8 fJ of supply energy at ff_1v4_125) and the clock-stopped current row (0.886 uA with the clock high at fs_1v4_125) at the nine corners, (figures from ``make study-extracted`` at commit 5c689f6). On its schematic it misses the offset sigma row (22.9 mV over 40 samples at fs_1v0_m40), and its noise bench finds no trip point, or no level that gives both outcomes, at six corners (``make study`` at commit 301eb46, Sizing study)
    * - 5
      - Operating-point capacitances are near zero, and x, y and the tail were left out
      - high
@@ -111,3 +111,38 @@ The three cases were found by reading the plan. Each was checked with the shorte
      - The trnoise sources of the noise bench are sized from a static state in which the variant's input pair does not integrate
      - fixed in the bench
      - The noise bench freezes every transistor alone at the node voltages of the middle of the integration, with the clock high and a delayed clock low where there is one, reads its drain current noise with ``.noise``, and injects a random current of that density between its drain and source while the clock is high. With sources on the input devices only it gave 0.309 ± 0.024 mV at tt against the input pair's estimate of 0.256 mV (Benches of comparator_conventional, Checks of the benches). The block's noise row stands in ``comparator:spec:noise_rms*`` for the two corners without a value
+
+Review of the double-tail change
+--------------------------------
+
+The findings are numbered as in the review of the double-tail change, which read the plan's double-tail section and its rebuild of the circuit. Each is listed with the change it made and the test or run that covers it. Figures of the double-tail are those of its schematic without wiring, from ``make study`` at commit 301eb46 (Sizing study) and from ``make attempt-delay_1mv_4`` (Delay row, attempt 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 15
+     - The double-tail as probed misses the clock-stopped current row at both clock levels, and the fix costs delay
+     - high
+     - The p devices that sit off across the full supply while the clock is stopped are named for each clock level. Those that act only in reset (M3, M4, Mpon, Mpop, Mcp1, Mcp2) start at L = 0.5 um or 1 um in the hand-written start, the latch tail at 3/1 um, and the search holds both stopped currents and the energy at the nine corners from its first candidate
+     - The leakage and energy benches at the nine corners on the schematic (Sizing study). The searched double-tail draws 0.972 uA with the clock stopped high at fs_1v4_125 and 260.7 fJ at fs_1v4_125 at 1.2 V, and it does not decide within 5 ns at ss_1v0_m40. The sizing that decides at every corner (attempt 4, every p device at L = 0.35 um) draws 23.3 uA with the clock stopped low at fs_1v4_125 and 808.1 fJ. The model's stopped current at both levels is checked against the off currents of the devices that hold the supply (tests models-7.13 and models-7.14) and compared with the bench at every corner in ``doc/model_agreement_doubletail.md``
+   * - 16
+     - The latch starts before the first stage has integrated at fs_1v0_m40, so its own mismatch sets the offset
+     - high
+     - Offset sigma at fs_1v0_m40 and noise bind from the first search. The offset model refers each latch pair to the input by an injected offset in the lumped transient
+     - The offset bench with 40 mismatch samples at tt and fs_1v0_m40 and the noise bench at the nine corners on the schematic (Sizing study): the searched double-tail reads 5.93 mV of offset sigma at tt and 6.72 mV at fs_1v0_m40 over 40 samples, and 1.51 mV of noise at its worst (sf_1v4_125). Tests models-7.4 and models-7.17 compare the model's share of the latch p pair with an injected-offset ngspice run at tt and at fs_1v0_m40. Attempt 4 records the trade-off: the sizing that decides within 1.57 ns at every corner reads at least 39.9 mV of offset sigma at fs_1v0_m40, and the search's edge is tabulated there
+   * - 17
+     - The first decision after a stopped clock would go unjudged
+     - medium
+     - None needed. The delay bench judges the third cycle and the first cycle after a 10 us stop, for both signs
+     - ``benches/delay.sp``, test benches-1.4, and the delay row at the nine corners, for every topology in the Sizing study and for attempt 4 (1.57 ns after the stop at ss_1v0_m40 against 1.52 ns steady)
+   * - 18
+     - The tail fault would quarter the double-tail's first-stage tail, which hardly sets its delay
+     - medium
+     - For the double-tail, ``tail_quarter_width`` will quarter the latch tail Mtail2, in the netlist and the layout
+     - Not built. The fault's patch follows ``[vars] top``, which stays the conventional latch until the chosen topology has a layout (``unbuilt:layout:chosen_variant``), so today it quarters the conventional latch's Mtail

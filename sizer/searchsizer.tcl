@@ -11,6 +11,7 @@ proc usage {} {
        tclsh sizer/searchsizer.tcl predict -sizes FILE ?-limits FILE? ?-out FILE.csv?
        tclsh sizer/searchsizer.tcl size -topology conventional|dualfoot|doubletail -start FILE ?-budget N? ?-out FILE? ?-limits FILE?
        tclsh sizer/searchsizer.tcl tradeoff -history FILE -out FILE.md
+       tclsh sizer/searchsizer.tcl candidate -history FILE -number N -out FILE.tcl
        tclsh sizer/searchsizer.tcl evaluate -sizes FILE -corner NAME ?-limits FILE?
        tclsh sizer/searchsizer.tcl serve -corner NAME ?-limits FILE?
        tclsh sizer/searchsizer.tcl compare -predictions FILE.csv -run FOLDER -name TEXT -out FILE.md ?-limits FILE?
@@ -146,6 +147,29 @@ proc main {argv} {
             searchsizer::search::write_tradeoff $points [lindex $candidates 0] [dict get $parsed out] \
                 "sizer/searchsizer.tcl tradeoff -history $history"
             puts "tradeoff: wrote [dict get $parsed out], [llength $points] of [llength $candidates] candidates on the edge"
+        }
+        candidate {
+            set parsed [options $rest {
+                {history.arg "" "history of a search, build/search/TOPOLOGY/history.txt"}
+                {number.arg "" "number of the candidate"}
+                {out.arg "" "sizes file to write"}
+            } {history number out}]
+            set history [dict get $parsed history]
+            set number [dict get $parsed number]
+            set found ""
+            foreach candidate [searchsizer::search::read_history $history] {
+                if {[dict get $candidate candidate] eq $number} {
+                    set found $candidate
+                    break
+                }
+            }
+            if {$found eq ""} {
+                puts stderr "searchsizer: $history has no candidate $number"
+                exit 2
+            }
+            searchsizer::write::sizes [dict get $found sizes] [dict get $parsed out] \
+                "sizer/searchsizer.tcl candidate -history $history -number $number"
+            puts "candidate: wrote [dict get $parsed out]"
         }
         serve {
             set parsed [options $rest {

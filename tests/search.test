@@ -580,6 +580,44 @@ test search-7.21 {the tradeoff verb fails on a garbled history and writes nothin
         [string match "*line 3 is not a dict*" $message] [file exists $out]
 } -result {1 1 0}
 
+test search-7.22 {the candidate verb writes the sizes of the named candidate of a history, which load back equal} -setup {
+    set out [file join [testhelpers::root] build tests search_candidate.tcl]
+    file delete $out
+} -body {
+    set history [file join $cases doubletail_history_full.txt]
+    set printed [exec [info nameofexecutable] [file join [testhelpers::root] sizer searchsizer.tcl] candidate \
+        -history $history -number 2 -out $out]
+    set written [searchsizer::sizes::load $out]
+    set recorded [dict get [lindex [searchsizer::search::read_history $history] 1] sizes]
+    set differences {}
+    dict for {name device} [dict get $recorded devices] {
+        foreach key {model w l nf} {
+            if {[dict get $written devices $name $key] != [dict get $device $key]} {
+                lappend differences "$name $key"
+            }
+        }
+    }
+    list $printed [dict get $written devices Mtail1 w] [dict size [dict get $written devices]] $differences
+} -result [list "candidate: wrote [file join [testhelpers::root] build tests search_candidate.tcl]" 6.0 20 {}]
+
+test search-7.23 {the candidate verb fails on a number that the history does not hold and writes nothing} -setup {
+    set out [file join [testhelpers::root] build tests search_candidate_missing.tcl]
+    file delete $out
+} -body {
+    list [catch {exec [info nameofexecutable] [file join [testhelpers::root] sizer searchsizer.tcl] candidate \
+        -history [file join $cases doubletail_history_full.txt] -number 3 -out $out} message] \
+        [string match "*has no candidate 3*" $message] [file exists $out]
+} -result {1 1 0}
+
+test search-7.24 {the candidate verb fails on a garbled history and writes nothing} -setup {
+    set out [file join [testhelpers::root] build tests search_candidate_garbled.tcl]
+    file delete $out
+} -body {
+    list [catch {exec [info nameofexecutable] [file join [testhelpers::root] sizer searchsizer.tcl] candidate \
+        -history [file join $cases doubletail_history_garbled.txt] -number 1 -out $out} message] \
+        [string match "*line 3 is not a dict*" $message] [file exists $out]
+} -result {1 1 0}
+
 # the offset row at its limit
 proc limits_figures {offset} {
     set figures [dict create]

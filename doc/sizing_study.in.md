@@ -1,34 +1,38 @@
 # Sizing study
 
-Both topologies were sized by the search against the same limits file, from their hand-written starts in `sizes/start/`. The conventional latch (`comparator_conventional`) is laid out, and its figures here are those of `signoff run` on the extracted layout. The dual-foot variant (`comparator_dualfoot`) has no layout, and its figures are those of its schematic netlist in the same benches. The runs are listed at the end.
+The three topologies were sized by the search against the same limits file, from their hand-written starts in `sizes/start/`: the conventional latch (`comparator_conventional`), the dual-foot variant (`comparator_dualfoot`) and the double-tail latch (`comparator_doubletail`). Every figure in this study is that of the topology's schematic netlist in the benches of `signoff`, without wiring, so that the three are compared on equal terms. The conventional latch also has a layout, whose extracted figures are given in Benches of comparator_conventional. The runs are listed at the end.
 
 ## Binding rows
 
-The worst figure of each binding row, over the nine corners, steady and after the stop and for both input signs. The offset sigma and noise figures are predicted only, because their benches are not built, and the systematic offset row has neither a prediction nor a bench. The energy row counts the energy drawn from the clock input as well as from the supply, and the energy bench measures the supply share only, so both the measured supply energy and the predicted total are given.
+The worst figure of each binding row over the nine corners, steady and after the stop and for both input signs. The offset sigma is taken over 40 mismatch samples at tt and fs_1v0_m40, and the energy counts the share drawn from the clock input as well as from the supply.
 
-| Row | Limit | Conventional | Dual-foot |
-|---|---|---|---|
-| delay_1mv | 1.5 ns | not resolved at ss_1v0_m40, sf_1v0_m40 and fs_1v0_m40, steady and after the stop. 4.15 ns after the stop at ss_1v0_125, 1.83 ns after the stop at tt. The negative sign not resolved steady at sf_1v4_125 | not resolved steady at ss_1v0_m40, ss_1v0_125 and sf_1v0_m40, and after the stop at ss_1v0_m40 (6.54 ns). 4.82 ns after the stop at fs_1v0_m40, 1.53 ns after the stop at tt |
-| offset_sigma, predicted | 4 mV at tt and fs_1v0_m40 | 2.58 mV at tt, not resolved at fs_1v0_m40 | 5.56 mV at tt, 35.8 mV at fs_1v0_m40 |
-| noise_rms, predicted | 1 mV | not resolved at the three cold 1.0 V corners, at most 0.336 mV elsewhere | 1.33 mV at fs_1v0_m40 |
-| energy_1v2 | 300 fJ | 227.8 fJ measured (supply), 270.7 fJ predicted (total), both at ff_1v4_125 | 258.8 fJ measured (supply), 288.0 fJ predicted (total), both at ff_1v4_125 |
-| idd_stopped | 1 uA | 0.526 uA, clock high at fs_1v4_125 | 0.886 uA, clock high at fs_1v4_125 |
+| Row | Limit | Conventional | Dual-foot | Double-tail |
+|---|---|---|---|---|
+| delay_1mv | 1.5 ns | not resolved at ss_1v0_m40, sf_1v0_m40 and fs_1v0_m40, steady and after the stop. 3.64 ns after the stop at ss_1v0_125 and 1.60 ns at tt | not resolved at ss_1v0_m40, and steady at ss_1v0_125 and sf_1v0_m40. 4.82 ns after the stop at fs_1v0_m40 and 1.53 ns at tt | not resolved at ss_1v0_m40, and steady at sf_1v0_m40. 4.91 ns after the stop at fs_1v0_m40, 3.34 ns at ss_1v0_125, 1.84 ns at tt and 1.51 ns at sf_1v4_125 |
+| offset_sigma | 4 mV at tt and fs_1v0_m40 | met, 2.05 mV at its worst | 22.9 mV at fs_1v0_m40 | 5.93 mV at tt, 6.72 mV at fs_1v0_m40 |
+| offset_systematic | ±4 mV | the span's edge (+50 mV) at sf_1v0_m40, 5.60 mV at ss_1v0_125 | the span's edge at ss_1v0_m40, ss_1v0_125, sf_1v0_m40 and sf_1v4_125 | met, 0.10 mV at its worst |
+| noise_rms | 1 mV | no value at sf_1v0_m40 and ss_1v0_125, 0.531 mV at its worst elsewhere | no value at six corners | 1.51 mV at sf_1v4_125, 1.09 mV at ss_1v0_125, 1.02 mV at ff_1v4_125 |
+| energy_1v2 | 300 fJ | met, 270.7 fJ at ff_1v4_125 | met, 298.4 fJ at ff_1v4_125 | met, 260.7 fJ at fs_1v4_125 |
+| idd_stopped | 1 uA | met, 0.526 uA at fs_1v4_125 | met, 0.886 uA at fs_1v4_125 | met, 0.972 uA at fs_1v4_125 |
 
-The delay row binds for both topologies and is met by neither. At the three cold 1.0 V corners the input common mode of 0.5 V is below the threshold of the input pair, and no device of either stack is above threshold when the decision must be made. The analysis of each topology, and of a third circuit that adds a clocked reset of x and y and a ten times wider latch, is in the three recorded attempts at the delay row (Delay row, attempts 1 to 3). The energy and clock-stopped current rows are met by both, and they are what kept the search from wider reset devices and shorter p devices. For the variant, the predicted offset and noise rows bind as well at fs_1v0_m40. There the model reads the integration gain when clkd crosses half the supply, before the slow n input pair has integrated much, so the latch's own mismatch and noise are divided by a small gain.
+No topology meets the delay row at its searched sizes, and none decides within 5 ns at ss_1v0_m40. In the conventional latch and the variant the latch decides near half the supply, which at ss and -40 C lies below both thresholds, and three recorded attempts found no size that decides there within the row (Delay row, attempts 1 to 3). The double-tail latch starts from ground instead, and a sizing of it with every p device at L = 0.35 um decides within 1.57 ns at ss_1v0_m40 and within the row at the eight other corners (Delay row, attempt 4). That sizing draws 808.1 fJ and 23.3 uA with the clock stopped, and its offset sigma at fs_1v0_m40 is at least 39.9 mV. The searched double-tail lies at the other end of the same edge: held to 1 uA of stopped current, its latch p pair and latch tail are too weak to decide at ss_1v0_m40, and its latch starts before the first stage has built gain at fs_1v0_m40.
 
-The extracted conventional layout decides outp high for both signs of a 1 mV input in the steady cycle at sf_1v4_125, which its symmetric schematic does not. The delay deck of that corner with the input set to 2 mV resolves both signs (0.95 ns and 1.04 ns), so the layout's imbalance, with the memory of the two earlier decisions, lies between 1 mV and 2 mV at this corner. It belongs to the systematic offset row and to the common-centroid layout of the chosen topology, neither of which is built.
+The cause of the double-tail's noise misses at ss_1v0_125, ff_1v4_125 and sf_1v4_125 has not been traced. The model, which refers the latch's noise through the first stage's gain, predicts 0.38 mV to 0.67 mV there. The conventional latch's and the variant's noise runs find no trip point, or no level that gives both outcomes, wherever their outputs are not reset within the low phase.
 
 ## Choice of topology
 
-The conventional latch stays the topology of the layout and `[vars] top`. Neither topology meets the delay row, so the choice rests on the other rows and on the corners where the delay is met. The variant's predicted offset sigma (5.56 mV at tt and 35.8 mV at fs_1v0_m40) and noise (1.33 mV) miss rows that the conventional latch meets wherever it resolves, its steady decision does not resolve at ss_1v0_125 where the conventional latch decides in 1.40 ns, and it is nearer the energy and clock-stopped current limits. The variant is faster at tt (0.98 ns steady against 1.56 ns) and resolves at fs_1v0_m40, which the conventional latch does not, but these gains do not make up for three rows that it misses and the conventional latch does not.
+The double-tail latch is chosen for the layout. It is the only topology of which a sizing decides within the half period at every corner, and the only one whose delay at ss_1v0_m40 can be brought to the row's 1.5 ns at all, so the row that decides whether the comparator works at the end of the battery's life is within reach of it alone. At its searched sizes it meets the energy, clock-stopped current and systematic offset rows, and it misses the offset sigma and noise rows by less than a factor of two. The conventional latch misses the systematic offset row at two corners and the variant at four. The conventional latch meets the offset sigma row and has a layout, but its latch cannot decide at the cold 1.0 V corners at any size, and neither can the variant's. `[vars] top` stays `comparator_conventional` until the double-tail has a layout.
+
+The double-tail's offset sigma at fs_1v0_m40 and its delay at ss_1v0_m40 trade against each other and against the stopped current through the same devices, as the trade-off tables of attempt 4 show. Its layout is therefore drawn from `sizes/doubletail.tcl` as searched, and the next change to the circuit is a first stage with gain within a few hundred picoseconds at the cold corners.
 
 ## Model against simulation
 
-The tables compare every prediction with its measurement. The delay and the energy agree within the bounds at most corners for both topologies. The misses are listed under each topology. Three of them bear on the search.
+The tables compare every prediction with its measurement. The delay and the energy agree within the bounds at most corners for the three topologies. The misses are listed under each topology. Those that bear on the search are these.
 
-- The lumped transient does not show that the variant's outputs are not reset within the 5 ns low phase at the slow 1.0 V corners, and predicts steady decisions of 2.23 ns at ss_1v0_m40 and 1.24 ns at ss_1v0_125 that the schematic does not make. The search narrowed the output reset devices on that prediction.
-- The conventional latch's steady delay at ss_1v0_125 is predicted 84% slower than measured, so the search there is pessimistic.
-- The current with the clock stopped low is over-predicted by one to two decades at the cold corners, where it is far below the limit, and the current with the clock high is predicted slightly negative at fs_1v0_m40 (-0.0022 uA against 0.00022 uA measured). Neither changes the worst corner of the row, which is fs_1v4_125 with the clock high, predicted within 1%.
+- The lumped transient predicts no decision within 5 ns at fs_1v0_m40 and sf_1v0_m40 for the double-tail, where its schematic decides in 4.1 ns to 4.9 ns. The search sees these corners as unresolved either way.
+- The double-tail's noise is predicted 46% to 75% low at tt and at three of the 1.4 V corners, and its offset sigma 53% high at tt. One suspect is the moment at which the model reads the gain, when the higher latch node has risen to a tenth of the supply.
+- The current with the clock stopped is over-predicted by one to two decades at the corners where it is far below the limit, for the three topologies. The worst corner of the row, fs_1v4_125 with the clock high, is predicted within the bound for the three.
+- The conventional latch's steady delay at ss_1v0_125 is predicted 93% slower than measured, so the search there is pessimistic.
 
 @CONVENTIONAL@
 
@@ -38,4 +42,4 @@ The tables compare every prediction with its measurement. The delay and the ener
 
 @RUN@
 
-The first decision of the hand-written start of the variant, quoted in attempt 2, and the input of 2 mV at sf_1v4_125 were run on copies of the decks above, as the attempts describe, and are not part of `make study`.
+The first decision of the hand-written start of the variant, quoted in attempt 2, was run on copies of the decks above, as that attempt describes, and is not part of `make study`. The figures of attempt 4 are those of `make attempt-delay_1mv_4`.

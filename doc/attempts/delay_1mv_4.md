@@ -22,7 +22,7 @@ The sizes of this attempt are hand-written in `doc/attempts/delay_1mv_4.tcl` for
 
 ## Measured figures
 
-`make attempt-delay_1mv_4` at commit 9fe6f03 writes the tool netlist of the sizes and runs `signoff sim` with the delay, energy and leakage benches at the nine corners on it, without wiring. The offset was run on the same netlist with `signoff sim build/attempts/delay_1mv_4/comparator.toml offset --schematic --corner tt,fs_1v0_m40 --samples 40`.
+`make attempt-delay_1mv_4`, run on the sizes and tool of commit 301e2a0, writes the tool netlist of the sizes and runs `signoff sim` with the delay, energy and leakage benches at the nine corners on it, without wiring. The offset was run on the same netlist with `signoff sim build/attempts/delay_1mv_4/comparator.toml offset --schematic --corner tt,fs_1v0_m40 --samples 40`.
 
 | Corner | Steady (ns) | After a 10 us stop (ns) | Energy at 1.2 V (fJ) | Clock stopped low / high (uA) |
 |---|---|---|---|---|
@@ -40,7 +40,40 @@ Both signs give the same delay at every corner. The best figure at the binding c
 
 ## Trade-off
 
-@TRADEOFF@
+The search was run from both ends of the edge with the lumped transient of Sizing core, on the tool of commit 301e2a0. From the hand-written start of the double-tail, `tclsh sizer/searchsizer.tcl size -topology doubletail -start sizes/start/doubletail.tcl -budget 200` evaluated 200 candidates and wrote `sizes/doubletail.tcl`. From the sizes of this attempt, `tclsh sizer/searchsizer.tcl size -topology doubletail -start doc/attempts/delay_1mv_4.tcl -budget 80` evaluated 80. The first search met the noise row by the model after its first round and then held it. The second met no row, and neither traded a met row for the delay row, because a candidate with more rows unmet always ranks lower. `tclsh sizer/searchsizer.tcl tradeoff` wrote the candidates of each history that no other candidate beats in all three of the delay at ss_1v0_m40, the offset sigma at fs_1v0_m40 and the clock-stopped current at fs_1v4_125. The tables below are those candidates as predicted, with the figures of the searches' starts for reference. Sizes are W/L in um and name only what differs from the search's start.
+
+From the hand-written start (4 of 200 candidates on the edge):
+
+| Candidate | Sizes that differ from the start | Delay at ss_1v0_m40 (ns) | Offset sigma at fs_1v0_m40 (mV) | Stopped current at fs_1v4_125 (uA) | Worst energy (fJ) |
+|---|---|---|---|---|---|
+| 1 (start) | none | not resolved | 9.12 | 0.758 | 248.0 |
+| 96 | M1 M2 8/1, M9 M10 0.63/0.35, Mcn1 1.5/0.35, Mcp1 3/1 | not resolved | 5.46 | 0.768 | 267.5 |
+| 59 | M1 M2 8/1, M9 M10 0.63/0.35 | not resolved | 5.52 | 0.758 | 253.3 |
+| 92 | M1 M2 8/1, M5 M6 1.5/0.7, Mcn1 1.5/0.35, Mcp1 3/1 | not resolved | 6.26 | 0.499 | 272.3 |
+| 55 | M1 M2 8/1, M5 M6 1.5/0.7 | not resolved | 6.28 | 0.488 | 261.5 |
+
+From the sizes of this attempt (19 of 80 candidates on the edge, of which these six span it):
+
+| Candidate | Sizes that differ from this attempt | Delay at ss_1v0_m40 (ns) | Offset sigma at fs_1v0_m40 (mV) | Stopped current at fs_1v4_125 (uA) | Worst energy (fJ) |
+|---|---|---|---|---|---|
+| 1 (this attempt) | none | 1.87 | 123.7 | 22.75 | 784.2 |
+| 24 | Mon Mop 2.67/0.35 | 1.82 | 126.6 | 22.75 | 765.0 |
+| 43 | Mboost 2/1, boost taken | 1.84 | 97.3 | 22.75 | 789.1 |
+| 13 | Mtail2 18.68/0.35 | 1.96 | 118.9 | 18.87 | 777.1 |
+| 74 | Mtail2 28/0.5, Mcn1 4/0.5, Mcp1 8/0.5 | 2.08 | 103.0 | 13.27 | 819.3 |
+| 60 | Mtail2 28/0.5, M5 M6 9/0.5 | 2.85 | 79.8 | 12.93 | 805.5 |
+| 42 | series_p taken | 4.06 | 35.8 | 11.57 | 852.9 |
+
+Four points of the edge were measured on their schematics. Candidates 42 and 60 were written by `tclsh sizer/searchsizer.tcl candidate` into `doc/attempts/delay_1mv_4_edge_42.tcl` and `doc/attempts/delay_1mv_4_edge_60.tcl` and run by `make attempt-delay_1mv_4_edge_42` and `make attempt-delay_1mv_4_edge_60`, and their offset by `signoff sim build/attempts/NAME/comparator.toml offset --schematic --corner fs_1v0_m40 --samples 40`. The two ends are this attempt and `sizes/doubletail.tcl` in `make study` at commit 301eb46 (Sizing study).
+
+| Sizes | Delay at ss_1v0_m40, steady / after the stop (ns) | Offset sigma at fs_1v0_m40 (mV) | Stopped current at fs_1v4_125 (uA) | Worst energy (fJ) |
+|---|---|---|---|---|
+| this attempt | 1.52 / 1.57 | at least 39.9 | 23.3 | 808.1 |
+| candidate 60 | 2.64 / 2.71 | 29.7 | 13.2 | 754.6 |
+| candidate 42 | 2.85 / 3.87 | 26.4 | 6.33 | 882.1 |
+| `sizes/doubletail.tcl` | not resolved | 6.72 | 0.972 | 260.7 |
+
+Along the measured edge, each halving of the stopped current costs about a nanosecond at ss_1v0_m40, and the offset sigma falls by less than a factor of two until the latch no longer decides there. No point of either search, and no measured point, decides at ss_1v0_m40 within 2 ns with less than 10 uA of stopped current.
 
 ## Analysis
 
