@@ -59,7 +59,7 @@ test sizes-1.19 {a double-tail sizes file without M10 is an error that names M10
 } -returnCodes error -match glob -result {sizes: *: device M10 is missing}
 
 test sizes-1.20 {the double-tail sizes give its twenty devices in the order of the topology} -body {
-    dict keys [dict get [searchsizer::sizes::load [case sizes_doubletail.tcl]] devices]
+    dict keys [dict get [searchsizer::sizes::load [case doubletail_sizes.tcl]] devices]
 } -result {Mtail1 M1 M2 M3 M4 Mtail2 M5 M6 M7 M8 M9 M10 Mon Mpon Mop Mpop Mcn1 Mcp1 Mcn2 Mcp2}
 
 test sizes-1.21 {the boost option of the double-tail without Mboost is an error that names Mboost} -body {
@@ -71,7 +71,7 @@ test sizes-1.22 {an option of the other topologies is an error in a double-tail 
 } -returnCodes error -match glob -result {sizes: *: option boost is missing}
 
 test sizes-1.23 {the boosted double-tail carries Mboost with its drain and source on tail1 and its gate on clkb} -body {
-    set sizes [searchsizer::sizes::load [case sizes_doubletail_boost.tcl]]
+    set sizes [searchsizer::sizes::load [case doubletail_boost.tcl]]
     dict get [searchsizer::topology::devices doubletail [dict get $sizes options]] Mboost
 } -result {n tail1 clkb tail1 vss}
 
@@ -170,7 +170,7 @@ test sizes-2.4 {three fingers of a 10 um device add up to 10 um within 1e-9 um i
 } -result {}
 
 test sizes-2.5 {the netlist from the written double-tail schematic holds the fingers and widths of its sizes file} -body {
-    netlist_mismatches [case sizes_doubletail_boost.tcl] \
+    netlist_mismatches [case doubletail_boost.tcl] \
         [file join [testhelpers::root] build tests netlist_doubletail] 1e-6
 } -result {}
 

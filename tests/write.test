@@ -431,7 +431,7 @@ test write-4.2 {xschem netlists the committed conventional schematic into the to
 } -result {}
 
 test write-4.3 {xschem netlists the boosted double-tail schematic into the tool netlist's devices, nodes and values} -body {
-    xschem_differences [case sizes_doubletail_boost.tcl] 4.3
+    xschem_differences [case doubletail_boost.tcl] 4.3
 } -result {}
 
 # netlist verb
@@ -467,10 +467,10 @@ test write-5.5 {the netlist verb names a missing M10 of the double-tail and writ
 
 test write-5.6 {the double-tail netlist carries every width, length and finger count of its sizes file} -body {
     set output [file join [scratch 5.6] netlist.spice]
-    run_tool netlist -sizes [case sizes_doubletail_boost.tcl] -out $output
+    run_tool netlist -sizes [case doubletail_boost.tcl] -out $output
     set instances [dict get [parse_spice $output] instances]
     set mismatches {}
-    dict for {name device} [dict get [searchsizer::sizes::load [case sizes_doubletail_boost.tcl]] devices] {
+    dict for {name device} [dict get [searchsizer::sizes::load [case doubletail_boost.tcl]] devices] {
         set width 0.0
         set count 0
         dict for {instance parsed} $instances {

@@ -1,4 +1,4 @@
-# test input: the double-tail sizes with the boost option taken but no Mboost
+# test input: the double-tail sizes of doubletail_sizes.tcl with the boost option taken but no Mboost
 # widths and lengths in um, w is the total width over nf fingers
 topology doubletail
 cell comparator_doubletail

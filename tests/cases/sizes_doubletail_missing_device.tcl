@@ -1,4 +1,4 @@
-# test input: the double-tail sizes of sizes_doubletail.tcl without M10
+# test input: the double-tail sizes of doubletail_sizes.tcl without M10
 # widths and lengths in um, w is the total width over nf fingers
 topology doubletail
 cell comparator_doubletail

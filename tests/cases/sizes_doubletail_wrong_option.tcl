@@ -1,4 +1,4 @@
-# test input: the double-tail sizes with an option of the other topologies
+# test input: the double-tail sizes of doubletail_sizes.tcl with an option of the other topologies
 # widths and lengths in um, w is the total width over nf fingers
 topology doubletail
 cell comparator_doubletail
