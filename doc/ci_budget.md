@@ -54,3 +54,9 @@ The offset, noise and kickback benches and the clock share of the energy bench w
 The offset bench runs a 10 us ramp of 1010 cycles at a step of 100 ps, and a shorter ramp would give up the 0.2 mV resolution. The noise bench is over its budget, because it runs the offset bench first for its trip points, and then one to three passes of 280 decisions with a random current in every transistor at a step of at most 100 ps. The noise run at sf_1v0_m40 stops after the offset ramps (12 s), because they find no trip point. Its `minutes` is about 2.4 times the slowest run, and the others' about nine times, as before. The nine noise runs took 11 min 25 s of wall time on two cores, and the offset runs 9 min 55 s.
 
 `CI=true taskset -c 0,1 bash .ci/run` with HOME set to a new empty folder took 30 min 4 s on a fresh clone of commit 6fb3b12 and ended in SIGNOFF OPEN, with `make test` at 364 passed, 0 failed and one listed miss (models-4.1). In that run `signoff` reported 1208 s for the specification over nine corners and the 80 offset samples, and 270 s for the two fault runs. The table build and `make test` took most of the rest. Every figure of the specification in that run equals the one of `signoff run` at commit 53da2f8, the noise included, because each noise pass draws with a fixed seed.
+
+## After the double-tail
+
+The double-tail latch adds its writer, model, search and noise-bench tests to `make test`; the block that `signoff run` judges is still the conventional latch.
+
+`taskset -c 0,1 .ci/run` with HOME set to a new empty folder took 27 min 5 s on a fresh clone of commit 901c55c and exited 0 in SIGNOFF OPEN, with `make test` at 493 passed, 0 failed and two listed misses (models-4.1, models-7.15). In that run `signoff` reported 790 s for the specification over nine corners and the 80 offset samples, and 509 s for the two fault runs. The table build (27 ngspice runs, two at once), `make test`, `make netlist layout` and the lock, drc, lvs and pex checks took the remaining 326 s. The layout of the chosen topology, its benches and the layout faults will add to this.
