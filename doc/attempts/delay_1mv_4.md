@@ -40,7 +40,7 @@ Both signs give the same delay at every corner. The best figure at the binding c
 
 ## Trade-off
 
-The search was run from both ends of the edge with the lumped transient of Sizing core, on the tool of commit 301e2a0. From the hand-written start of the double-tail, `tclsh sizer/searchsizer.tcl size -topology doubletail -start sizes/start/doubletail.tcl -budget 200` evaluated 200 candidates and wrote `sizes/doubletail.tcl`. From the sizes of this attempt, `tclsh sizer/searchsizer.tcl size -topology doubletail -start doc/attempts/delay_1mv_4.tcl -budget 80` evaluated 80. The first search met the noise row by the model after its first round and then held it. The second met no row, and neither traded a met row for the delay row, because a candidate with more rows unmet always ranks lower. `tclsh sizer/searchsizer.tcl tradeoff` wrote the candidates of each history that no other candidate beats in all three of the delay at ss_1v0_m40, the offset sigma at fs_1v0_m40 and the clock-stopped current at fs_1v4_125. The tables below are those candidates as predicted, with the figures of the searches' starts for reference. Sizes are W/L in um and name only what differs from the search's start.
+The search was run from both ends of the edge with the lumped transient of Sizing core, on the tool of commit 301e2a0. From the hand-written start of the double-tail, `tclsh sizer/searchsizer.tcl size -topology doubletail -start sizes/start/doubletail.tcl -budget 200` evaluated 200 candidates and wrote `sizes/doubletail.tcl`. From the sizes of this attempt, `tclsh sizer/searchsizer.tcl size -topology doubletail -start doc/attempts/delay_1mv_4.tcl -budget 80` evaluated 80. The sizes file of the second search is not kept, and `sizes/doubletail.tcl` is that of the first (commit 301eb46); without `-out` the size verb writes `sizes/doubletail.tcl`, so a run of the second search again needs `-out` with a file of its own. The size verb writes each search's history to `build/search/doubletail/history.txt`, and the second search's was kept as `build/runs/history_from_attempt4.txt`, which the candidate verb read below. Neither history is committed in full: `tests/cases/doubletail_history_full.txt` holds the first two candidates of the second. The first search met the noise row by the model after its first round and then held it. The second met no row, and neither traded a met row for the delay row, because a candidate with more rows unmet always ranks lower. `tclsh sizer/searchsizer.tcl tradeoff` wrote the candidates of each history that no other candidate beats in all three of the delay at ss_1v0_m40, the offset sigma at fs_1v0_m40 and the clock-stopped current at fs_1v4_125. The tables below are those candidates as predicted, copied from the trade-off verb's output without its move column and the corner of the energy, with the figures of the searches' starts for reference. Sizes are W/L in um and name only what differs from the search's start.
 
 From the hand-written start (4 of 200 candidates on the edge):
 
