@@ -275,6 +275,118 @@ doc/sizing_study.md: FORCE doc/sizing_study.in.md build/study/run.md \
 		}' doc/sizing_study.in.md > build/study/sizing_study.md
 	cp build/study/sizing_study.md $@
 
+# Characterisation over the specification's ranges: the 45-point grid, the
+# shmoo of the delay row, the mismatch run and the crossing runs. VIEW=extracted
+# (the default) runs the layout of [vars] top; VIEW=schematic TOPOLOGY=NAME runs
+# the schematic of any topology, through the study's configuration.
+VIEW ?= extracted
+ifeq ($(VIEW),schematic)
+CHAR_TOPOLOGY := $(TOPOLOGY)
+CHAR_CONFIG := build/study/$(TOPOLOGY)/comparator.toml
+CHAR_FLAGS := --schematic
+CHAR_NEEDS := $(CHAR_CONFIG) build/netlist/comparator_$(TOPOLOGY).spice
+CHAR_VIEW_TEXT := schematic
+else ifeq ($(VIEW),extracted)
+CHAR_TOPOLOGY := $(patsubst comparator_%,%,$(COMPARE_SIGNOFF_TOP))
+CHAR_CONFIG := signoff/comparator.toml
+CHAR_FLAGS :=
+CHAR_NEEDS := netlist layout
+CHAR_VIEW_TEXT := extracted
+else
+$(error VIEW is extracted or schematic, not $(VIEW))
+endif
+CHAR_DIR := build/characterise/$(VIEW)_$(CHAR_TOPOLOGY)
+CHAR_COMMIT = $(shell git describe --always --dirty)
+CHAR_TABULATE := sizer/characterise.tcl sizer/spec.tcl signoff/comparator.limits.toml
+
+# The extracted view is that of [vars] top, which make builds as TOP.
+.PHONY: corners shmoo mc crossings characterise-view corners-runs shmoo-runs mc-runs crossings-runs
+characterise-view:
+	@test "$(VIEW)" = schematic -o "$(TOP)" = "$(COMPARE_SIGNOFF_TOP)" || \
+		{ echo "the extracted view is that of $(COMPARE_SIGNOFF_TOP), not $(TOP); give VIEW=schematic" >&2; exit 1; }
+
+# Each process is run through one of its named corners, and --at sets the
+# supply and temperature, so the run folders are named CORNER_temp_T_vdd_V.
+GRID_PROCESS_CORNERS := tt,ss_1v0_m40,ff_1v4_m40,sf_1v0_m40,fs_1v0_m40
+GRID_SUPPLIES := 1.0,1.2,1.4
+GRID_TEMPERATURES := -40,27,125
+GRID_BENCHES := delay leakage offset kickback noise
+GRID_SIM = signoff sim $(CHAR_CONFIG) $(GRID_BENCHES) $(CHAR_FLAGS) --corner $(GRID_PROCESS_CORNERS) \
+	--at vdd=$(GRID_SUPPLIES) --at temp=$(GRID_TEMPERATURES) --samples 0 -j $(JOBS) --out $(CHAR_DIR)/grid
+GRID_ENERGY_SIM = signoff sim $(CHAR_CONFIG) energy $(CHAR_FLAGS) --corner $(GRID_PROCESS_CORNERS) \
+	--at vdd=1.2 --at temp=$(GRID_TEMPERATURES) --samples 0 -j $(JOBS) --out $(CHAR_DIR)/energy
+
+SHMOO_SUPPLIES := 1.00,1.05,1.10,1.15,1.20,1.25,1.30,1.35,1.40
+SHMOO_SIM = signoff sim $(CHAR_CONFIG) delay $(CHAR_FLAGS) --corner $(GRID_PROCESS_CORNERS) \
+	--at vdd=$(SHMOO_SUPPLIES) --at temp=$(GRID_TEMPERATURES) --samples 0 -j $(JOBS) --out $(CHAR_DIR)/shmoo
+
+# signoff sim exits 1 when a row misses its limit as well as when a run fails,
+# so exit 1 is let through and the tabulating script fails on any point that
+# has no figure. The command and commit of a run are kept beside it.
+char_run = rm -rf $(CHAR_DIR)/$(1) && mkdir -p $(CHAR_DIR) && \
+	echo '$(strip $(2)) at commit $(CHAR_COMMIT)' > $(CHAR_DIR)/$(1).command && \
+	{ $(2) || test $$? -eq 1; } && touch $(CHAR_DIR)/$(1).done
+
+CORNERS_TABULATE = tclsh benches/corners.tcl -limits signoff/comparator.limits.toml \
+	-cell comparator_$(CHAR_TOPOLOGY) -view $(CHAR_VIEW_TEXT) -grid $(CHAR_DIR)/grid -energy $(CHAR_DIR)/energy \
+	$(if $(wildcard $(CHAR_DIR)/shmoo.done),-shmoo $(CHAR_DIR)/shmoo) \
+	-plot doc/corners_delay.gp -pending $(CHAR_DIR)/grid_pending.txt -out doc/corners.md
+
+# the runs alone, and each with its document
+corners-runs: characterise-view $(CHAR_NEEDS)
+	$(call char_run,grid,$(GRID_SIM))
+	$(call char_run,energy,$(GRID_ENERGY_SIM))
+
+corners: corners-runs
+	$(CORNERS_TABULATE)
+	gnuplot doc/corners_delay.gp
+
+shmoo-runs: characterise-view $(CHAR_NEEDS)
+	$(call char_run,shmoo,$(SHMOO_SIM))
+
+shmoo: shmoo-runs
+	@test -f $(CHAR_DIR)/grid.done -a -f $(CHAR_DIR)/energy.done || \
+		{ echo "shmoo: doc/corners.md needs the grid run in $(CHAR_DIR); run make corners first" >&2; exit 1; }
+	$(CORNERS_TABULATE)
+	gnuplot doc/corners_delay.gp
+
+# 500 samples at the two corners of the sigma row, 100 at the others; SAMPLES=N
+# sets both counts. Sample k has seed k, so CI's 40 are the first 40 here.
+MC_KEY_CORNERS := tt,fs_1v0_m40
+MC_OTHER_CORNERS := ss_1v0_m40,ss_1v0_125,ff_1v4_m40,ff_1v4_125,sf_1v0_m40,sf_1v4_125,fs_1v4_125
+MC_KEY_SAMPLES := $(or $(SAMPLES),500)
+MC_OTHER_SAMPLES := $(or $(SAMPLES),100)
+MC_KEY_SIM = signoff sim $(CHAR_CONFIG) offset $(CHAR_FLAGS) --corner $(MC_KEY_CORNERS) \
+	--samples $(MC_KEY_SAMPLES) -j $(JOBS) --out $(CHAR_DIR)/mc_key
+MC_OTHER_SIM = signoff sim $(CHAR_CONFIG) offset $(CHAR_FLAGS) --corner $(MC_OTHER_CORNERS) \
+	--samples $(MC_OTHER_SAMPLES) -j $(JOBS) --out $(CHAR_DIR)/mc_other
+
+mc-runs: characterise-view $(CHAR_NEEDS)
+	$(call char_run,mc_key,$(MC_KEY_SIM))
+	$(call char_run,mc_other,$(MC_OTHER_SIM))
+
+mc: mc-runs
+	tclsh benches/montecarlo.tcl -limits signoff/comparator.limits.toml -cell comparator_$(CHAR_TOPOLOGY) \
+		-view $(CHAR_VIEW_TEXT) -ci-samples 40 -run $(CHAR_DIR)/mc_key -run $(CHAR_DIR)/mc_other \
+		-pending $(CHAR_DIR)/mc_pending.txt -out doc/montecarlo.md
+
+# The crossing corners are added to the configuration from benches/crossings.toml.
+CROSSINGS_CONFIG := $(CHAR_DIR)/crossings.toml
+CROSSINGS_CORNERS = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | paste -sd, -)
+CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) delay $(CHAR_FLAGS) --corner ss_1v0_m40,ff_1v4_125,$(CROSSINGS_CORNERS) \
+	--samples 0 -j $(JOBS) --out $(CHAR_DIR)/crossings
+
+crossings-runs: characterise-view $(CHAR_NEEDS) benches/crossings.toml
+	mkdir -p $(CHAR_DIR)
+	{ echo '# generated by make crossings from $(CHAR_CONFIG) and benches/crossings.toml'; \
+		cat $(CHAR_CONFIG) benches/crossings.toml; } > $(CROSSINGS_CONFIG)
+	$(call char_run,crossings,$(CROSSINGS_SIM))
+
+crossings: crossings-runs
+	tclsh benches/crossings.tcl -limits signoff/comparator.limits.toml -crossings benches/crossings.toml \
+		-cell comparator_$(CHAR_TOPOLOGY) -view $(CHAR_VIEW_TEXT) -run $(CHAR_DIR)/crossings \
+		-pending $(CHAR_DIR)/crossings_pending.txt -out doc/crossings.md
+
 # M1 as one four-finger instance, as four one-finger instances and as extracted, at tt
 finger-study:
 	mkdir -p build/finger_study
