@@ -306,15 +306,30 @@ characterise-view:
 		{ echo "the extracted view is that of $(COMPARE_SIGNOFF_TOP), not $(TOP); give VIEW=schematic" >&2; exit 1; }
 
 # Each process is run through one of its named corners, and --at sets the
-# supply and temperature, so the run folders are named CORNER_temp_T_vdd_V.
+# supply and temperature. signoff sim prints its figures only when all its runs
+# have ended, so the grid is one signoff sim a point, run by make in parallel,
+# each announcing its point when done. The energy row holds at 1.2 V only.
 GRID_PROCESS_CORNERS := tt,ss_1v0_m40,ff_1v4_m40,sf_1v0_m40,fs_1v0_m40
 GRID_SUPPLIES := 1.0,1.2,1.4
 GRID_TEMPERATURES := -40,27,125
 GRID_BENCHES := delay leakage offset kickback noise
-GRID_SIM = signoff sim $(CHAR_CONFIG) $(GRID_BENCHES) $(CHAR_FLAGS) --corner $(GRID_PROCESS_CORNERS) \
-	--at vdd=$(GRID_SUPPLIES) --at temp=$(GRID_TEMPERATURES) --samples 0 -j $(JOBS) --out $(CHAR_DIR)/grid
-GRID_ENERGY_SIM = signoff sim $(CHAR_CONFIG) energy $(CHAR_FLAGS) --corner $(GRID_PROCESS_CORNERS) \
-	--at vdd=1.2 --at temp=$(GRID_TEMPERATURES) --samples 0 -j $(JOBS) --out $(CHAR_DIR)/energy
+comma := ,
+GRID_POINTS := $(foreach corner,$(subst $(comma), ,$(GRID_PROCESS_CORNERS)),$(foreach temp,$(subst $(comma), ,$(GRID_TEMPERATURES)), \
+	$(foreach vdd,$(subst $(comma), ,$(GRID_SUPPLIES)),$(corner)+$(vdd)+$(temp))))
+GRID_SIM_TEXT = signoff sim $(CHAR_CONFIG) $(GRID_BENCHES) $(CHAR_FLAGS) --corner CORNER --at vdd=V --at temp=T \
+	--samples 0 -j 1 --out $(CHAR_DIR)/grid/CORNER+V+T, one a point, with energy added at 1.2 V
+
+.PHONY: grid-points
+grid-points: $(GRID_POINTS:%=$(CHAR_DIR)/grid/%.done)
+
+$(CHAR_DIR)/grid/%.done:
+	@set -- $(subst +, ,$*) && \
+		{ signoff sim $(CHAR_CONFIG) $(GRID_BENCHES) $$(test $$2 = 1.2 && echo energy) $(CHAR_FLAGS) \
+			--corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 -j 1 --out $(CHAR_DIR)/grid/$* \
+			> $(CHAR_DIR)/grid/$*.log 2>&1 || test $$? -eq 1; } && \
+		touch $@ && \
+		echo "corners: $$(ls $(CHAR_DIR)/grid/*.done | wc -l) of $(words $(GRID_POINTS)) points,\
+			$${1%%_*} at $$2 V and $$3 C done"
 
 SHMOO_SUPPLIES := 1.00,1.05,1.10,1.15,1.20,1.25,1.30,1.35,1.40
 SHMOO_SIM = signoff sim $(CHAR_CONFIG) delay $(CHAR_FLAGS) --corner $(GRID_PROCESS_CORNERS) \
@@ -327,15 +342,20 @@ char_run = rm -rf $(CHAR_DIR)/$(1) && mkdir -p $(CHAR_DIR) && \
 	echo '$(strip $(2)) at commit $(CHAR_COMMIT)' > $(CHAR_DIR)/$(1).command && \
 	{ $(2) || test $$? -eq 1; } && touch $(CHAR_DIR)/$(1).done
 
+# doc/corners.md takes the shmoo from the last make shmoo of the same view
+CHAR_MAKE_ARGUMENTS := VIEW=$(VIEW)$(if $(filter schematic,$(VIEW)), TOPOLOGY=$(CHAR_TOPOLOGY))
 CORNERS_TABULATE = tclsh benches/corners.tcl -limits signoff/comparator.limits.toml \
-	-cell comparator_$(CHAR_TOPOLOGY) -view $(CHAR_VIEW_TEXT) -grid $(CHAR_DIR)/grid -energy $(CHAR_DIR)/energy \
-	$(if $(wildcard $(CHAR_DIR)/shmoo.done),-shmoo $(CHAR_DIR)/shmoo) \
+	-cell comparator_$(CHAR_TOPOLOGY) -view $(CHAR_VIEW_TEXT) -grid $(CHAR_DIR)/grid \
+	$(if $(wildcard $(CHAR_DIR)/shmoo.done),-shmoo $(CHAR_DIR)/shmoo -supplies $(SHMOO_SUPPLIES)) \
+	-name "make corners $(if $(wildcard $(CHAR_DIR)/shmoo.done),and make shmoo )$(CHAR_MAKE_ARGUMENTS)" \
 	-plot doc/corners_delay.gp -pending $(CHAR_DIR)/grid_pending.txt -out doc/corners.md
 
 # the runs alone, and each with its document
 corners-runs: characterise-view $(CHAR_NEEDS)
-	$(call char_run,grid,$(GRID_SIM))
-	$(call char_run,energy,$(GRID_ENERGY_SIM))
+	rm -rf $(CHAR_DIR)/grid $(CHAR_DIR)/grid.done && mkdir -p $(CHAR_DIR)/grid
+	echo '$(strip $(GRID_SIM_TEXT)) at commit $(CHAR_COMMIT)' > $(CHAR_DIR)/grid.command
+	$(MAKE) --no-print-directory -j $(JOBS) grid-points
+	touch $(CHAR_DIR)/grid.done
 
 corners: corners-runs
 	$(CORNERS_TABULATE)
@@ -345,7 +365,7 @@ shmoo-runs: characterise-view $(CHAR_NEEDS)
 	$(call char_run,shmoo,$(SHMOO_SIM))
 
 shmoo: shmoo-runs
-	@test -f $(CHAR_DIR)/grid.done -a -f $(CHAR_DIR)/energy.done || \
+	@test -f $(CHAR_DIR)/grid.done || \
 		{ echo "shmoo: doc/corners.md needs the grid run in $(CHAR_DIR); run make corners first" >&2; exit 1; }
 	$(CORNERS_TABULATE)
 	gnuplot doc/corners_delay.gp
@@ -367,7 +387,8 @@ mc-runs: characterise-view $(CHAR_NEEDS)
 
 mc: mc-runs
 	tclsh benches/montecarlo.tcl -limits signoff/comparator.limits.toml -cell comparator_$(CHAR_TOPOLOGY) \
-		-view $(CHAR_VIEW_TEXT) -ci-samples 40 -run $(CHAR_DIR)/mc_key -run $(CHAR_DIR)/mc_other \
+		-view $(CHAR_VIEW_TEXT) -ci-samples 40 -runs $(CHAR_DIR)/mc_key,$(CHAR_DIR)/mc_other \
+		-name "make mc $(CHAR_MAKE_ARGUMENTS)$(if $(SAMPLES), SAMPLES=$(SAMPLES))" \
 		-pending $(CHAR_DIR)/mc_pending.txt -out doc/montecarlo.md
 
 # The crossing corners are added to the configuration from benches/crossings.toml.
@@ -385,6 +406,7 @@ crossings-runs: characterise-view $(CHAR_NEEDS) benches/crossings.toml
 crossings: crossings-runs
 	tclsh benches/crossings.tcl -limits signoff/comparator.limits.toml -crossings benches/crossings.toml \
 		-cell comparator_$(CHAR_TOPOLOGY) -view $(CHAR_VIEW_TEXT) -run $(CHAR_DIR)/crossings \
+		-name "make crossings $(CHAR_MAKE_ARGUMENTS)" \
 		-pending $(CHAR_DIR)/crossings_pending.txt -out doc/crossings.md
 
 # M1 as one four-finger instance, as four one-finger instances and as extracted, at tt

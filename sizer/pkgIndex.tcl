@@ -10,3 +10,4 @@ package ifneeded searchsizer 0.1 [list source [file join $dir searchsizer_packag
 package ifneeded searchsizer::predict 0.1 [list source [file join $dir predict.tcl]]
 package ifneeded searchsizer::transient 0.1 [list source [file join $dir transient.tcl]]
 package ifneeded searchsizer::search 0.1 [list source [file join $dir search.tcl]]
+package ifneeded searchsizer::characterise 0.1 [list source [file join $dir characterise.tcl]]

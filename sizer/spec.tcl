@@ -9,7 +9,7 @@ namespace eval ::searchsizer::spec {
     # key and type of every key a table may hold
     variable keys {
         top {kind string kit string}
-        corner {name string process string vdd number temp number}
+        corner {name string process string vdd number temp number res string cap string}
         spec {
             name string figure string max number min number unit string
             stretch boolean samples integer statistic string corners strings
@@ -17,6 +17,7 @@ namespace eval ::searchsizer::spec {
         }
     }
     variable at_keys {vdd temp}
+    variable wire_corners {low high}
     variable escapes {\" \" \\ \\ n \n t \t r \r}
 }
 
@@ -28,8 +29,9 @@ proc ::searchsizer::spec::fail {path line message} {
 }
 
 # Reads the limits file and returns its kit, kind, corners and rows. Every fault
-# is an error that names the file and, where one applies, the line.
-proc ::searchsizer::spec::load {path} {
+# is an error that names the file and, where one applies, the line. A file of
+# corners alone, such as the crossing corners, is read with rows_needed 0.
+proc ::searchsizer::spec::load {path {rows_needed 1}} {
     variable keys
 
     if {![file exists $path]} {
@@ -86,7 +88,14 @@ proc ::searchsizer::spec::load {path} {
         }
     }
 
-    set spec [check_top $path [lindex $tables 0]]
+    if {$rows_needed} {
+        set spec [check_top $path [lindex $tables 0]]
+    } else {
+        if {[dict size [dict get [lindex $tables 0] values]] > 0} {
+            fail $path "" "keys at the top level of a file of corners"
+        }
+        set spec [dict create]
+    }
     set corners [dict create]
     set rows [dict create]
     set row_tables {}
@@ -107,8 +116,11 @@ proc ::searchsizer::spec::load {path} {
         lassign [check_row $path $table $corners $rows] name row
         dict set rows $name $row
     }
-    if {[dict size $rows] == 0} {
+    if {$rows_needed && [dict size $rows] == 0} {
         fail $path "" "no \[\[spec\]\] table"
+    }
+    if {!$rows_needed && [dict size $rows] > 0} {
+        fail $path "" "\[\[spec\]\] tables in a file of corners"
     }
 
     dict set spec corners $corners
@@ -159,6 +171,23 @@ proc ::searchsizer::spec::check_corner {path table corners} {
         fail $path [dict get $lines process] "corner $name has process '$process', not one of $processes"
     }
     set corner [dict create process $process vdd [dict get $values vdd] temp [dict get $values temp]]
+
+    # the kit's passive corners, both low or both high
+    variable wire_corners
+    if {[dict exists $values res] != [dict exists $values cap]} {
+        fail $path [dict get $table line] "corner $name has one of res and cap, not both"
+    }
+    if {[dict exists $values res]} {
+        foreach key {res cap} {
+            if {[dict get $values $key] ni $wire_corners} {
+                fail $path [dict get $lines $key] "corner $name has $key '[dict get $values $key]', not low or high"
+            }
+        }
+        if {[dict get $values res] ne [dict get $values cap]} {
+            fail $path [dict get $lines cap] "corner $name has res [dict get $values res] and cap [dict get $values cap], not both the same"
+        }
+        dict set corner passives [dict get $values res]
+    }
     return [list $name $corner]
 }
 
