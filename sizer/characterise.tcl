@@ -2,7 +2,7 @@ package provide searchsizer::characterise 0.1
 package require searchsizer::spec
 
 namespace eval ::searchsizer::characterise {
-    namespace export read_values point_name parse_where judge worst
+    namespace export *
 
     # the specification's grid
     variable processes {tt ss ff sf fs}

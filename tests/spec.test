@@ -162,4 +162,33 @@ test spec-2.23 {a stretch flag given as a string is an error} -body {
     searchsizer::spec::load [case limits_bad_stretch.toml]
 } -returnCodes error -match glob -result {spec: */limits_bad_stretch.toml:22: stretch is a string, not true or false}
 
+# files of corners alone, as the crossing corners are kept
+test spec-3.1 {a file of corners is read without rows, with the passives of a corner that sets them} -body {
+    dict get [searchsizer::spec::load [case characterise/corners_good.toml] 0] corners
+} -result {ff_1v0_125 {process ff vdd 1.0 temp 125} ss_1v0_m40_rc_high {process ss vdd 1.0 temp -40 passives high}}
+
+test spec-3.2 {a file of corners is still refused where rows are needed} -body {
+    searchsizer::spec::load [case characterise/corners_good.toml]
+} -returnCodes error -match glob -result {spec: */corners_good.toml: missing key 'kind'}
+
+test spec-3.3 {a corner with res and no cap is an error} -body {
+    searchsizer::spec::load [case characterise/corners_res_only.toml] 0
+} -returnCodes error -match glob -result {spec: */corners_res_only.toml:1: corner ss_1v0_m40_rc_high has one of res and cap, not both}
+
+test spec-3.4 {a passive corner other than low or high is an error} -body {
+    searchsizer::spec::load [case characterise/corners_res_mid.toml] 0
+} -returnCodes error -match glob -result {spec: */corners_res_mid.toml:6: corner ss_1v0_m40_rc_mid has res 'typical', not low or high}
+
+test spec-3.5 {res and cap that differ are an error, as the kit sets both together} -body {
+    searchsizer::spec::load [case characterise/corners_res_cap_differ.toml] 0
+} -returnCodes error -match glob -result {spec: */corners_res_cap_differ.toml:7: corner ss_1v0_m40_rc_split has res high and cap low, not both the same}
+
+test spec-3.6 {a row in a file of corners is an error} -body {
+    searchsizer::spec::load [case characterise/corners_with_row.toml] 0
+} -returnCodes error -match glob -result {spec: */corners_with_row.toml: \[\[spec\]\] tables in a file of corners}
+
+test spec-3.7 {a top-level key in a file of corners is an error} -body {
+    searchsizer::spec::load [case characterise/corners_with_kit.toml] 0
+} -returnCodes error -match glob -result {spec: */corners_with_kit.toml: keys at the top level of a file of corners}
+
 cleanupTests
