@@ -300,7 +300,8 @@ CHAR_COMMIT = $(shell git describe --always --dirty)
 CHAR_TABULATE := sizer/characterise.tcl sizer/spec.tcl signoff/comparator.limits.toml
 
 # The extracted view is that of [vars] top, which make builds as TOP.
-.PHONY: corners shmoo mc crossings characterise-view corners-runs shmoo-runs mc-runs crossings-runs
+.PHONY: corners shmoo mc crossings characterise-view corners-runs shmoo-runs mc-runs crossings-runs \
+	corners-doc mc-doc crossings-doc
 characterise-view:
 	@test "$(VIEW)" = schematic -o "$(TOP)" = "$(COMPARE_SIGNOFF_TOP)" || \
 		{ echo "the extracted view is that of $(COMPARE_SIGNOFF_TOP), not $(TOP); give VIEW=schematic" >&2; exit 1; }
@@ -328,8 +329,8 @@ $(CHAR_DIR)/grid/%.done:
 			--corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 -j 1 --out $(CHAR_DIR)/grid/$* \
 			> $(CHAR_DIR)/grid/$*.log 2>&1 || test $$? -eq 1; } && \
 		touch $@ && \
-		echo "corners: $$(ls $(CHAR_DIR)/grid/*.done | wc -l) of $(words $(GRID_POINTS)) points,\
-			$${1%%_*} at $$2 V and $$3 C done"
+		echo "corners: $$(ls $(CHAR_DIR)/grid/*.done | wc -l) of $(words $(GRID_POINTS)) points done," \
+			"$${1%%_*} at $$2 V and $$3 C"
 
 SHMOO_SUPPLIES := 1.00,1.05,1.10,1.15,1.20,1.25,1.30,1.35,1.40
 SHMOO_SIM = signoff sim $(CHAR_CONFIG) delay $(CHAR_FLAGS) --corner $(GRID_PROCESS_CORNERS) \
@@ -357,9 +358,13 @@ corners-runs: characterise-view $(CHAR_NEEDS)
 	$(MAKE) --no-print-directory -j $(JOBS) grid-points
 	touch $(CHAR_DIR)/grid.done
 
-corners: corners-runs
+# the documents alone, from the runs in build/characterise
+corners-doc:
 	$(CORNERS_TABULATE)
 	gnuplot doc/corners_delay.gp
+
+corners: corners-runs
+	$(MAKE) --no-print-directory corners-doc
 
 shmoo-runs: characterise-view $(CHAR_NEEDS)
 	$(call char_run,shmoo,$(SHMOO_SIM))
@@ -367,8 +372,7 @@ shmoo-runs: characterise-view $(CHAR_NEEDS)
 shmoo: shmoo-runs
 	@test -f $(CHAR_DIR)/grid.done || \
 		{ echo "shmoo: doc/corners.md needs the grid run in $(CHAR_DIR); run make corners first" >&2; exit 1; }
-	$(CORNERS_TABULATE)
-	gnuplot doc/corners_delay.gp
+	$(MAKE) --no-print-directory corners-doc
 
 # 500 samples at the two corners of the sigma row, 100 at the others; SAMPLES=N
 # sets both counts. Sample k has seed k, so CI's 40 are the first 40 here.
@@ -386,6 +390,9 @@ mc-runs: characterise-view $(CHAR_NEEDS)
 	$(call char_run,mc_other,$(MC_OTHER_SIM))
 
 mc: mc-runs
+	$(MAKE) --no-print-directory mc-doc
+
+mc-doc:
 	tclsh benches/montecarlo.tcl -limits signoff/comparator.limits.toml -cell comparator_$(CHAR_TOPOLOGY) \
 		-view $(CHAR_VIEW_TEXT) -ci-samples 40 -runs $(CHAR_DIR)/mc_key,$(CHAR_DIR)/mc_other \
 		-name "make mc $(CHAR_MAKE_ARGUMENTS)$(if $(SAMPLES), SAMPLES=$(SAMPLES))" \
@@ -404,6 +411,9 @@ crossings-runs: characterise-view $(CHAR_NEEDS) benches/crossings.toml
 	$(call char_run,crossings,$(CROSSINGS_SIM))
 
 crossings: crossings-runs
+	$(MAKE) --no-print-directory crossings-doc
+
+crossings-doc:
 	tclsh benches/crossings.tcl -limits signoff/comparator.limits.toml -crossings benches/crossings.toml \
 		-cell comparator_$(CHAR_TOPOLOGY) -view $(CHAR_VIEW_TEXT) -run $(CHAR_DIR)/crossings \
 		-name "make crossings $(CHAR_MAKE_ARGUMENTS)" \

@@ -155,7 +155,7 @@ proc ::corners::plot_script {spec delays supplies title} {
             set row [list $vdd]
             foreach process $processes {
                 set delay [dict get $delays [point_name $process $vdd $temp]]
-                lappend row [expr {$delay eq "unresolved" ? "NaN" : [format %.4f $delay]}]
+                lappend row [if {$delay eq "unresolved"} {string cat NaN} else {format %.4f $delay}]
             }
             lappend lines [join $row " "]
         }
@@ -297,7 +297,7 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
                     set cases [dict get $delays [point_name $process $vdd $temp]]
                     set delay [worse $cases $::searchsizer::characterise::delay_cases]
                     set verdict [expr {[holds $delay $limit] ? "pass" : "fail"}]
-                    set text [expr {$delay eq "unresolved" ? "none" : [format %.2f $delay]}]
+                    set text [if {$delay eq "unresolved"} {string cat none} else {format %.2f $delay}]
                     append row " $verdict $text |"
                 }
                 lappend lines $row
@@ -334,7 +334,7 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
         }
     }
     lappend lines "" "## Delay against supply" "" \
-        "![Delay at 1 mV against supply at -40 C and 125 C for each process](corners_delay.png)" "" \
+        "!\[Delay at 1 mV against supply at -40 C and 125 C for each process\](corners_delay.png)" "" \
         "A process without a point at a supply did not decide there. The plot is drawn by gnuplot from\
         [file tail $plot], which benches/corners.tcl writes."
 

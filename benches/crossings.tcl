@@ -29,7 +29,10 @@ proc ::crossings::corners {spec crossings_path} {
 }
 
 proc ::crossings::delay_text {delay} {
-    return [expr {$delay eq "unresolved" ? "none" : [format %.2f $delay]}]
+    if {$delay eq "unresolved"} {
+        return none
+    }
+    return [format %.2f $delay]
 }
 
 proc ::crossings::worse {delays cases} {

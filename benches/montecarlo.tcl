@@ -93,15 +93,14 @@ proc ::montecarlo::read_run {spec folder} {
             fail "$values_path: no $sigma_row at $corner"
         }
         lassign [dict get $sigmas $corner] signoff_sigma count
-        set indices [lsort -integer $indices]
-        if {[llength $indices] != $count} {
-            fail "$bench: [llength $indices] samples at $corner, where signoff took the sigma of $count"
-        }
         for {set k 1} {$k <= $count} {incr k} {
-            if {[lindex $indices $k-1] != $k} {
+            if {$k ni $indices} {
                 fail "$bench: no sample $k at $corner"
             }
             dict lappend samples $corner [read_sample [file join $bench ${corner}_sample_$k run.log]]
+        }
+        if {[llength $indices] != $count} {
+            fail "$bench: [llength $indices] samples at $corner, where signoff took the sigma of $count"
         }
 
         # signoff's sigma is a second computation of the same figure
@@ -161,10 +160,14 @@ proc ::montecarlo::histogram {offsets ci_count} {
         set first [expr {[dict exists $counts $bin,first] ? [dict get $counts $bin,first] : 0}]
         set rest [expr {[dict exists $counts $bin,rest] ? [dict get $counts $bin,rest] : 0}]
         set bar "[string repeat # [expr {round($first * $scale)}]][string repeat + [expr {round($rest * $scale)}]]"
-        lappend lines [format "%7.1f to %7.1f mV %4d  %s" [expr {$bin * $width}] [expr {($bin + 1) * $width}] \
-            [expr {$first + $rest}] $bar]
+        lappend lines [string trimright [format "%7.1f to %7.1f mV %4d  %s" [expr {$bin * $width}] \
+            [expr {($bin + 1) * $width}] [expr {$first + $rest}] $bar]]
     }
     return [list $width $scale $lines]
+}
+
+proc ::montecarlo::verdict {row value} {
+    return [expr {[lindex [judge $row $value] 0] < 0 ? "missed" : "met"}]
 }
 
 proc ::montecarlo::percent {share} {
@@ -244,7 +247,8 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
 
     # summary
     lappend lines "## Offset" "" "| Corner | Samples | Mean (mV) | Sigma (mV) | 95% interval (mV) |\
-        Sigma of samples 1 to $ci_count (mV) | Without mismatch (mV) |" "|---|---|---|---|---|---|---|"
+        Sigma of samples 1 to $ci_count (mV) | $sigma_row | Without mismatch (mV) | $::montecarlo::systematic_row |" \
+        "|---|---|---|---|---|---|---|---|---|"
     set figures [dict create]
     set corner_order [lmap corner [dict keys [dict get $spec corners]] {
         if {![dict exists $samples $corner]} continue
@@ -255,9 +259,18 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
         set result [statistics $spec $offsets $ci_count]
         dict set figures $corner $result
         lassign [dict get $result interval] low high
-        set ci_text [expr {[dict exists $result ci_sigma] ? [format %.2f [dict get $result ci_sigma]] : "-"}]
-        lappend lines [format "| %s | %d | %.2f | %.2f | %.2f to %.2f | %s | %.3g |" $corner [dict get $result count] \
-            [dict get $result mean] [dict get $result sigma] $low $high $ci_text [dict get $nominal $corner]]
+        set ci_text -
+        if {[dict exists $result ci_sigma]} {
+            set ci_text [format %.3f [dict get $result ci_sigma]]
+        }
+        set sigma_verdict -
+        if {$corner in $row_corners} {
+            set sigma_verdict [verdict [dict get $spec rows $sigma_row] [dict get $result sigma]]
+        }
+        set value [dict get $nominal $corner]
+        lappend lines [format "| %s | %d | %.3f | %.3f | %.2f to %.2f | %s | %s | %.6g | %s |" $corner [dict get $result count] \
+            [dict get $result mean] [dict get $result sigma] $low $high $ci_text $sigma_verdict $value \
+            [verdict $systematic $value]]
     }
 
     # yield
@@ -332,14 +345,14 @@ proc ::montecarlo::pending_rows {spec figures nominal cell view name commit} {
             set sigma [dict get $result sigma]
             if {[lindex [judge [dict get $spec rows $sigma_row] $sigma] 0] < 0} {
                 lassign [dict get $result interval] low high
-                lappend rows [pending_row grid:$sigma_row:$corner [format "%.2f mV (95%% interval %.2f to %.2f mV)\
+                lappend rows [pending_row grid:$sigma_row:$corner [format "%.6g mV (95%% interval %.2f to %.2f mV)\
                     over %d samples against at most %s %s" $sigma $low $high [dict get $result count] \
                     [dict get $spec rows $sigma_row max] $source]]
             }
         }
         set value [dict get $nominal $corner]
         if {[lindex [judge [dict get $spec rows $systematic_row] $value] 0] < 0} {
-            lappend rows [pending_row grid:$systematic_row:$corner "[format %.3g $value] mV against\
+            lappend rows [pending_row grid:$systematic_row:$corner "[format %.6g $value] mV against\
                 [limit_text [dict get $spec rows $systematic_row]] $source"]
         }
     }

@@ -1,0 +1,458 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+lappend auto_path [file join [testhelpers::root] sizer]
+package require searchsizer::spec
+package require searchsizer::characterise
+
+proc case {name} {
+    return [file join [testhelpers::root] tests cases characterise $name]
+}
+
+set limits [searchsizer::spec::load [case limits.toml]]
+set locked_path [file join [testhelpers::root] signoff comparator.limits.toml]
+set locked [searchsizer::spec::load $locked_path]
+set scratch [file join [testhelpers::root] build tests characterise]
+file delete -force $scratch
+file mkdir $scratch
+
+# the two points of the small fixtures
+set two_points [dict create \
+    tt_1v0_27 {process tt vdd 1.0 temp 27} \
+    ss_1v2_27 {process ss vdd 1.2 temp 27}]
+
+proc gathered {file {points ""}} {
+    if {$points eq ""} {
+        set points $::two_points
+    }
+    set path [case $file]
+    return [searchsizer::characterise::gather $::limits [searchsizer::characterise::read_values $path] \
+        {delay offset energy} $points $path]
+}
+
+# worst point and margin of a row, the margin to four decimals
+proc worst_of {figures row} {
+    set pairs {}
+    dict for {point values} [dict get $figures $row] {
+        foreach value $values {
+            lappend pairs $point $value
+        }
+    }
+    lassign [searchsizer::characterise::worst [dict get $::limits rows $row] $pairs] point value margin
+    return [list $point $value [format %.4f $margin]]
+}
+
+# Runs a script and returns its exit code and what it printed.
+proc script {name args} {
+    set code 0
+    if {[catch {exec tclsh [file join [testhelpers::root] benches $name.tcl] {*}$args 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $code $output]
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the lines of a document that start with text
+proc lines_starting {path text} {
+    return [lsearch -all -inline -glob [split [read_file $path] \n] "$text*"]
+}
+
+# reading values
+test characterise-1.1 {the worst point of a max row and of a min row, the worse value last in the file} -body {
+    set figures [gathered values_forward.csv]
+    list [worst_of $figures delay_1mv] [worst_of $figures swing]
+} -result {{ss_1v2_27 1.4 0.1000} {ss_1v2_27 21.0 1.0000}}
+
+test characterise-1.2 {the worst point of a max row and of a min row, the worse value first in the file} -body {
+    set figures [gathered values_reversed.csv]
+    list [worst_of $figures delay_1mv] [worst_of $figures swing]
+} -result {{tt_1v0_27 1.4 0.1000} {tt_1v0_27 21.0 1.0000}}
+
+test characterise-1.3 {a row with both limits takes the nearer one, in both orders} -body {
+    list [worst_of [gathered values_forward.csv] offset_systematic] [worst_of [gathered values_reversed.csv] offset_systematic]
+} -result {{ss_1v2_27 -3.5 0.5000} {tt_1v0_27 -3.5 0.5000}}
+
+test characterise-1.4 {a value on a limit holds and a value just past it fails, for max, min and both} -body {
+    set figures [gathered values_past.csv]
+    set verdicts {}
+    foreach row {delay_1mv swing offset_systematic energy_1v2} {
+        dict for {point values} [dict get $figures $row] {
+            set margin [lindex [searchsizer::characterise::judge [dict get $limits rows $row] [lindex $values 0]] 0]
+            lappend verdicts $row $point [expr {$margin < 0 ? "fails" : "holds"}]
+        }
+    }
+    set verdicts
+} -result {delay_1mv tt_1v0_27 holds delay_1mv ss_1v2_27 fails swing tt_1v0_27 holds swing ss_1v2_27 fails offset_systematic tt_1v0_27 fails offset_systematic ss_1v2_27 holds energy_1v2 ss_1v2_27 fails}
+
+test characterise-1.5 {a point without a value of a row is an error naming the row and the point} -body {
+    gathered values_missing.csv
+} -returnCodes error -match glob -result {*values_missing.csv: no value of delay_1mv at ss_1v2_27}
+
+test characterise-1.6 {a line with a field missing is an error naming the line} -body {
+    gathered values_garbled.csv
+} -returnCodes error -match glob -result {*values_garbled.csv: line 3: garbled line 'delay_1mv,ss_1v0_m40 temp=27.0 vdd=1.2,ns,schematic' (4 fields, not 5)}
+
+test characterise-1.7 {a value that is not a number is an error naming the line} -body {
+    gathered values_not_number.csv
+} -returnCodes error -match glob -result {*values_not_number.csv: line 2: garbled line *(value '1.2ns' is not a number)}
+
+test characterise-1.8 {an unclosed quote is an error naming the line} -body {
+    searchsizer::characterise::read_values [case values_unclosed_quote.csv]
+} -returnCodes error -match glob -result {*values_unclosed_quote.csv: line 2: garbled line *(an unclosed quote)}
+
+test characterise-1.9 {a quoted place keeps its comma} -body {
+    dict get [lindex [searchsizer::characterise::read_values [case values_quoted.csv]] 0] where
+} -result {tt, sigma of 40 samples}
+
+test characterise-1.10 {a missing file is an error} -body {
+    searchsizer::characterise::read_values [case values_nowhere.csv]
+} -returnCodes error -match glob -result {*values_nowhere.csv: file not found}
+
+test characterise-1.11 {a value at a point outside the run's points is an error naming the line and the point} -body {
+    gathered values_outside.csv
+} -returnCodes error -match glob -result {*values_outside.csv: line 4: point ss_1v2_125 is not one of the run's points}
+
+test characterise-1.12 {a place with a setting other than vdd and temp is an error naming the line} -body {
+    gathered values_bad_place.csv
+} -returnCodes error -match glob -result {*values_bad_place.csv: line 3: place 'ss_1v0_m40 temp=27.0 volts=1.2' has 'volts=1.2', not vdd=V or temp=T}
+
+test characterise-1.13 {a file whose header is not signoff's is an error} -body {
+    searchsizer::characterise::read_values [case values_header.csv]
+} -returnCodes error -match glob -result {*values_header.csv: line 1: header 'row,place,value,unit,netlist', not 'row,where,value,unit,netlist'}
+
+test characterise-1.14 {a row with a corners list holds only at those corners' points, and must have a value there} -body {
+    gathered values_tt_point.csv {tt_1v2_27 {process tt vdd 1.2 temp 27}}
+} -returnCodes error -match glob -result {*values_tt_point.csv: no value of delay_1mv_tt at tt_1v2_27}
+
+test characterise-1.15 {the energy row holds at 1.2 V only, and the stretch row at tt is not held off its corner} -body {
+    set figures [gathered values_forward.csv]
+    list [dict keys [dict get $figures energy_1v2]] [dict exists $figures delay_1mv_tt]
+} -result {ss_1v2_27 0}
+
+test characterise-1.16 {point names in the form of the signoff corners} -body {
+    list [searchsizer::characterise::point_name ss 1.05 -40] [searchsizer::characterise::point_name tt 1.2 27] \
+        [searchsizer::characterise::point_name ff 1.00 125.0]
+} -result {ss_1v05_m40 tt_1v2_27 ff_1v0_125}
+
+# statistics against hand calculation: the samples 1, 2, 3, 4 and 10 mV have
+# mean 4 and squared deviations 9, 4, 1, 0 and 36, so sigma is sqrt(50 / 4)
+test characterise-2.1 {sigma about the mean with n - 1} -body {
+    format %.12f [searchsizer::characterise::sigma {1 2 3 4 10}]
+} -result [format %.12f [expr {sqrt(12.5)}]]
+
+test characterise-2.2 {chi-square quantiles against printed tables} -body {
+    lmap {p degrees} {0.025 4 0.975 4 0.025 39 0.975 39 0.025 99 0.975 99} {
+        format %.3f [searchsizer::characterise::chi2_quantile $p $degrees]
+    }
+} -result {0.484 11.143 23.654 58.120 73.361 128.422}
+
+# with the table's 0.4844 and 11.1433 for 4 degrees of freedom
+test characterise-2.3 {the 95% interval of a sigma from five samples} -body {
+    lmap bound [searchsizer::characterise::sigma_interval [expr {sqrt(12.5)}] 5] {format %.2f $bound}
+} -result [list [format %.2f [expr {sqrt(12.5) * sqrt(4 / 11.1433)}]] [format %.2f [expr {sqrt(12.5) * sqrt(4 / 0.4844)}]]]
+
+# With 4 degrees of freedom the chi-square distribution is 1 - exp(-x/2) (1 + x/2),
+# and 5 samples pass 4 mV when x = 4 (4 / sigma)^2 = 5.12 is not exceeded.
+test characterise-2.4 {the chance that five samples pass the sigma limit} -body {
+    format %.6f [searchsizer::characterise::sigma_pass_chance [expr {sqrt(12.5)}] 4.0 5]
+} -result [format %.6f [expr {1 - exp(-2.56) * 3.56}]]
+
+# Phi(-2.2627) is 0.01183 in the table, so the share is 0.5 - 0.01183
+test characterise-2.5 {the normal share inside -4 to 4 mV about a mean of 4 mV} -body {
+    format %.4f [searchsizer::characterise::normal_share 4.0 [expr {sqrt(12.5)}] -4.0 4.0]
+} -result 0.4882
+
+# p = 0.95, n = 40, z = 1.96: centre 0.91056, half width 0.07561
+test characterise-2.6 {Wilson's interval of 38 passes in 40} -body {
+    lmap bound [searchsizer::characterise::share_interval 38 40] {format %.4f $bound}
+} -result {0.8350 0.9862}
+
+test characterise-2.7 {a sigma of one sample is an error} -body {
+    searchsizer::characterise::sigma {1.0}
+} -returnCodes error -result {1 samples, fewer than the two a sigma needs}
+
+# the mismatch document
+proc mc {runs {ci 5}} {
+    set out [file join $::scratch montecarlo.md]
+    set pending [file join $::scratch montecarlo_pending.txt]
+    file delete $out $pending
+    lassign [script montecarlo -limits $::locked_path -cell comparator_doubletail -view schematic -runs $runs \
+        -ci-samples $ci -name "make mc VIEW=schematic TOPOLOGY=doubletail" -pending $pending -out $out] code output
+    return [list $code $output $out $pending]
+}
+
+proc mc_copy {from} {
+    set copy [file join $::scratch $from]
+    file delete -force $copy $copy.command $copy.done
+    file copy [case $from] $copy
+    file copy [case $from.command] $copy.command
+    file copy [case $from.done] $copy.done
+    return $copy
+}
+
+test montecarlo-1.1 {mean, sigma, its interval and the nominal offset of the known samples} -body {
+    lassign [mc [case mc_forward]] code output out
+    list $code [lindex [lines_starting $out "| tt |"] 0]
+} -result {0 {| tt | 5 | 4.000 | 3.536 | 2.12 to 10.16 | 3.536 | met | 0.2 | met |}}
+
+# Wilson for 4 of 5: centre 0.66966, half width 0.29413
+test montecarlo-1.2 {the yield against both limits, with the sample on the limit counted inside} -body {
+    lassign [mc [case mc_forward]] code output out
+    list $code [lindex [lines_starting $out "| tt |"] 1]
+} -result {0 {| tt | 72.5% | 1 of 1 | 4 of 5 (80.0%) | 37.6% to 96.4% | 48.8% |}}
+
+test montecarlo-1.3 {the worst samples by number, the largest last in seed order} -body {
+    lassign [mc [case mc_forward]] code output out
+    list $code [lindex [lines_starting $out "| tt |"] 2]
+} -result {0 {| tt | 5* (10.0), 4* (4.0), 3* (3.0), 2* (2.0), 1* (1.0) | none |}}
+
+test montecarlo-1.4 {the worst samples by number, the largest first in seed order} -body {
+    lassign [mc [case mc_reversed]] code output out
+    list $code [lindex [lines_starting $out "| tt |"] 2]
+} -result {0 {| tt | 1* (10.0), 2* (4.0), 3* (3.0), 4* (2.0), 5* (1.0) | none |}}
+
+test montecarlo-1.5 {only the samples after the first ones signoff runs are marked as later} -body {
+    lassign [mc [case mc_forward] 3] code output out
+    list $code [lindex [lines_starting $out "| tt |"] 2] [lsearch -all -inline -regexp [split [read_file $out] \n] {mV +1  [#+]$}]
+} -result {0 {| tt | 5 (10.0), 4 (4.0), 3* (3.0), 2* (2.0), 1* (1.0) | none |} {{        1.0 to     1.5 mV    1  #} {        2.0 to     2.5 mV    1  #} {        3.0 to     3.5 mV    1  #} {        4.0 to     4.5 mV    1  +} {       10.0 to    10.5 mV    1  +}}}
+
+test montecarlo-1.6 {a sigma and a nominal offset just past their limits are misses with pending rows} -body {
+    lassign [mc [case mc_past]] code output out pending
+    list $code [lindex [lines_starting $out "| tt |"] 0] [lmap line [split [string trim [read_file $pending]] \n] {lindex $line 0}]
+} -result {0 {| tt | 5 | 0.000 | 4.000 | 2.40 to 11.49 | 4.000 | missed | 4.0001 | missed |} {grid:offset_sigma:tt grid:offset_systematic:tt}}
+
+test montecarlo-1.7 {a missing sample fails, naming it} -body {
+    set copy [mc_copy mc_forward]
+    file delete -force [file join $copy spec offset tt_sample_3]
+    lrange [mc $copy] 0 1
+} -match glob -result {1 {montecarlo: */offset: no sample 3 at tt}}
+
+test montecarlo-1.8 {a garbled offset line fails, naming the log and line} -body {
+    set copy [mc_copy mc_forward]
+    write_file [file join $copy spec offset tt_sample_2 run.log] "offset_mv = 2.3.1\ntrips_found = 2\n"
+    lrange [mc $copy] 0 1
+} -match glob -result {1 {montecarlo: */tt_sample_2/run.log: line 1: garbled figure 'offset_mv = 2.3.1'}}
+
+test montecarlo-1.9 {a sigma that differs from signoff's fails} -body {
+    set copy [mc_copy mc_forward]
+    write_file [file join $copy spec offset tt_sample_5 run.log] "offset_mv = 11\ntrips_found = 2\n"
+    lrange [mc $copy] 0 1
+} -match glob -result {1 {montecarlo: */values.csv: signoff's sigma at tt is 3.5355339059327378 mV, the samples give * mV}}
+
+test montecarlo-1.10 {a missing run folder fails} -body {
+    lrange [mc [file join $scratch mc_nowhere]] 0 1
+} -match glob -result {1 {montecarlo: */mc_nowhere.command: file not found}}
+
+test montecarlo-1.11 {a run that did not end fails} -body {
+    set copy [mc_copy mc_forward]
+    file delete $copy.done
+    lrange [mc $copy] 0 1
+} -match glob -result {1 {montecarlo: */mc_forward: the run did not end (no */mc_forward.done)}}
+
+test montecarlo-1.12 {a sample log without an offset fails} -body {
+    set copy [mc_copy mc_forward]
+    write_file [file join $copy spec offset tt_sample_4 run.log] "trips_found = 2\n"
+    lrange [mc $copy] 0 1
+} -match glob -result {1 {montecarlo: */tt_sample_4/run.log: no offset_mv}}
+
+# The corner grid, written by the test: every row meets its limit at every
+# point unless a test changes it. figures is a dict of row and point to the
+# value that replaces the default, or omit to leave it out.
+proc grid_run {name {figures {}} {leave_out {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder $folder.command $folder.done
+    set corners {tt tt ss ss_1v0_m40 ff ff_1v4_m40 sf sf_1v0_m40 fs fs_1v0_m40}
+    set defaults {delay_1mv 1.0 offset_systematic 0.1 noise_rms 0.5 idd_stopped 0.2 kickback 3.0}
+    foreach {process corner} $corners {
+        foreach temp {-40 27 125} {
+            foreach vdd {1.0 1.2 1.4} {
+                set point [searchsizer::characterise::point_name $process $vdd $temp]
+                if {$point in $leave_out} continue
+                set rows $defaults
+                if {$vdd == 1.2} {
+                    dict set rows energy_1v2 200.0
+                }
+                if {$point eq "tt_1v2_27"} {
+                    dict set rows delay_1mv_tt 0.7
+                }
+                set lines [list "row,where,value,unit,netlist"]
+                dict for {row value} $rows {
+                    if {[dict exists $figures $row $point]} {
+                        set value [dict get $figures $row $point]
+                    }
+                    if {$value eq "omit"} continue
+                    lappend lines "$row,$corner temp=$temp.0 vdd=$vdd,$value,u,schematic"
+                }
+                write_file [file join $folder $corner+$vdd+$temp spec values.csv] "[join $lines \n]\n"
+            }
+        }
+    }
+    write_file $folder.command "signoff sim build/study/doubletail/comparator.toml delay --schematic --corner CORNER\
+        --at vdd=V --at temp=T --samples 0 -j 1 --out $folder/CORNER+V+T, one a point at commit abc1234\n"
+    write_file $folder.done ""
+    return $folder
+}
+
+proc corners {grid args} {
+    set out [file join $::scratch corners.md]
+    set pending [file join $::scratch corners_pending.txt]
+    set plot [file join $::scratch corners_delay.gp]
+    file delete $out $pending $plot
+    lassign [script corners -limits $::locked_path -cell comparator_doubletail -view schematic -grid $grid \
+        -name "make corners VIEW=schematic TOPOLOGY=doubletail" -plot $plot -pending $pending -out $out {*}$args] code output
+    return [list $code $output $out $pending $plot]
+}
+
+proc row_line {out row} {
+    return [lindex [lines_starting $out "| $row |"] 0]
+}
+
+proc pending_keys {pending} {
+    return [lmap line [split [string trim [read_file $pending]] \n] {lindex $line 0}]
+}
+
+test grid-1.1 {a grid that meets every row has no miss and no pending row} -body {
+    lassign [corners [grid_run all_met]] code output out pending
+    list $code [row_line $out delay_1mv] [lines_starting $out "Every row holds"] [string trim [read_file $pending]]
+} -result {0 {| delay_1mv | binding | at most 1.5 | ns | tt_1v0_m40 | 1 | 0.5 | 0 of 45 |} {{Every row holds at every point of the grid.}} {}}
+
+test grid-1.2 {the worst point of a max row, the worse value at the first point and at the last} -body {
+    lassign [corners [grid_run first {delay_1mv {tt_1v0_m40 1.3 fs_1v4_125 1.2}}]] code - out
+    set first [row_line $out delay_1mv]
+    lassign [corners [grid_run last {delay_1mv {tt_1v0_m40 1.2 fs_1v4_125 1.3}}]] code - out
+    list $first [row_line $out delay_1mv]
+} -result {{| delay_1mv | binding | at most 1.5 | ns | tt_1v0_m40 | 1.3 | 0.2 | 0 of 45 |} {| delay_1mv | binding | at most 1.5 | ns | fs_1v4_125 | 1.3 | 0.2 | 0 of 45 |}}
+
+test grid-1.3 {the worst point of a row with both limits, the low side first and the high side first} -body {
+    lassign [corners [grid_run low {offset_systematic {tt_1v0_m40 -3.9 fs_1v4_125 3.8}}]] code - out
+    set low [row_line $out offset_systematic]
+    lassign [corners [grid_run high {offset_systematic {tt_1v0_m40 -3.8 fs_1v4_125 3.9}}]] code - out
+    list $low [row_line $out offset_systematic]
+} -result {{| offset_systematic | binding | at least -4.0, at most 4.0 | mV | tt_1v0_m40 | -3.9 | 0.1 | 0 of 45 |} {| offset_systematic | binding | at least -4.0, at most 4.0 | mV | fs_1v4_125 | 3.9 | 0.1 | 0 of 45 |}}
+
+test grid-1.4 {a delay just past the limit is a miss in the table, in the list and in the pending rows} -body {
+    lassign [corners [grid_run past {delay_1mv {ss_1v2_27 1.5001 ff_1v0_m40 1.5}}]] code output out pending
+    list $code [row_line $out delay_1mv] [lindex [lines_starting $out "| ss |"] 0] [lindex [lines_starting $out "| ff |"] 0] \
+        [lines_starting $out "| delay_1mv | ss"] [pending_keys $pending]
+} -result {0 {| delay_1mv | binding | at most 1.5 | ns | ss_1v2_27 | 1.5 | -0.0001 | 1 of 45 |} {| ss | 1.00 | 1.00 | 1.00 | 1.00 | **1.50** | 1.00 | 1.00 | 1.00 | 1.00 |} {| ff | 1.50 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |} {{| delay_1mv | ss_1v2_27 | 1.5 ns |}} grid:delay_1mv:ss_1v2_27}
+
+test grid-1.5 {a row missed at every point gets one pending row} -body {
+    set figures {}
+    foreach process {tt ss ff sf fs} {
+        foreach temp {-40 27 125} {
+            foreach vdd {1.0 1.2 1.4} {
+                dict set figures kickback [searchsizer::characterise::point_name $process $vdd $temp] 12.0
+            }
+        }
+    }
+    lassign [corners [grid_run kickback $figures]] code output out pending
+    list $code [pending_keys $pending] [lines_starting $out "| kickback | all"]
+} -result {0 grid:kickback:* {{| kickback | all 45 | 12 to 12 mV |}}}
+
+test grid-1.6 {a point without a run fails, naming the point} -body {
+    lrange [corners [grid_run missing {} fs_1v2_125]] 0 1
+} -match glob -result {1 {corners: */missing: no run at fs_1v2_125}}
+
+test grid-1.7 {a garbled line in one point's values fails, naming the file and line} -body {
+    set grid [grid_run garbled]
+    write_file [file join $grid sf_1v0_m40+1.4+27 spec values.csv] "row,where,value,unit,netlist\ndelay_1mv,sf_1v0_m40 temp=27.0 vdd=1.4\n"
+    lrange [corners $grid] 0 1
+} -match glob -result {1 {corners: */sf_1v0_m40+1.4+27/spec/values.csv: line 2: garbled line *}}
+
+test grid-1.8 {a missing grid fails} -body {
+    lrange [corners [file join $scratch grid_nowhere]] 0 1
+} -match glob -result {1 {corners: */grid_nowhere: no grid run}}
+
+test grid-1.9 {a point whose run lacks the energy row fails, naming the point} -body {
+    lrange [corners [grid_run energy {energy_1v2 {ff_1v2_125 omit}}]] 0 1
+} -match glob -result {1 {corners: */energy: no value of energy_1v2 at ff_1v2_125}}
+
+test grid-1.10 {a run whose values are of another point fails} -body {
+    set grid [grid_run swapped]
+    write_file [file join $grid tt+1.0+27 spec values.csv] "row,where,value,unit,netlist\ndelay_1mv,tt temp=27.0 vdd=1.4,1.0,ns,schematic\n"
+    lrange [corners $grid] 0 1
+} -match glob -result {1 {corners: */tt+1.0+27/spec/values.csv: line 2: a value at tt_1v4_27 in the run of tt_1v0_27}}
+
+# The shmoo, its logs written by the test. delays is a dict of point to the
+# four case delays, steady before idle; a point not given decides in 1 ns.
+proc shmoo_run {name delays {leave_out {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder $folder.command $folder.done
+    set corners {tt tt ss ss_1v0_m40 ff ff_1v4_m40 sf sf_1v0_m40 fs fs_1v0_m40}
+    foreach {process corner} $corners {
+        foreach temp {-40 27 125} {
+            foreach vdd {1.0 1.1 1.2 1.3 1.4} {
+                set point [searchsizer::characterise::point_name $process $vdd $temp]
+                if {$point in $leave_out} continue
+                set cases {1.0 1.0 1.0 1.0}
+                if {[dict exists $delays $point]} {
+                    set cases [dict get $delays $point]
+                }
+                set lines [list "inhigh [expr {$vdd / 2 + 0.0005}]" "inlow [expr {$vdd / 2 - 0.0005}]"]
+                foreach case {steady_positive steady_negative idle_positive idle_negative} delay $cases {
+                    set resolved [expr {$delay < 5.0 ? 1 : 0}]
+                    lappend lines "case $case" "delay_ns = $delay" "resolved = $resolved"
+                }
+                write_file [file join $folder spec delay ${corner}_temp_$temp.0_vdd_$vdd run.log] "[join $lines \n]\n"
+            }
+        }
+    }
+    write_file $folder.command "signoff sim build/study/doubletail/comparator.toml delay --schematic at commit abc1234\n"
+    write_file $folder.done ""
+    return $folder
+}
+
+proc lowest_line {out process temp} {
+    return [lindex [lines_starting $out "| $process | $temp |"] 0]
+}
+
+test grid-2.1 {the lowest supply skips a passing supply below a failing one, steady and after the stop apart} -body {
+    set shmoo [shmoo_run holes {
+        tt_1v0_m40 {2.0 2.0 2.0 2.0} tt_1v1_m40 {1.4 1.4 2.0 2.0} tt_1v2_m40 {1.6 1.4 1.4 1.4}
+        ss_1v4_125 {1.0 1.0 5.0 1.0}}]
+    lassign [corners [grid_run for_shmoo] -shmoo $shmoo -supplies 1.0,1.1,1.2,1.3,1.4] code output out
+    list $code [lowest_line $out tt -40] [lowest_line $out ss 125] [lowest_line $out ff 27]
+} -result {0 {| tt | -40 | 1.3 | 1.2 |} {| ss | 125 | 1.0 | above 1.4 |} {| ff | 27 | 1.0 | 1.0 |}}
+
+test grid-2.2 {a shmoo cell shows pass or fail with the worse delay, and none for no decision} -body {
+    set shmoo [shmoo_run cells {ss_1v4_125 {1.0 1.0 5.0 1.0} sf_1v2_125 {1.2 1.5001 1.0 1.0}}]
+    lassign [corners [grid_run for_shmoo] -shmoo $shmoo -supplies 1.0,1.1,1.2,1.3,1.4] code output out
+    set lines [split [read_file $out] \n]
+    set start [lsearch $lines "### 125 C"]
+    list $code [lsearch -inline [lrange $lines $start end] "| ss |*"] [lsearch -inline [lrange $lines $start end] "| sf |*"]
+} -result {0 {| ss | pass 1.00 | pass 1.00 | pass 1.00 | pass 1.00 | fail none |} {| sf | pass 1.00 | pass 1.00 | fail 1.50 | pass 1.00 | pass 1.00 |}}
+
+test grid-2.3 {a shmoo point without a run fails, naming the point} -body {
+    set shmoo [shmoo_run gap {} sf_1v3_m40]
+    lrange [corners [grid_run for_shmoo] -shmoo $shmoo -supplies 1.0,1.1,1.2,1.3,1.4] 0 1
+} -match glob -result {1 {corners: */gap/spec/delay: no run at sf_1v3_m40}}
+
+test grid-2.4 {a shmoo log without a case fails, naming the log} -body {
+    set shmoo [shmoo_run cut {}]
+    write_file [file join $shmoo spec delay fs_1v0_m40_temp_27.0_vdd_1.2 run.log] "inhigh 0.6005\ninlow 0.5995\ncase steady_positive\ndelay_ns = 1.0\nresolved = 1\n"
+    lrange [corners [grid_run for_shmoo] -shmoo $shmoo -supplies 1.0,1.1,1.2,1.3,1.4] 0 1
+} -match glob -result {1 {corners: */fs_1v0_m40_temp_27.0_vdd_1.2/run.log: no case steady_negative}}
+
+test grid-2.5 {the plot script carries the shmoo's delays, with no decision left out} -body {
+    set shmoo [shmoo_run plot {ss_1v4_125 {1.0 1.0 5.0 1.0} ss_1v0_125 {2.5 2.25 2.0 2.0}}]
+    lassign [corners [grid_run for_shmoo] -shmoo $shmoo -supplies 1.0,1.1,1.2,1.3,1.4] code output out pending plot
+    set lines [split [read_file $plot] \n]
+    set start [lsearch $lines {$delay_125 << EOD}]
+    list $code [lrange $lines $start+1 $start+7]
+} -result {0 {{# supply tt ss ff sf fs} {1.0 1.0000 2.5000 1.0000 1.0000 1.0000} {1.1 1.0000 1.0000 1.0000 1.0000 1.0000} {1.2 1.0000 1.0000 1.0000 1.0000 1.0000} {1.3 1.0000 1.0000 1.0000 1.0000 1.0000} {1.4 1.0000 NaN 1.0000 1.0000 1.0000} EOD}}
+
+cleanupTests
