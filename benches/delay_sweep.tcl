@@ -2,6 +2,7 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
 package require cmdline
 package require searchsizer::spec
+package require searchsizer::characterise
 
 namespace eval ::delay_sweep {
     # cases of benches/delay.sp in column order, with their headings
@@ -13,24 +14,10 @@ namespace eval ::delay_sweep {
     }
     variable half_period_ns 5.0
     variable stop_us 10
-
-    # The operating point prints node voltages to six digits, so two inputs
-    # about half the supply differ by the input to within 10 uV.
-    variable input_tolerance 1e-5
 }
 
 proc ::delay_sweep::fail {path message} {
     return -code error "$path: $message"
-}
-
-# Only plain decimal numbers are taken, because Tcl would read 010 as octal.
-proc ::delay_sweep::is_number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-proc ::delay_sweep::to_number {value} {
-    scan $value %g number
-    return $number
 }
 
 # Returns the inputs as a list of text and volts, in the order given. The text
@@ -98,100 +85,7 @@ proc ::delay_sweep::check_folders {run corners inputs} {
 
 # Returns a dict of case and its delay in ns, or unresolved.
 proc ::delay_sweep::read_log {path volts} {
-    variable cases
-    variable half_period_ns
-    variable input_tolerance
-
-    if {![file isfile $path] || ![file readable $path]} {
-        fail $path "no run log"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set found [dict create]
-    set nodes [dict create]
-    set case ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trimright $line \r]
-
-        # case line
-        if {[regexp {^case\s} $line]} {
-            if {![regexp {^case\s+(\S+)\s*$} $line -> case] || ![dict exists $cases $case]} {
-                fail $path "line $number: unknown case line '$line'"
-            }
-            if {[dict exists $found $case]} {
-                fail $path "line $number: a second case $case"
-            }
-            dict set found $case [dict create]
-            continue
-        }
-
-        # input nodes of the operating point
-        if {[regexp {^(inhigh|inlow)\s} $line -> node]} {
-            if {![regexp {^\S+\s+(\S+)\s*$} $line -> value] || ![is_number $value]} {
-                fail $path "line $number: garbled node voltage '$line'"
-            }
-            if {[dict exists $nodes $node]} {
-                fail $path "line $number: a second voltage of $node"
-            }
-            dict set nodes $node [to_number $value]
-            continue
-        }
-
-        # figure line, in the exact form name = number
-        if {![regexp {^\s*(delay_ns|resolved)\s*=} $line -> name]} {
-            continue
-        }
-        if {![regexp {=\s*(\S+)\s*$} $line -> value] || ![is_number $value]} {
-            fail $path "line $number: garbled figure '[string trim $line]'"
-        }
-        if {$case eq ""} {
-            fail $path "line $number: $name before the first case line"
-        }
-        if {[dict exists $found $case $name]} {
-            fail $path "line $number: a second $name in case $case"
-        }
-        dict set found $case $name [to_number $value]
-    }
-
-    foreach node {inhigh inlow} {
-        if {![dict exists $nodes $node]} {
-            fail $path "no operating point of $node"
-        }
-    }
-    set applied [expr {[dict get $nodes inhigh] - [dict get $nodes inlow]}]
-    if {abs($applied - $volts) > $input_tolerance + 0.01 * $volts} {
-        fail $path "inhigh and inlow differ by [format %g [expr {$applied * 1e3}]] mV,\
-            not [format %g [expr {$volts * 1e3}]] mV"
-    }
-
-    set delays [dict create]
-    foreach case [dict keys $cases] {
-        if {![dict exists $found $case]} {
-            fail $path "no case $case"
-        }
-        foreach name {delay_ns resolved} {
-            if {![dict exists $found $case $name]} {
-                fail $path "no $name in case $case"
-            }
-        }
-        set delay [dict get $found $case delay_ns]
-        set resolved [dict get $found $case resolved]
-        if {$resolved == 0} {
-            dict set delays $case unresolved
-        } elseif {$resolved == 1} {
-            if {$delay <= 0 || $delay >= $half_period_ns} {
-                fail $path "case $case is resolved with delay_ns = $delay, outside the half period"
-            }
-            dict set delays $case $delay
-        } else {
-            fail $path "case $case has resolved = $resolved, not 0 or 1"
-        }
-    }
-    return $delays
+    return [searchsizer::characterise::delay_cases $path $volts]
 }
 
 proc ::delay_sweep::cell_text {delay} {

@@ -351,6 +351,9 @@ proc ::searchsizer::characterise::delay_cases {path volts} {
     variable half_period_ns
     set input_tolerance 1e-5
 
+    if {![file isfile $path] || ![file readable $path]} {
+        fail $path "no run log"
+    }
     set text [read_text $path]
     set found [dict create]
     set nodes [dict create]
@@ -436,6 +439,19 @@ proc ::searchsizer::characterise::delay_cases {path volts} {
         }
     }
     return $delays
+}
+
+# The worse delay of the cases given, or unresolved if one of them is.
+proc ::searchsizer::characterise::worse_delay {delays cases} {
+    set worst 0
+    foreach case $cases {
+        set delay [dict get $delays $case]
+        if {$delay eq "unresolved"} {
+            return unresolved
+        }
+        set worst [expr {max($worst, $delay)}]
+    }
+    return $worst
 }
 
 # statistics of samples
@@ -576,6 +592,14 @@ proc ::searchsizer::characterise::share_interval {passes count} {
     set half [expr {$z / (1 + $z * $z / $count)
         * sqrt($share * (1 - $share) / $count + $z * $z / (4.0 * $count * $count))}]
     return [list [expr {max(0.0, $centre - $half)}] [expr {min(1.0, $centre + $half)}]]
+}
+
+# the view and cell of a run as the documents name them
+proc ::searchsizer::characterise::view_phrase {view cell} {
+    if {$view eq "schematic"} {
+        return "the schematic of $cell"
+    }
+    return "the extraction of $cell"
 }
 
 # Writes text to a file whole or not at all.

@@ -455,4 +455,138 @@ test grid-2.5 {the plot script carries the shmoo's delays, with no decision left
     list $code [lrange $lines $start+1 $start+7]
 } -result {0 {{# supply tt ss ff sf fs} {1.0 1.0000 2.5000 1.0000 1.0000 1.0000} {1.1 1.0000 1.0000 1.0000 1.0000 1.0000} {1.2 1.0000 1.0000 1.0000 1.0000 1.0000} {1.3 1.0000 1.0000 1.0000 1.0000 1.0000} {1.4 1.0000 NaN 1.0000 1.0000 1.0000} EOD}}
 
+# The crossing run, written by the test. delays is a dict of corner to the
+# four case delays; a corner not given decides in 1 ns.
+proc crossing_run {name delays {leave_out {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder $folder.command $folder.done
+    set corners {ss_1v0_m40 1.0 ff_1v4_125 1.4 ss_1v0_m40_rc_high 1.0 ss_1v0_m40_rc_low 1.0 ff_1v0_125 1.0
+        fs_1v0_125 1.0 ss_1v4_m40 1.4 sf_1v4_m40 1.4 ff_1v4_125_rc_high 1.4 ff_1v4_125_rc_low 1.4}
+    set values [list "row,where,value,unit,netlist"]
+    foreach {corner vdd} $corners {
+        if {$corner in $leave_out} continue
+        set cases {1.0 1.0 1.0 1.0}
+        if {[dict exists $delays $corner]} {
+            set cases [dict get $delays $corner]
+        }
+        set lines [list "inhigh [expr {$vdd / 2 + 0.0005}]" "inlow [expr {$vdd / 2 - 0.0005}]"]
+        foreach case {steady_positive steady_negative idle_positive idle_negative} delay $cases {
+            set resolved [expr {$delay < 5.0 ? 1 : 0}]
+            lappend lines "case $case" "delay_ns = $delay" "resolved = $resolved"
+        }
+        write_file [file join $folder spec delay $corner run.log] "[join $lines \n]\n"
+        lappend values "delay_1mv,$corner,[tcl::mathfunc::max {*}$cases],ns,schematic"
+    }
+    write_file [file join $folder spec values.csv] "[join $values \n]\n"
+    write_file $folder.command "signoff sim build/characterise/schematic_doubletail/crossings.toml delay --schematic at commit abc1234\n"
+    write_file $folder.done ""
+    return $folder
+}
+
+proc crossings {run {crossings_file ""}} {
+    if {$crossings_file eq ""} {
+        set crossings_file [file join [testhelpers::root] benches crossings.toml]
+    }
+    set out [file join $::scratch crossings.md]
+    set pending [file join $::scratch crossings_pending.txt]
+    file delete $out $pending
+    lassign [script crossings -limits $::locked_path -crossings $crossings_file -cell comparator_doubletail \
+        -view schematic -run $run -name "make crossings VIEW=schematic TOPOLOGY=doubletail" -pending $pending \
+        -out $out] code output
+    return [list $code $output $out $pending]
+}
+
+test crossings-1.1 {crossings that meet the row, and passive corners that read the same as their signoff corner} -body {
+    lassign [crossings [crossing_run met {}]] code output out pending
+    list $code [lines_starting $out "| ss_1v4_m40 |"] [string range [lindex [lines_starting $out "ss_1v0_m40_rc_high"] 0] 0 60] \
+        [string trim [read_file $pending]]
+} -result {0 {{| ss_1v4_m40 | ss | 1.4 | -40 | nominal | 1.00 | 1.00 | met |}} {ss_1v0_m40_rc_high gives the same delays as ss_1v0_m40, ss_1v} {}}
+
+test crossings-1.2 {a delay just past the limit is missed with its pending row, one on the limit is met} -body {
+    lassign [crossings [crossing_run past {ss_1v4_m40 {1.2 1.2 1.5001 1.3} sf_1v4_m40 {1.5 1.2 1.2 1.2}}]] code output out pending
+    list $code [lines_starting $out "| ss_1v4_m40 |"] [lines_starting $out "| sf_1v4_m40 |"] [pending_keys $pending]
+} -result {0 {{| ss_1v4_m40 | ss | 1.4 | -40 | nominal | 1.20 | 1.50 | missed, 1.50 ns |}} {{| sf_1v4_m40 | sf | 1.4 | -40 | nominal | 1.50 | 1.20 | met |}} grid:delay_1mv:ss_1v4_m40}
+
+test crossings-1.3 {a passive corner that moves the delay is reported as differing, and no decision as none} -body {
+    lassign [crossings [crossing_run differs {ss_1v0_m40_rc_high {5.0 5.0 5.0 5.0} ff_1v4_125_rc_low {1.1 1.0 1.0 1.0}}]] code output out
+    list $code [lines_starting $out "| ss_1v0_m40_rc_high |"] [regexp {ss_1v0_m40_rc_high differs from ss_1v0_m40, ss_1v0_m40_rc_low gives the same delays as ss_1v0_m40, ff_1v4_125_rc_high gives the same delays as ff_1v4_125, ff_1v4_125_rc_low differs from ff_1v4_125\.} [read_file $out]]
+} -result {0 {{| ss_1v0_m40_rc_high | ss | 1.0 | -40 | high | none | none | missed, 5.00 ns |}} 1}
+
+test crossings-1.4 {a corner without its run fails, naming the log} -body {
+    lrange [crossings [crossing_run gap {} fs_1v0_125]] 0 1
+} -match glob -result {1 {crossings: */values.csv: no value of delay_1mv at fs_1v0_125}}
+
+test crossings-1.5 {a corner whose log is cut fails, naming the log} -body {
+    set run [crossing_run cut {}]
+    write_file [file join $run spec delay ff_1v0_125 run.log] "inhigh 0.5005\ninlow 0.4995\ncase steady_positive\n"
+    lrange [crossings $run] 0 1
+} -match glob -result {1 {crossings: */ff_1v0_125/run.log: no delay_ns in case steady_positive}}
+
+test crossings-1.6 {a crossing corner named as a signoff corner fails} -body {
+    lrange [crossings [crossing_run met {}] [case crossings_clash.toml]] 0 1
+} -match glob -result {1 {crossings: */crossings_clash.toml: corner ss_1v0_m40 is a corner of the limits file too}}
+
+test crossings-1.7 {a missing file of crossings fails} -body {
+    lrange [crossings [crossing_run met {}] [case crossings_nowhere.toml]] 0 1
+} -match glob -result {1 {crossings: spec: */crossings_nowhere.toml: file not found}}
+
+test crossings-1.8 {an extraction's wire runs are tabulated, and a miss with the wires high gets its pending row} -body {
+    set run [crossing_run met {}]
+    set others {ss_1v0_m40_rc_high ss_1v0_m40_rc_low ff_1v0_125 fs_1v0_125 ss_1v4_m40 sf_1v4_m40 ff_1v4_125_rc_high
+        ff_1v4_125_rc_low}
+    set high [crossing_run wires_high {ff_1v4_125 {1.2 1.5001 1.3 1.3}} $others]
+    set low [crossing_run wires_low {} $others]
+    set out [file join $scratch crossings.md]
+    set pending [file join $scratch crossings_pending.txt]
+    lassign [script crossings -limits $locked_path -cell comparator_doubletail -view extracted -run $run \
+        -wires $high,$low -factors 1.19,0.81 -name "make crossings VIEW=extracted" -pending $pending -out $out] code output
+    list $code [lines_starting $out "| ff_1v4_125 | "] [pending_keys $pending]
+} -result {0 {{| ff_1v4_125 | ff | 1.4 | 125 | nominal | 1.00 | 1.00 | met |} {| ff_1v4_125 | high | 1.19 | 1.50 | 1.30 | missed, 1.50 ns |} {| ff_1v4_125 | low | 0.81 | 1.00 | 1.00 | met |}} grid:delay_1mv:ff_1v4_125_wires_high}
+
+test crossings-1.9 {an extracted view without its wire runs is refused} -body {
+    lrange [script crossings -limits $locked_path -cell comparator_doubletail -view extracted \
+        -run [crossing_run met {}] -name x -pending [file join $scratch p.txt] -out [file join $scratch c.md]] 0 1
+} -result {2 {crossings: an extracted view needs -wires HIGH,LOW and -factors F,F, and a schematic neither}}
+
+# scaling the wires of an extraction
+proc scale {file factor} {
+    set out [file join $::scratch scaled.spice]
+    file delete $out
+    lassign [script scale_wires -in [case $file] -factor $factor -out $out] code output
+    set text [expr {[file exists $out] ? [read_file $out] : ""}]
+    return [list $code $output $text]
+}
+
+test scale_wires-1.1 {every capacitor is scaled and every other line kept} -body {
+    lassign [scale extracted_small.spice 1.19] code output text
+    list $code [lrange [split $text \n] 1 end]
+} -result [list 0 [list {* comparator_small, written in the form of a Magic extraction} \
+    {.subckt comparator_small clk inp outp vdd vss} \
+    {X0 outp inp vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.87 pd=6.29 as=0.87 ps=6.29 w=6 l=0.5} \
+    {X1 outp clk vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.35} \
+    "Cw0 clk inp [format %.6g [expr {2.3042e-16 * 1.19}]]" "Cw1 outp vss [format %.6g [expr {1e-15 * 1.19}]]" \
+    {.ends comparator_small} {}]]
+
+test scale_wires-1.2 {the first line says what wrote the copy and with which factor} -body {
+    lassign [scale extracted_small.spice 0.81] code output text
+    list $code [string match "* generated by benches/scale_wires.tcl from */extracted_small.spice, every wire capacitor times 0.81" \
+        [lindex [split $text \n] 0]]
+} -result {0 1}
+
+test scale_wires-1.3 {a netlist without capacitors fails} -body {
+    lrange [scale extracted_no_caps.spice 1.19] 0 1
+} -match glob -result {1 {scale_wires: */extracted_no_caps.spice: no capacitor to scale}}
+
+test scale_wires-1.4 {a capacitor value with a unit suffix fails, naming the line} -body {
+    lrange [scale extracted_cap_suffix.spice 1.19] 0 1
+} -match glob -result {1 {scale_wires: */extracted_cap_suffix.spice: line 3: capacitor 'Cw0 clk inp 0.23f' is not NAME NET NET FARADS}}
+
+test scale_wires-1.5 {a missing netlist fails} -body {
+    lrange [scale extracted_nowhere.spice 1.19] 0 1
+} -match glob -result {1 {scale_wires: */extracted_nowhere.spice: file not found}}
+
+test scale_wires-1.6 {a factor that is not a positive number is refused} -body {
+    list [lindex [scale extracted_small.spice 0] 0] [lindex [scale extracted_small.spice high] 0]
+} -result {2 2}
+
 cleanupTests
