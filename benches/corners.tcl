@@ -129,6 +129,58 @@ proc ::corners::lowest_supply {delays process temp supplies cases limit} {
     return $lowest
 }
 
+# The point of each signoff corner for a row, with the supply and temperature
+# of the row's at table where it has one.
+proc ::corners::signoff_points {spec properties} {
+    set points {}
+    dict for {corner place} [dict get $spec corners] {
+        foreach key {vdd temp} {
+            set $key [dict get $place $key]
+            if {[dict exists $properties at $key]} {
+                set $key [lindex [dict get $properties at $key] 0]
+            }
+        }
+        lappend points [point_name [dict get $place process] $vdd $temp]
+    }
+    return $points
+}
+
+# For each row, its worst signoff corner and the grid points with less margin,
+# worst first, as a flat list of row, point, figure and point-figure pairs.
+proc ::corners::beyond_corners {spec figures} {
+    set result {}
+    dict for {row_name properties} [dict get $spec rows] {
+        if {![dict exists $figures $row_name] || [dict exists $properties corners]} continue
+        set corner_pairs {}
+        set grid_pairs {}
+        set corner_points [signoff_points $spec $properties]
+        dict for {point values} [dict get $figures $row_name] {
+            foreach value $values {
+                if {$point in $corner_points} {
+                    lappend corner_pairs $point $value
+                }
+            }
+        }
+        if {[llength $corner_pairs] == 0} {
+            fail "row $row_name has no value at a signoff corner"
+        }
+        lassign [worst $properties $corner_pairs] corner corner_value corner_margin
+        set worse {}
+        dict for {point values} [dict get $figures $row_name] {
+            if {$point in $corner_points} continue
+            lassign [worst $properties [concat {*}[lmap value $values {list $point $value}]]] - value margin
+            if {$margin < $corner_margin} {
+                lappend worse [list $point $value $margin]
+            }
+        }
+        if {[llength $worse] > 0} {
+            set sorted [lsort -real -index 2 $worse]
+            lappend result $row_name $corner $corner_value [concat {*}[lmap entry $sorted {lrange $entry 0 1}]]
+        }
+    }
+    return $result
+}
+
 proc ::corners::plot_script {spec delays supplies title} {
     variable plot_temperatures
     set processes $::searchsizer::characterise::processes
@@ -259,6 +311,22 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
                 lappend lines "| $row_name | [join [lmap {point value} $failing {set point}] {, }] |\
                     [join [lmap {point value} $failing {format_value $value}] {, }] $unit |"
             }
+        }
+    }
+
+    # beyond the signoff corners
+    lappend lines "" "## Points beyond the signoff corners" "" "The points of the grid at which a row has less\
+        margin than at the worst of the nine signoff corners (for the energy row, the nine corners' processes and\
+        temperatures at 1.2 V). Rows held at named corners only are left out." ""
+    set beyond [beyond_corners $spec $figures]
+    if {[llength $beyond] == 0} {
+        lappend lines "At every row, the worst point of the grid is a signoff corner."
+    } else {
+        lappend lines "| Row | Worst signoff corner | Figure | Points with less margin |" "|---|---|---|---|"
+        foreach {row_name corner value points} $beyond {
+            set unit [dict get $spec rows $row_name unit]
+            lappend lines "| $row_name | $corner | [format_value $value] $unit |\
+                [join [lmap {point other} $points {string cat $point " (" [format_value $other] ")"}] {, }] |"
         }
     }
 

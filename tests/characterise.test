@@ -321,6 +321,23 @@ proc row_line {out row} {
     return [lindex [lines_starting $out "| $row |"] 0]
 }
 
+# the lines of one section of a document that start with text
+proc section_starting {path heading text} {
+    set lines [split [read_file $path] \n]
+    set start [lsearch -exact $lines "## $heading"]
+    if {$start < 0} {
+        return -code error "no section $heading"
+    }
+    set found {}
+    foreach line [lrange $lines $start+1 end] {
+        if {[string match "## *" $line]} break
+        if {[string match "$text*" $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
 proc pending_keys {pending} {
     return [lmap line [split [string trim [read_file $pending]] \n] {lindex $line 0}]
 }
@@ -386,6 +403,24 @@ test grid-1.10 {a run whose values are of another point fails} -body {
     write_file [file join $grid tt+1.0+27 spec values.csv] "row,where,value,unit,netlist\ndelay_1mv,tt temp=27.0 vdd=1.4,1.0,ns,schematic\n"
     lrange [corners $grid] 0 1
 } -match glob -result {1 {corners: */tt+1.0+27/spec/values.csv: line 2: a value at tt_1v4_27 in the run of tt_1v0_27}}
+
+test grid-1.11 {points with less margin than the worst signoff corner are named worst first, in both grid orders} -body {
+    lassign [corners [grid_run beyond {noise_rms {ss_1v0_m40 0.8 ff_1v0_125 0.9 sf_1v2_27 0.95}
+        idd_stopped {tt_1v0_m40 0.95 fs_1v4_27 0.9}}]] code output out
+    list $code [section_starting $out "Points beyond the signoff corners" "| noise_rms |"] \
+        [section_starting $out "Points beyond the signoff corners" "| idd_stopped |"]
+} -result {0 {{| noise_rms | ss_1v0_m40 | 0.8 mV | sf_1v2_27 (0.95), ff_1v0_125 (0.9) |}} {{| idd_stopped | tt_1v2_27 | 0.2 uA | tt_1v0_m40 (0.95), fs_1v4_27 (0.9) |}}}
+
+test grid-1.12 {a row whose worst point is a signoff corner is not listed} -body {
+    lassign [corners [grid_run corner_worst {idd_stopped {tt_1v2_27 0.9 ff_1v0_125 0.8}}]] code output out
+    list $code [section_starting $out "Points beyond the signoff corners" "| idd_stopped |"] \
+        [section_starting $out "Points beyond the signoff corners" "At every row"]
+} -result {0 {} {{At every row, the worst point of the grid is a signoff corner.}}}
+
+test grid-1.13 {the energy row's signoff corners are the nine corners at 1.2 V} -body {
+    lassign [corners [grid_run energy_beyond {energy_1v2 {ss_1v2_m40 250.0 ss_1v2_27 260.0}}]] code output out
+    list $code [section_starting $out "Points beyond the signoff corners" "| energy_1v2 |"]
+} -result {0 {{| energy_1v2 | ss_1v2_m40 | 250 fJ | ss_1v2_27 (260) |}}}
 
 # The shmoo, its logs written by the test. delays is a dict of point to the
 # four case delays, steady before idle; a point not given decides in 1 ns.

@@ -24,6 +24,15 @@ Other targets: `make schematic` writes the xschem schematic from `sizes/conventi
 | `make study` | Simulates the schematic of each topology with every bench (delay, energy, leakage, offset with its 40 mismatch samples at tt and fs_1v0_m40, kickback and noise) at the nine corners through `signoff sim`, compares the predictions, and writes `doc/sizing_study.md` from `doc/sizing_study.in.md`. `STUDY_BENCHES` narrows the benches and `JOBS` the runs at once. `make study-extracted` takes the conventional figures from the last `signoff run` instead |
 | `make attempt-NAME` | Simulates the sizes of a recorded attempt at the delay row, `doc/attempts/NAME.tcl`, with the delay, energy and leakage benches at the nine corners, into `build/attempts/NAME/` |
 
+| Characterisation target | What it does |
+|---|---|
+| `make corners` | Runs every short bench (delay, clock-stopped current, offset without mismatch, kickback, noise, and the energy at 1.2 V) at the 45 points of the grid (five processes, 1.0, 1.2 and 1.4 V, -40, 27 and 125 C) through `signoff sim`, one run a point on every core, printing each point as it ends. It writes `doc/corners.md` (worst point and margin of each row, the delay at every point, the points missed, the shmoo when one was run) and `doc/corners_delay.png`, drawn by gnuplot from `doc/corners_delay.gp`. A point without a figure of a row fails it |
+| `make shmoo` | Runs the delay bench from 1.00 V to 1.40 V in 0.05 V steps at -40, 27 and 125 C at every process and writes `doc/corners.md` again with the lowest supply at which the delay row holds, steady and after the stop. It needs the grid of `make corners` |
+| `make mc` | Runs the offset bench with 500 mismatch samples at tt and fs_1v0_m40 and 100 at the seven other signoff corners (`SAMPLES=N` sets both counts) and writes `doc/montecarlo.md` with the mean, the sigma and its 95% interval, the yield against the sigma and systematic limits, the worst samples and a histogram of each corner |
+| `make crossings` | Runs the delay bench at the crossings of the specification's ranges in `benches/crossings.toml` and, on an extraction, with the wire capacitors scaled high and low, and writes `doc/crossings.md` |
+
+These run the extracted layout of `[vars] top` by default, and the schematic of any topology with `VIEW=schematic TOPOLOGY=NAME`. `JOBS` sets the runs at once. Each run keeps its `signoff sim` command and commit beside its folder in `build/characterise/VIEW_TOPOLOGY/`, and the documents name them. `make corners-doc`, `make mc-doc` and `make crossings-doc` write the documents again from the runs there. Every row missed at a point gets a pending row `grid:ROW:POINT`, which the scripts write into that folder for `signoff/pending`.
+
 `make test` builds the tables first. The first build takes about a minute on eight cores and a few minutes on two.
 
 `bash .ci/run` installs the Debian packages it needs, runs `make test`, builds the netlist and the layout, runs `signoff` whole and prints `signoff/pending`.
@@ -39,6 +48,7 @@ Other targets: `make schematic` writes the xschem schematic from `sizes/conventi
 | Tcl | 8.6, with tcllib | the sizing tool and the tests |
 | sky130A | under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`) and layout rules |
 | signoff | as installed | DRC, LVS, extraction and the specification over corners |
+| gnuplot | 6.0 (Debian `gnuplot-nox`) | the delay plot of `make corners` |
 
 xschem needs `$HOME/.xschem` to exist before it netlists in batch. `.ci/run` creates it.
 
@@ -46,13 +56,13 @@ xschem needs `$HOME/.xschem` to exist before it netlists in batch. `.ci/run` cre
 
 | Folder | Contents |
 |---|---|
-| sizer/ | the Tcl package `searchsizer`: specification reader, operating-point tables, the lumped transient of the three topologies, worst-corner selector, search, predictions, model comparison, sizes reader, topology table, writers and the command line `sizer/searchsizer.tcl` (verbs `size`, `tradeoff`, `evaluate`, `schematic`, `netlist`, `tables`, `predict`, `compare`) |
+| sizer/ | the Tcl package `searchsizer`: specification reader, the reader of `signoff sim` runs with the statistics of the characterisation, operating-point tables, the lumped transient of the three topologies, worst-corner selector, search, predictions, model comparison, sizes reader, topology table, writers and the command line `sizer/searchsizer.tcl` (verbs `size`, `tradeoff`, `evaluate`, `schematic`, `netlist`, `tables`, `predict`, `compare`) |
 | sizes/ | sizes of each topology, written by the search, and the hand-written starts of the search in `sizes/start/` |
 | cells/ | xschem schematics and SPICE netlists, written from the sizes files |
-| benches/ | ngspice benches judged by `signoff` (delay, offset, kickback, energy, leakage), the noise bench's Tcl command and the script that tabulates the delay sweep |
+| benches/ | ngspice benches judged by `signoff` (delay, offset, kickback, energy, leakage), the noise bench's Tcl command, the crossing corners, and the scripts that tabulate the delay sweep, the corner grid and shmoo, the mismatch run and the crossings and scale an extraction's wires |
 | layout/ | the Magic layout script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | benches, delay sweep, sizing core, sizing study, attempts at the delay row, hand sizing, design review table, model agreement and CI time budget |
+| doc/ | benches, delay sweep, corners and shmoo, mismatch, crossings, sizing core, sizing study, attempts at the delay row, hand sizing, design review table, model agreement and CI time budget |
 | tests/ | tcltest files, test inputs in `tests/cases/`, fault patches in `tests/faults/`, the list of known misses in `tests/misses` |
 
 The limits file `signoff/comparator.limits.toml` is a copy of the project's lock and is never edited here. `signoff/pending` started as the locked pending list and only loses rows as parts are built, or has them narrowed. It is the one list of unmet figures and unbuilt parts, and CI prints it. Tests that fail today stay in the suite and are named in `tests/misses`, where they are run and printed but do not fail `make test`.
