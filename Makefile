@@ -349,6 +349,7 @@ CORNERS_TABULATE = tclsh benches/corners.tcl -limits signoff/comparator.limits.t
 	-cell comparator_$(CHAR_TOPOLOGY) -view $(CHAR_VIEW_TEXT) -grid $(CHAR_DIR)/grid \
 	$(if $(wildcard $(CHAR_DIR)/shmoo.done),-shmoo $(CHAR_DIR)/shmoo -supplies $(SHMOO_SUPPLIES)) \
 	-name "make corners $(if $(wildcard $(CHAR_DIR)/shmoo.done),and make shmoo )$(CHAR_MAKE_ARGUMENTS)" \
+	-source "make corners $(CHAR_MAKE_ARGUMENTS)" \
 	-plot doc/corners_delay.gp -pending $(CHAR_DIR)/grid_pending.txt -out doc/corners.md
 
 # the runs alone, and each with its document

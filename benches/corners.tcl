@@ -299,17 +299,17 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
     if {[dict size $missed] == 0} {
         lappend lines "Every row holds at every point of the grid."
     } else {
-        lappend lines "| Row | Points | Figures |" "|---|---|---|"
+        lappend lines "| Row | Points (figure) |" "|---|---|"
         dict for {row_name entry} $missed {
             lassign $entry failing count
             set unit [dict get $spec rows $row_name unit]
-            if {[llength $failing] / 2 == $count} {
+            if {$count > 1 && [llength $failing] / 2 == $count} {
                 set values [lmap {point value} $failing {set value}]
-                lappend lines "| $row_name | all $count |\
-                    [format_value [tcl::mathfunc::min {*}$values]] to [format_value [tcl::mathfunc::max {*}$values]] $unit |"
+                lappend lines "| $row_name | all $count points ([format_value [tcl::mathfunc::min {*}$values]] to\
+                    [format_value [tcl::mathfunc::max {*}$values]] $unit) |"
             } else {
-                lappend lines "| $row_name | [join [lmap {point value} $failing {set point}] {, }] |\
-                    [join [lmap {point value} $failing {format_value $value}] {, }] $unit |"
+                lappend lines "| $row_name | [join [lmap {point value} $failing {string cat $point " (" [format_value $value] ")"}] {, }]\
+                    ($unit) |"
             }
         }
     }
@@ -359,6 +359,20 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
             }
             lappend lines ""
         }
+        # the shmoo's own run of the grid's supplies is a second simulation of the same points
+        set largest 0.0
+        set common 0
+        dict for {point values} [dict get $figures delay_1mv] {
+            if {![dict exists $delays $point]} continue
+            incr common
+            set delay [worse_delay [dict get $delays $point] $::searchsizer::characterise::delay_cases]
+            if {$delay eq "unresolved"} {
+                set delay $half_period
+            }
+            set largest [expr {max($largest, abs($delay - [tcl::mathfunc::max {*}$values]))}]
+        }
+        lappend lines "At the $common points that the shmoo shares with the grid, its delays differ from the grid's by\
+            [format %.3g [expr {$largest * 1e3}]] ps at most." ""
         lappend lines "### Lowest supply" "" "The lowest supply from which the delay row holds at every step up to\
             [lindex $supplies end] V. Above [lindex $supplies end] V marks a row that fails at every supply of the\
             shmoo." "" "| Process | Temperature (C) | Steady (V) | After the stop (V) |" "|---|---|---|---|"
@@ -401,26 +415,26 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
     lappend lines "" "signoff sim exits 1 where a row misses, and the script fails on any point without a figure."
 
     return [list "[join $lines \n]\n" [plot_script $spec $plot_delays $plot_supplies "$name at commit [join $commits { and }]"] \
-        $missed [lindex $commits end]]
+        $missed [lindex $runs 0 1]]
 }
 
 # Pending rows for every row missed at a point, one row for a row missed at
-# every point.
-proc ::corners::pending_rows {spec missed cell view name commit} {
+# every point of several.
+proc ::corners::pending_rows {spec missed source commit} {
     set rows {}
     dict for {row_name entry} $missed {
         lassign $entry failing count
         set unit [dict get $spec rows $row_name unit]
         set limit [limit_text [dict get $spec rows $row_name]]
-        set source "($name on [view_phrase $view $cell] at commit $commit)"
-        if {[llength $failing] / 2 == $count} {
+        set run "($source at commit $commit)"
+        if {$count > 1 && [llength $failing] / 2 == $count} {
             set values [lmap {point value} $failing {set value}]
             lappend rows [pending_row grid:$row_name:* "missed at all $count points of the grid,\
-                [format_value [tcl::mathfunc::min {*}$values]] to [format_value [tcl::mathfunc::max {*}$values]] $unit\
-                against $limit $source"]
+                [format_value [tcl::mathfunc::min {*}$values]] to [format_value [tcl::mathfunc::max {*}$values]] $unit,\
+                $limit $run"]
         } else {
             foreach {point value} $failing {
-                lappend rows [pending_row grid:$row_name:$point "[format_value $value] $unit against $limit $source"]
+                lappend rows [pending_row grid:$row_name:$point "[format_value $value] $unit, $limit $run"]
             }
         }
     }
@@ -435,12 +449,13 @@ proc ::corners::main {arguments} {
         {grid.arg "" "folder of the grid run"}
         {shmoo.arg "" "folder of the shmoo run, if there is one"}
         {supplies.arg "" "supplies of the shmoo, separated by commas"}
-        {name.arg "" "the make command, as the document names it"}
+        {name.arg "" "the make commands, as the document names them"}
+        {source.arg "" "the grid's make command, as the pending rows name it"}
         {plot.arg "" "gnuplot script to write"}
         {pending.arg "" "file for the pending rows of the misses"}
         {out.arg "" "markdown file to write"}
     }
-    set usage "-cell NAME -view VIEW -grid DIR ?-shmoo DIR -supplies LIST? -name TEXT -plot FILE -pending FILE -out FILE"
+    set usage "-cell NAME -view VIEW -grid DIR ?-shmoo DIR -supplies LIST? -name TEXT -source TEXT -plot FILE -pending FILE -out FILE"
     if {[catch {cmdline::getoptions arguments $options $usage} parsed]} {
         puts stderr $parsed
         exit 2
@@ -449,7 +464,7 @@ proc ::corners::main {arguments} {
         puts stderr "corners: unexpected arguments: $arguments"
         exit 2
     }
-    foreach key {cell view grid name plot pending out} {
+    foreach key {cell view grid name source plot pending out} {
         if {[dict get $parsed $key] eq ""} {
             puts stderr "corners: -$key is missing\nusage: tclsh benches/corners.tcl $usage"
             exit 2
@@ -475,8 +490,7 @@ proc ::corners::main {arguments} {
         lassign [document $spec [dict get $parsed cell] [dict get $parsed view] [dict get $parsed grid] \
             [dict get $parsed shmoo] $supplies [dict get $parsed name] \
             [dict get $parsed plot]] text plot missed commit
-        set rows [pending_rows $spec $missed [dict get $parsed cell] [dict get $parsed view] \
-            [dict get $parsed name] $commit]
+        set rows [pending_rows $spec $missed [dict get $parsed source] $commit]
     } message]} {
         puts stderr "corners: $message"
         exit 1

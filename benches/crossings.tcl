@@ -225,8 +225,8 @@ proc ::crossings::main {arguments} {
             $wires_runs $factors] text missed commit
         set limit [dict get $spec rows delay_1mv max]
         set rows [lmap {corner value} $missed {
-            pending_row grid:delay_1mv:$corner [format "%.4g ns against at most %s at the crossing (%s on %s at\
-                commit %s)" $value $limit $name [searchsizer::characterise::view_phrase $view $cell] $commit]
+            pending_row grid:delay_1mv:$corner [format "%.4g ns at the crossing, at most %s (%s at commit %s)" \
+                $value $limit $name $commit]
         }]
     } message]} {
         puts stderr "crossings: $message"

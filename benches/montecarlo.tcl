@@ -335,24 +335,24 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
     return [list "[join $lines \n]\n" $figures $nominal [lindex $commits end]]
 }
 
-proc ::montecarlo::pending_rows {spec figures nominal cell view name commit} {
+proc ::montecarlo::pending_rows {spec figures nominal name commit} {
     set sigma_row $::montecarlo::sigma_row
     set systematic_row $::montecarlo::systematic_row
     set rows {}
-    set source "($name on [view_phrase $view $cell] at commit $commit)"
+    set source "($name at commit $commit)"
     dict for {corner result} $figures {
         if {$corner in [dict get $spec rows $sigma_row corners]} {
             set sigma [dict get $result sigma]
             if {[lindex [judge [dict get $spec rows $sigma_row] $sigma] 0] < 0} {
                 lassign [dict get $result interval] low high
                 lappend rows [pending_row grid:$sigma_row:$corner [format "%.6g mV (95%% interval %.2f to %.2f mV)\
-                    over %d samples against at most %s %s" $sigma $low $high [dict get $result count] \
+                    over %d samples, at most %s %s" $sigma $low $high [dict get $result count] \
                     [dict get $spec rows $sigma_row max] $source]]
             }
         }
         set value [dict get $nominal $corner]
         if {[lindex [judge [dict get $spec rows $systematic_row] $value] 0] < 0} {
-            lappend rows [pending_row grid:$systematic_row:$corner "[format %.6g $value] mV against\
+            lappend rows [pending_row grid:$systematic_row:$corner "[format %.6g $value] mV without mismatch,\
                 [limit_text [dict get $spec rows $systematic_row]] $source"]
         }
     }
@@ -395,8 +395,7 @@ proc ::montecarlo::main {arguments} {
         set spec [searchsizer::spec::load [dict get $parsed limits]]
         lassign [document $spec [dict get $parsed cell] [dict get $parsed view] [split [dict get $parsed runs] ,] \
             $ci_count [dict get $parsed name]] text figures nominal commit
-        set rows [pending_rows $spec $figures $nominal [dict get $parsed cell] [dict get $parsed view] \
-            [dict get $parsed name] $commit]
+        set rows [pending_rows $spec $figures $nominal [dict get $parsed name] $commit]
     } message]} {
         puts stderr "montecarlo: $message"
         exit 1

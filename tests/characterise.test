@@ -313,7 +313,7 @@ proc corners {grid args} {
     set plot [file join $::scratch corners_delay.gp]
     file delete $out $pending $plot
     lassign [script corners -limits $::locked_path -cell comparator_doubletail -view schematic -grid $grid \
-        -name "make corners VIEW=schematic TOPOLOGY=doubletail" -plot $plot -pending $pending -out $out {*}$args] code output
+        -name "make corners VIEW=schematic TOPOLOGY=doubletail" -source "make corners VIEW=schematic TOPOLOGY=doubletail" -plot $plot -pending $pending -out $out {*}$args] code output
     return [list $code $output $out $pending $plot]
 }
 
@@ -364,8 +364,8 @@ test grid-1.3 {the worst point of a row with both limits, the low side first and
 test grid-1.4 {a delay just past the limit is a miss in the table, in the list and in the pending rows} -body {
     lassign [corners [grid_run past {delay_1mv {ss_1v2_27 1.5001 ff_1v0_m40 1.5}}]] code output out pending
     list $code [row_line $out delay_1mv] [lindex [lines_starting $out "| ss |"] 0] [lindex [lines_starting $out "| ff |"] 0] \
-        [lines_starting $out "| delay_1mv | ss"] [pending_keys $pending]
-} -result {0 {| delay_1mv | binding | at most 1.5 | ns | ss_1v2_27 | 1.5 | -0.0001 | 1 of 45 |} {| ss | 1.00 | 1.00 | 1.00 | 1.00 | **1.50** | 1.00 | 1.00 | 1.00 | 1.00 |} {| ff | 1.50 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |} {{| delay_1mv | ss_1v2_27 | 1.5 ns |}} grid:delay_1mv:ss_1v2_27}
+        [lines_starting $out "| delay_1mv | ss"] [split [string trim [read_file $pending]] \n]
+} -result {0 {| delay_1mv | binding | at most 1.5 | ns | ss_1v2_27 | 1.5 | -0.0001 | 1 of 45 |} {| ss | 1.00 | 1.00 | 1.00 | 1.00 | **1.50** | 1.00 | 1.00 | 1.00 | 1.00 |} {| ff | 1.50 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |} {{| delay_1mv | ss_1v2_27 (1.5) (ns) |}} {{grid:delay_1mv:ss_1v2_27                1.5 ns, at most 1.5 (make corners VIEW=schematic TOPOLOGY=doubletail at commit abc1234)}}}
 
 test grid-1.5 {a row missed at every point gets one pending row} -body {
     set figures {}
@@ -378,7 +378,7 @@ test grid-1.5 {a row missed at every point gets one pending row} -body {
     }
     lassign [corners [grid_run kickback $figures]] code output out pending
     list $code [pending_keys $pending] [lines_starting $out "| kickback | all"]
-} -result {0 grid:kickback:* {{| kickback | all 45 | 12 to 12 mV |}}}
+} -result {0 grid:kickback:* {{| kickback | all 45 points (12 to 12 mV) |}}}
 
 test grid-1.6 {a point without a run fails, naming the point} -body {
     lrange [corners [grid_run missing {} fs_1v2_125]] 0 1
@@ -489,6 +489,12 @@ test grid-2.5 {the plot script carries the shmoo's delays, with no decision left
     set start [lsearch $lines {$delay_125 << EOD}]
     list $code [lrange $lines $start+1 $start+7]
 } -result {0 {{# supply tt ss ff sf fs} {1.0 1.0000 2.5000 1.0000 1.0000 1.0000} {1.1 1.0000 1.0000 1.0000 1.0000 1.0000} {1.2 1.0000 1.0000 1.0000 1.0000 1.0000} {1.3 1.0000 1.0000 1.0000 1.0000 1.0000} {1.4 1.0000 NaN 1.0000 1.0000 1.0000} EOD}}
+
+test grid-2.6 {the shmoo is compared with the grid at their common points, in ps} -body {
+    set shmoo [shmoo_run compared {fs_1v4_125 {1.0 1.0 1.0 1.0025}}]
+    lassign [corners [grid_run for_shmoo] -shmoo $shmoo -supplies 1.0,1.1,1.2,1.3,1.4] code output out
+    list $code [lines_starting $out "At the "]
+} -result {0 {{At the 45 points that the shmoo shares with the grid, its delays differ from the grid's by 2.5 ps at most.}}}
 
 # The crossing run, written by the test. delays is a dict of corner to the
 # four case delays; a corner not given decides in 1 ns.

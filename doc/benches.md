@@ -49,7 +49,7 @@ The input changes sign in every reset phase. Over four cycles after two of start
 
 ## Clock-stopped current
 
-The clock stays low for 5 us from the start and then high after one decision of 10 mV. `idd_ua` is the mean supply current over the last 500 ns of each state, printed first with the clock low and then with it high.
+The clock stays low for 5 us from the start and then high after one decision of 10 mV. `idd_ua` is the mean supply current over the last 500 ns of each state, printed first with the clock low and then with it high. The deck prints the current of `vsupply` times 1e6, so the figure is in uA whatever its size. The double-tail draws tens of pA with the clock stopped at 27 C on its schematic (7.4e-05 uA stopped low at tt, 1.0 V and 27 C, from `signoff sim build/study/doubletail/comparator.toml energy leakage --schematic --corner tt --at vdd=1.0,1.4 --at temp=27` at commit 9c95c8b), which signoff would otherwise take for a figure printed without its unit's prefix and leave unmeasured, so the bench names `idd_ua` in `as_printed`.
 
 ## Checks of the benches
 
