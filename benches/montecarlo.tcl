@@ -171,6 +171,12 @@ proc ::montecarlo::verdict {row value} {
 }
 
 proc ::montecarlo::percent {share} {
+    if {$share > 0 && $share < 0.0005} {
+        return "below 0.05%"
+    }
+    if {$share < 1 && $share > 0.9995} {
+        return "above 99.95%"
+    }
     return [format %.1f%% [expr {100.0 * $share}]]
 }
 
@@ -268,7 +274,7 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
             set sigma_verdict [verdict [dict get $spec rows $sigma_row] [dict get $result sigma]]
         }
         set value [dict get $nominal $corner]
-        lappend lines [format "| %s | %d | %.3f | %.3f | %.2f to %.2f | %s | %s | %.6g | %s |" $corner [dict get $result count] \
+        lappend lines [format "| %s | %d | %.3f | %.3f | %.2f to %.2f | %s | %s | %.5g | %s |" $corner [dict get $result count] \
             [dict get $result mean] [dict get $result sigma] $low $high $ci_text $sigma_verdict $value \
             [verdict $systematic $value]]
     }
