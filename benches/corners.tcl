@@ -63,6 +63,15 @@ proc ::corners::format_value {value} {
     return [format %.4g $value]
 }
 
+# A figure of a missed row in the list of points and in a pending row. The
+# delay bench prints the half period for a cycle that did not decide.
+proc ::corners::missed_text {row_name value unit} {
+    if {[string match delay_1mv* $row_name] && $value >= $::searchsizer::characterise::half_period_ns} {
+        return "no decision within the [format %g $::searchsizer::characterise::half_period_ns] ns half period"
+    }
+    return "[format_value $value] $unit"
+}
+
 proc ::corners::delay_text {value} {
     if {$value >= $::searchsizer::characterise::half_period_ns} {
         return "none"
@@ -308,8 +317,7 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
                 lappend lines "| $row_name | all $count points ([format_value [tcl::mathfunc::min {*}$values]] to\
                     [format_value [tcl::mathfunc::max {*}$values]] $unit) |"
             } else {
-                lappend lines "| $row_name | [join [lmap {point value} $failing {string cat $point " (" [format_value $value] ")"}] {, }]\
-                    ($unit) |"
+                lappend lines "| $row_name | [join [lmap {point value} $failing {string cat $point " (" [missed_text $row_name $value $unit] ")"}] {, }] |"
             }
         }
     }
@@ -434,7 +442,7 @@ proc ::corners::pending_rows {spec missed source commit} {
                 $limit $run"]
         } else {
             foreach {point value} $failing {
-                lappend rows [pending_row grid:$row_name:$point "[format_value $value] $unit, $limit $run"]
+                lappend rows [pending_row grid:$row_name:$point "[missed_text $row_name $value $unit], $limit $run"]
             }
         }
     }

@@ -225,8 +225,13 @@ proc ::crossings::main {arguments} {
             $wires_runs $factors] text missed commit
         set limit [dict get $spec rows delay_1mv max]
         set rows [lmap {corner value} $missed {
-            pending_row grid:delay_1mv:$corner [format "%.4g ns at the crossing, at most %s (%s at commit %s)" \
-                $value $limit $name $commit]
+            set figure [if {$value >= $::searchsizer::characterise::half_period_ns} {
+                format "no decision within the %g ns half period" $::searchsizer::characterise::half_period_ns
+            } else {
+                format "%.4g ns" $value
+            }]
+            pending_row grid:delay_1mv:$corner [format "%s at the crossing, at most %s (%s at commit %s)" \
+                $figure $limit $name $commit]
         }]
     } message]} {
         puts stderr "crossings: $message"

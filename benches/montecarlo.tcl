@@ -170,6 +170,15 @@ proc ::montecarlo::verdict {row value} {
     return [expr {[lindex [judge $row $value] 0] < 0 ? "missed" : "met"}]
 }
 
+# The offset without mismatch. Where the two sides are equal, the simulator
+# gives a residue below a picovolt, which is printed as zero.
+proc ::montecarlo::nominal_text {value} {
+    if {abs($value) < 1e-9} {
+        return 0.000
+    }
+    return [format %.5g $value]
+}
+
 proc ::montecarlo::percent {share} {
     if {$share > 0 && $share < 0.0005} {
         return "below 0.05%"
@@ -274,8 +283,8 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
             set sigma_verdict [verdict [dict get $spec rows $sigma_row] [dict get $result sigma]]
         }
         set value [dict get $nominal $corner]
-        lappend lines [format "| %s | %d | %.3f | %.3f | %.2f to %.2f | %s | %s | %.5g | %s |" $corner [dict get $result count] \
-            [dict get $result mean] [dict get $result sigma] $low $high $ci_text $sigma_verdict $value \
+        lappend lines [format "| %s | %d | %.3f | %.3f | %.2f to %.2f | %s | %s | %s | %s |" $corner [dict get $result count] \
+            [dict get $result mean] [dict get $result sigma] $low $high $ci_text $sigma_verdict [nominal_text $value] \
             [verdict $systematic $value]]
     }
 

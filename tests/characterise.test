@@ -365,7 +365,12 @@ test grid-1.4 {a delay just past the limit is a miss in the table, in the list a
     lassign [corners [grid_run past {delay_1mv {ss_1v2_27 1.5001 ff_1v0_m40 1.5}}]] code output out pending
     list $code [row_line $out delay_1mv] [lindex [lines_starting $out "| ss |"] 0] [lindex [lines_starting $out "| ff |"] 0] \
         [lines_starting $out "| delay_1mv | ss"] [split [string trim [read_file $pending]] \n]
-} -result {0 {| delay_1mv | binding | at most 1.5 | ns | ss_1v2_27 | 1.5 | -0.0001 | 1 of 45 |} {| ss | 1.00 | 1.00 | 1.00 | 1.00 | **1.50** | 1.00 | 1.00 | 1.00 | 1.00 |} {| ff | 1.50 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |} {{| delay_1mv | ss_1v2_27 (1.5) (ns) |}} {{grid:delay_1mv:ss_1v2_27                1.5 ns, at most 1.5 (make corners VIEW=schematic TOPOLOGY=doubletail at commit abc1234)}}}
+} -result {0 {| delay_1mv | binding | at most 1.5 | ns | ss_1v2_27 | 1.5 | -0.0001 | 1 of 45 |} {| ss | 1.00 | 1.00 | 1.00 | 1.00 | **1.50** | 1.00 | 1.00 | 1.00 | 1.00 |} {| ff | 1.50 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |} {{| delay_1mv | ss_1v2_27 (1.5 ns) |}} {{grid:delay_1mv:ss_1v2_27                1.5 ns, at most 1.5 (make corners VIEW=schematic TOPOLOGY=doubletail at commit abc1234)}}}
+
+test grid-1.4.1 {a delay at the half period is named as no decision in the list and in the pending row} -body {
+    lassign [corners [grid_run stalled {delay_1mv {ss_1v0_m40 5.0}}]] code output out pending
+    list $code [lines_starting $out "| delay_1mv | ss"] [split [string trim [read_file $pending]] \n]
+} -result {0 {{| delay_1mv | ss_1v0_m40 (no decision within the 5 ns half period) |}} {{grid:delay_1mv:ss_1v0_m40               no decision within the 5 ns half period, at most 1.5 (make corners VIEW=schematic TOPOLOGY=doubletail at commit abc1234)}}}
 
 test grid-1.5 {a row missed at every point gets one pending row} -body {
     set figures {}
@@ -549,9 +554,9 @@ test crossings-1.2 {a delay just past the limit is missed with its pending row, 
 } -result {0 {{| ss_1v4_m40 | ss | 1.4 | -40 | nominal | 1.20 | 1.50 | missed, 1.50 ns |}} {{| sf_1v4_m40 | sf | 1.4 | -40 | nominal | 1.50 | 1.20 | met |}} grid:delay_1mv:ss_1v4_m40}
 
 test crossings-1.3 {a passive corner that moves the delay is reported as differing, and no decision as none} -body {
-    lassign [crossings [crossing_run differs {ss_1v0_m40_rc_high {5.0 5.0 5.0 5.0} ff_1v4_125_rc_low {1.1 1.0 1.0 1.0}}]] code output out
-    list $code [lines_starting $out "| ss_1v0_m40_rc_high |"] [regexp {ss_1v0_m40_rc_high differs from ss_1v0_m40, ss_1v0_m40_rc_low gives the same delays as ss_1v0_m40, ff_1v4_125_rc_high gives the same delays as ff_1v4_125, ff_1v4_125_rc_low differs from ff_1v4_125\.} [read_file $out]]
-} -result {0 {{| ss_1v0_m40_rc_high | ss | 1.0 | -40 | high | none | none | missed, 5.00 ns |}} 1}
+    lassign [crossings [crossing_run differs {ss_1v0_m40_rc_high {5.0 5.0 5.0 5.0} ff_1v4_125_rc_low {1.1 1.0 1.0 1.0}}]] code output out pending
+    list $code [lines_starting $out "| ss_1v0_m40_rc_high |"] [string trim [read_file $pending]] [regexp {ss_1v0_m40_rc_high differs from ss_1v0_m40, ss_1v0_m40_rc_low gives the same delays as ss_1v0_m40, ff_1v4_125_rc_high gives the same delays as ff_1v4_125, ff_1v4_125_rc_low differs from ff_1v4_125\.} [read_file $out]]
+} -result {0 {{| ss_1v0_m40_rc_high | ss | 1.0 | -40 | high | none | none | missed, 5.00 ns |}} {grid:delay_1mv:ss_1v0_m40_rc_high       no decision within the 5 ns half period at the crossing, at most 1.5 (make crossings VIEW=schematic TOPOLOGY=doubletail at commit abc1234)} 1}
 
 test crossings-1.4 {a corner without its run fails, naming the log} -body {
     lrange [crossings [crossing_run gap {} fs_1v0_125]] 0 1
