@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
-package require cmdline
 package require searchsizer::spec
 package require searchsizer::characterise
 
@@ -464,20 +463,7 @@ proc ::corners::main {arguments} {
         {out.arg "" "markdown file to write"}
     }
     set usage "-cell NAME -view VIEW -grid DIR ?-shmoo DIR -supplies LIST? -name TEXT -source TEXT -plot FILE -pending FILE -out FILE"
-    if {[catch {cmdline::getoptions arguments $options $usage} parsed]} {
-        puts stderr $parsed
-        exit 2
-    }
-    if {[llength $arguments] > 0} {
-        puts stderr "corners: unexpected arguments: $arguments"
-        exit 2
-    }
-    foreach key {cell view grid name source plot pending out} {
-        if {[dict get $parsed $key] eq ""} {
-            puts stderr "corners: -$key is missing\nusage: tclsh benches/corners.tcl $usage"
-            exit 2
-        }
-    }
+    set parsed [command_line corners $arguments $options $usage {cell view grid name source plot pending out}]
     if {[dict get $parsed view] ni {schematic extracted}} {
         puts stderr "corners: -view is schematic or extracted, not [dict get $parsed view]"
         exit 2

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
-package require cmdline
 package require searchsizer::spec
 package require searchsizer::characterise
 
@@ -184,20 +183,7 @@ proc ::crossings::main {arguments} {
         {out.arg "" "markdown file to write"}
     }
     set usage "-cell NAME -view VIEW -run DIR -name TEXT -pending FILE -out FILE ?-crossings FILE?"
-    if {[catch {cmdline::getoptions arguments $options $usage} parsed]} {
-        puts stderr $parsed
-        exit 2
-    }
-    if {[llength $arguments] > 0} {
-        puts stderr "crossings: unexpected arguments: $arguments"
-        exit 2
-    }
-    foreach key {cell view run name pending out} {
-        if {[dict get $parsed $key] eq ""} {
-            puts stderr "crossings: -$key is missing\nusage: tclsh benches/crossings.tcl $usage"
-            exit 2
-        }
-    }
+    set parsed [command_line crossings $arguments $options $usage {cell view run name pending out}]
     if {[dict get $parsed view] ni {schematic extracted}} {
         puts stderr "crossings: -view is schematic or extracted, not [dict get $parsed view]"
         exit 2

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
-package require cmdline
 package require searchsizer::spec
 package require searchsizer::characterise
 
@@ -154,20 +153,7 @@ proc ::delay_sweep::main {arguments} {
         {limits.arg "signoff/comparator.limits.toml" "limits file"}
     }
     set usage "-run FOLDER -inputs LIST -name TEXT -cell NAME -out FILE.md ?-limits FILE?"
-    if {[catch {cmdline::getoptions arguments $options $usage} parsed]} {
-        puts stderr $parsed
-        exit 2
-    }
-    if {[llength $arguments] > 0} {
-        puts stderr "delay_sweep: unexpected arguments: $arguments"
-        exit 2
-    }
-    foreach name {run inputs name out cell} {
-        if {[dict get $parsed $name] eq ""} {
-            puts stderr "delay_sweep: -$name is missing\nusage: tclsh benches/delay_sweep.tcl $usage"
-            exit 2
-        }
-    }
+    set parsed [searchsizer::characterise::command_line delay_sweep $arguments $options $usage {run inputs name out cell}]
 
     set out [dict get $parsed out]
     if {[catch {

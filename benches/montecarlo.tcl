@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
-package require cmdline
 package require searchsizer::spec
 package require searchsizer::characterise
 
@@ -386,20 +385,7 @@ proc ::montecarlo::main {arguments} {
         {out.arg "" "markdown file to write"}
     }
     set usage "-cell NAME -view VIEW -runs DIR,DIR -name TEXT -pending FILE -out FILE ?-ci-samples N?"
-    if {[catch {cmdline::getoptions arguments $options $usage} parsed]} {
-        puts stderr $parsed
-        exit 2
-    }
-    if {[llength $arguments] > 0} {
-        puts stderr "montecarlo: unexpected arguments: $arguments"
-        exit 2
-    }
-    foreach key {cell view runs name pending out} {
-        if {[dict get $parsed $key] eq ""} {
-            puts stderr "montecarlo: -$key is missing\nusage: tclsh benches/montecarlo.tcl $usage"
-            exit 2
-        }
-    }
+    set parsed [command_line montecarlo $arguments $options $usage {cell view runs name pending out}]
     set ci_count [dict get $parsed ci-samples]
     if {![string is integer -strict $ci_count] || $ci_count < 2} {
         puts stderr "montecarlo: -ci-samples is a count of at least 2, not $ci_count"

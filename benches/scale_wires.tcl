@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
-package require cmdline
 package require searchsizer::characterise
 
 namespace eval ::scale_wires {
@@ -45,16 +44,7 @@ proc ::scale_wires::main {arguments} {
         {out.arg "" "netlist to write"}
     }
     set usage "-in FILE -factor F -out FILE"
-    if {[catch {cmdline::getoptions arguments $options $usage} parsed]} {
-        puts stderr $parsed
-        exit 2
-    }
-    foreach key {in factor out} {
-        if {[dict get $parsed $key] eq ""} {
-            puts stderr "scale_wires: -$key is missing\nusage: tclsh benches/scale_wires.tcl $usage"
-            exit 2
-        }
-    }
+    set parsed [command_line scale_wires $arguments $options $usage {in factor out}]
     set factor [dict get $parsed factor]
     if {![is_number $factor] || $factor <= 0} {
         puts stderr "scale_wires: -factor is a positive number, not $factor"

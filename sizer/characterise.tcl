@@ -18,6 +18,28 @@ proc ::searchsizer::characterise::fail {path message} {
     return -code error "$path: $message"
 }
 
+# The options of a tabulating script, read with cmdline. A wrong option, an
+# argument left over or a required option left empty prints the usage and
+# exits with 2.
+proc ::searchsizer::characterise::command_line {script arguments options usage required} {
+    package require cmdline
+    if {[catch {cmdline::getoptions arguments $options $usage} parsed]} {
+        puts stderr $parsed
+        exit 2
+    }
+    if {[llength $arguments] > 0} {
+        puts stderr "$script: unexpected arguments: $arguments"
+        exit 2
+    }
+    foreach key $required {
+        if {[dict get $parsed $key] eq ""} {
+            puts stderr "$script: -$key is missing\nusage: tclsh benches/$script.tcl $usage"
+            exit 2
+        }
+    }
+    return $parsed
+}
+
 # Only plain decimal numbers are taken, because Tcl would read 010 as octal.
 proc ::searchsizer::characterise::is_number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]

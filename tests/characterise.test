@@ -635,4 +635,18 @@ test scale_wires-1.6 {a factor that is not a positive number is refused} -body {
     list [lindex [scale extracted_small.spice 0] 0] [lindex [scale extracted_small.spice high] 0]
 } -result {2 2}
 
+# the options shared by the tabulating scripts
+test options-1.1 {a required option left out is refused with the usage, naming the option} -body {
+    lassign [script scale_wires -in [case extracted_small.spice] -factor 1.19] code output
+    list $code [lindex [split $output \n] 0] [string match "usage: tclsh benches/scale_wires.tcl *" [lindex [split $output \n] 1]]
+} -result {2 {scale_wires: -out is missing} 1}
+
+test options-1.2 {an argument left over is refused} -body {
+    script montecarlo -cell c -view schematic -runs a,b -name n -pending p -out o extra
+} -result {2 {montecarlo: unexpected arguments: extra}}
+
+test options-1.3 {an unknown option is refused} -body {
+    lindex [script corners -cell c -colour red] 0
+} -result 2
+
 cleanupTests
