@@ -62,20 +62,12 @@ proc ::corners::format_value {value} {
     return [format %.4g $value]
 }
 
-# A figure of a missed row in the list of points and in a pending row. The
-# delay bench prints the half period for a cycle that did not decide.
+# A figure of a missed row in the list of points and in a pending row.
 proc ::corners::missed_text {row_name value unit} {
-    if {[string match delay_1mv* $row_name] && $value >= $::searchsizer::characterise::half_period_ns} {
-        return "no decision within the [format %g $::searchsizer::characterise::half_period_ns] ns half period"
+    if {[string match delay_1mv* $row_name]} {
+        return [missed_delay_text $value]
     }
     return "[format_value $value] $unit"
-}
-
-proc ::corners::delay_text {value} {
-    if {$value >= $::searchsizer::characterise::half_period_ns} {
-        return "none"
-    }
-    return [format %.2f $value]
 }
 
 # every figure of the grid, as row, point and values
@@ -359,8 +351,7 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
                     set cases [dict get $delays [point_name $process $vdd $temp]]
                     set delay [worse_delay $cases $::searchsizer::characterise::delay_cases]
                     set verdict [expr {[holds $delay $limit] ? "pass" : "fail"}]
-                    set text [if {$delay eq "unresolved"} {string cat none} else {format %.2f $delay}]
-                    append row " $verdict $text |"
+                    append row " $verdict [delay_text $delay] |"
                 }
                 lappend lines $row
             }

@@ -27,13 +27,6 @@ proc ::crossings::corners {spec crossings_path} {
     return [list $corners [dict keys $crossings]]
 }
 
-proc ::crossings::delay_text {delay} {
-    if {$delay eq "unresolved"} {
-        return none
-    }
-    return [format %.2f $delay]
-}
-
 # The delays of the two signoff corners with every wire capacitor of the
 # extraction scaled, from the runs of each factor.
 proc ::crossings::wire_lines {spec references wires_runs factors} {
@@ -211,13 +204,8 @@ proc ::crossings::main {arguments} {
             $wires_runs $factors] text missed commit
         set limit [dict get $spec rows delay_1mv max]
         set rows [lmap {corner value} $missed {
-            set figure [if {$value >= $::searchsizer::characterise::half_period_ns} {
-                format "no decision within the %g ns half period" $::searchsizer::characterise::half_period_ns
-            } else {
-                format "%.4g ns" $value
-            }]
             pending_row grid:delay_1mv:$corner [format "%s at the crossing, at most %s (%s at commit %s)" \
-                $figure $limit $name $commit]
+                [missed_delay_text $value] $limit $name $commit]
         }]
     } message]} {
         puts stderr "crossings: $message"

@@ -11,7 +11,6 @@ namespace eval ::delay_sweep {
         idle_positive "After the stop positive"
         idle_negative "After the stop negative"
     }
-    variable half_period_ns 5.0
     variable stop_us 10
 }
 
@@ -102,7 +101,7 @@ proc ::delay_sweep::millivolts {volts} {
 # and inputs in the order given.
 proc ::delay_sweep::document {spec run inputs cell run_name} {
     variable cases
-    variable half_period_ns
+    upvar #0 ::searchsizer::characterise::half_period_ns half_period_ns
     variable stop_us
 
     set corners [dict keys [dict get $spec corners]]

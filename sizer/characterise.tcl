@@ -476,6 +476,26 @@ proc ::searchsizer::characterise::worse_delay {delays cases} {
     return $worst
 }
 
+# A delay as the tables print it: none for a cycle that did not decide within
+# the half period, whether read from a log (unresolved) or from values.csv,
+# where the bench prints the half period.
+proc ::searchsizer::characterise::delay_text {delay} {
+    variable half_period_ns
+    if {$delay eq "unresolved" || $delay >= $half_period_ns} {
+        return none
+    }
+    return [format %.2f $delay]
+}
+
+# A missed delay as the lists of misses and the pending rows name it.
+proc ::searchsizer::characterise::missed_delay_text {delay} {
+    variable half_period_ns
+    if {$delay >= $half_period_ns} {
+        return "no decision within the [format %g $half_period_ns] ns half period"
+    }
+    return "[format %.4g $delay] ns"
+}
+
 # statistics of samples
 
 proc ::searchsizer::characterise::mean {values} {
