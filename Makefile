@@ -1,4 +1,7 @@
-TOPOLOGY := conventional
+# the topology of the cell that signoff/comparator.toml names in [vars] top
+SIGNOFF_TOP := $(shell awk '/^\[/ { vars = ($$0 == "[vars]") } vars && $$1 == "top" { gsub(/"/, "", $$3); print $$3 }' \
+	signoff/comparator.toml)
+TOPOLOGY := $(patsubst comparator_%,%,$(SIGNOFF_TOP))
 TOP := comparator_$(TOPOLOGY)
 SIZES := sizes/$(TOPOLOGY).tcl
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -41,7 +44,9 @@ build/netlist/comparator_%.spice: cells/comparator_%.sch
 
 layout: build/layout/$(TOP).gds
 
-build/layout/$(TOP).gds: $(SIZES) layout/comparator.tcl sizer/sizes.tcl sizer/topology.tcl
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+
+build/layout/$(TOP).gds: $(SIZES) $(LAYOUT_SCRIPTS) sizer/sizes.tcl sizer/topology.tcl
 	mkdir -p build/layout
 	SIZES=$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl
 	test -s $@
@@ -84,9 +89,7 @@ predict: tables-signoff
 # doc/model_agreement.md. Any other topology has no signoff run and is measured
 # on its schematic by make study, and its report is a file of its own. compare
 # refuses a run whose decks instantiate another cell than the topology's.
-COMPARE_SIGNOFF_TOP := $(shell awk '/^\[/ { vars = ($$0 == "[vars]") } vars && $$1 == "top" { gsub(/"/, "", $$3); print $$3 }' \
-	signoff/comparator.toml)
-ifeq ($(TOP),$(COMPARE_SIGNOFF_TOP))
+ifeq ($(TOP),$(SIGNOFF_TOP))
 COMPARE_RUN := build/signoff/comparator/spec
 COMPARE_OUT := doc/model_agreement.md
 COMPARE_TITLE :=
@@ -287,7 +290,7 @@ CHAR_FLAGS := --schematic
 CHAR_NEEDS := $(CHAR_CONFIG) build/netlist/comparator_$(TOPOLOGY).spice
 CHAR_VIEW_TEXT := schematic
 else ifeq ($(VIEW),extracted)
-CHAR_TOPOLOGY := $(patsubst comparator_%,%,$(COMPARE_SIGNOFF_TOP))
+CHAR_TOPOLOGY := $(patsubst comparator_%,%,$(SIGNOFF_TOP))
 CHAR_CONFIG := signoff/comparator.toml
 CHAR_FLAGS :=
 CHAR_NEEDS := netlist layout
@@ -303,8 +306,8 @@ CHAR_TABULATE := sizer/characterise.tcl sizer/spec.tcl signoff/comparator.limits
 .PHONY: corners shmoo mc crossings characterise-view corners-runs shmoo-runs mc-runs crossings-runs \
 	corners-doc mc-doc crossings-doc
 characterise-view:
-	@test "$(VIEW)" = schematic -o "$(TOP)" = "$(COMPARE_SIGNOFF_TOP)" || \
-		{ echo "the extracted view is that of $(COMPARE_SIGNOFF_TOP), not $(TOP); give VIEW=schematic" >&2; exit 1; }
+	@test "$(VIEW)" = schematic -o "$(TOP)" = "$(SIGNOFF_TOP)" || \
+		{ echo "the extracted view is that of $(SIGNOFF_TOP), not $(TOP); give VIEW=schematic" >&2; exit 1; }
 
 # Each process is run through one of its named corners, and --at sets the
 # supply and temperature. signoff sim prints its figures only when all its runs
@@ -491,6 +494,15 @@ size-%: tables-signoff
 
 test: tables-signoff
 	tclsh tests/all.tcl
+	$(MAKE) guard-ring
+
+# The project's own layout check: a closed ring of substrate tap round the
+# input pair, which extraction cannot see. M1 and M2 are the input pair of
+# every topology.
+.PHONY: guard-ring
+guard-ring: layout
+	LAYOUT=build/layout/$(TOP).mag DEVICES="M1 M2" magic -dnull -noconsole -rcfile $(MAGICRC) \
+		layout/check_guard_ring.tcl < /dev/null
 
 clean:
 	rm -rf build

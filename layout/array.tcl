@@ -1,0 +1,125 @@
+namespace eval ::comparator::array {
+    namespace path {::comparator ::tcl::mathop ::tcl::mathfunc}
+}
+
+# The input pair as one row of single-finger units, ABBA repeated, with a
+# dummy at each end. Each unit has a diffusion of its own, so each device's
+# drains and sources have the same area and the same neighbours as the
+# other's. Returns the unit devices by name: the fingers of a device are
+# DEVICE_0, DEVICE_1 and so on from the left, the dummies dummy_0 and dummy_1.
+proc ::comparator::array::units {sizes a b} {
+    set first [dict get $sizes devices $a]
+    set second [dict get $sizes devices $b]
+    foreach key {model w l nf} {
+        if {[dict get $first $key] != [dict get $second $key]} {
+            error "layout: $a and $b differ in $key, the common-centroid array needs equal devices"
+        }
+    }
+    set nf [dict get $first nf]
+    if {$nf % 2 != 0} {
+        error "layout: $a has nf $nf, the ABBA array needs an even count"
+    }
+    set unit [dict create model [dict get $first model] w [/ [double [dict get $first w]] $nf] \
+        l [dict get $first l] nf 1]
+    set result [dict create dummy_0 $unit]
+    set count [dict create $a 0 $b 0]
+    foreach name [order $a $b $nf] {
+        dict set result ${name}_[dict get $count $name] $unit
+        dict incr count $name
+    }
+    dict set result dummy_1 $unit
+    return $result
+}
+
+# device names of the units from left to right, without the dummies
+proc ::comparator::array::order {a b nf} {
+    set result {}
+    for {set i 0} {$i < $nf / 2} {incr i} {
+        lappend result $a $b $b $a
+    }
+    return $result
+}
+
+# unit names from left to right, with the dummies
+proc ::comparator::array::row {a b nf} {
+    set result {dummy_0}
+    set count [dict create $a 0 $b 0]
+    foreach name [order $a $b $nf] {
+        lappend result ${name}_[dict get $count $name]
+        dict incr count $name
+    }
+    lappend result dummy_1
+    return $result
+}
+
+# units side by side at the diffusion spacing, standing on y_bottom and
+# centred on x = 0, the left half as drawn and the right half mirrored;
+# returns the row's half width
+proc ::comparator::array::place_row {names y_bottom} {
+    set half_width [dimension [lindex $names 0] half_width]
+    set pitch [+ [* 2 $half_width] [rule diff_space]]
+    set count [llength $names]
+    for {set i 0} {$i < $count} {incr i} {
+        set name [lindex $names $i]
+        set x [* [- $i [/ [- $count 1] 2.0]] $pitch]
+        place $name $x [+ $y_bottom [dimension $name half_height]] [expr {$x < 0 ? 1 : -1}]
+    }
+    return [+ [* [/ [- $count 1] 2.0] $pitch] $half_width]
+}
+
+# Gates on the tracks below the row, sources to the tail bar on the gate
+# row, drains to the bars across the row. Each unit's gate
+# contact row is below it. The bars run out to x_left and x_right.
+proc ::comparator::array::route {names plan} {
+    set y_pad [dict get $plan pad_row]
+    set half [/ [rule wire] 2.0]
+    set sources {}
+    foreach name $names {
+        if {[string match dummy_* $name]} continue
+        set bottom [bottom_edge $name]
+
+        # gate down to its input track
+        set x_gate [lindex [gate $name] 0]
+        gate_strip $name bottom
+        mcon $x_gate $y_pad
+        set y_track [dict get $plan track,[net $name g]]
+        vertical m1 $x_gate $y_track $y_pad
+        via1 $x_gate $y_track
+
+        # sources down to the tail bar
+        foreach x [terminal $name s] {
+            vertical m1 $x $y_pad $bottom
+            lappend sources $x
+        }
+
+        # drains onto their bar
+        set y_bar [dict get $plan bar,[net $name d]]
+        foreach x [terminal $name d] {
+            via1 $x $y_bar
+        }
+    }
+
+    # The two middle sources face each other across the centre line, too
+    # close for a via each; they are joined under the row and take the
+    # tail's one via on the centre line.
+    set inner [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} $sources]
+    lassign [lrange $inner 0 1] x1 x2
+    set bottom [bottom_edge [lindex $names 1]]
+    rect m1 [- [min $x1 $x2] $half] [- $y_pad $half] [+ [max $x1 $x2] $half] $bottom
+    foreach x [lrange $inner 2 end] {
+        via1 $x $y_pad
+    }
+    horizontal m2 [- [min {*}$sources] $half] [+ [max {*}$sources] $half] $y_pad [rule track]
+    return $sources
+}
+
+# A dummy's gate, source and drain tied together on li and out to the
+# guard ring's side bar at x_ring.
+proc ::comparator::array::tie_dummy {name y_pad x_ring} {
+    set xs [contacts $name]
+    set half [/ [rule contact] 2.0]
+    set bottom [bottom_edge $name]
+    gate_strip $name bottom
+    rect li [- [min {*}$xs] $half] [- $y_pad $half] [+ [max {*}$xs] $half] [+ $bottom [rule li_end]]
+    horizontal li [lindex $xs 0] $x_ring $y_pad [rule contact]
+}
