@@ -128,7 +128,8 @@ delay-sweep: netlist layout
 # Every run is taken anew, because the tables name the commit they are of.
 STUDY_TOPOLOGIES ?= conventional dualfoot doubletail
 JOBS ?= $(shell nproc)
-STUDY_BENCH_CELL := comparator_conventional
+# the cell that the deck benches instantiate, [vars] top
+STUDY_BENCH_CELL := comparator_doubletail
 
 # every bench of signoff/comparator.toml by default; a shorter list on the
 # command line (STUDY_BENCHES=delay) runs only those

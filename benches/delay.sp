@@ -26,8 +26,8 @@ vstep_idle step_idle 0 pulse(0 1m {25n+tidle} 5p 5p 5p 20p 500)
 rstep_idle step_idle 0 1meg
 
 * devices under test, one for each sign
-xpositive clk inhigh inlow outp_positive outn_positive vdd vss comparator_conventional
-xnegative clk inlow inhigh outp_negative outn_negative vdd vss comparator_conventional
+xpositive clk inhigh inlow outp_positive outn_positive vdd vss comparator_doubletail
+xnegative clk inlow inhigh outp_negative outn_negative vdd vss comparator_doubletail
 
 * loads
 cload_pp outp_positive 0 20f

@@ -175,9 +175,7 @@ proc ::noisebench::trip {folder header netlist cellname} {
     set lines [split [read_text $offset_deck] \n]
     set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
     append deck [join [lrange $lines 1 end] \n]
-    if {$cellname ne "comparator_conventional"} {
-        regsub -all -line {^(x\S*\s.*\s)comparator_conventional\s*$} $deck "\\1$cellname" deck
-    }
+    regsub -all -line {^(x\S*\s.*\s)comparator_\w+\s*$} $deck "\\1$cellname" deck
     set values [simulate $folder offset $deck]
     set offset [expr {[value $values offset_mv "the offset run"] * 1e-3}]
     set hysteresis [expr {[value $values hysteresis_mv "the offset run"] * 1e-3}]

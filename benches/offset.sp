@@ -27,7 +27,7 @@ vreference reference 0 pwl(0 {-span} {tlead+tskew} {-span} {tlead+tskew+tramp} {
 + td={tsample-5n}
 
 * device under test
-xdut clk inp inn outp outn vdd vss comparator_conventional
+xdut clk inp inn outp outn vdd vss comparator_doubletail
 
 * loads
 cload_p outp 0 20f

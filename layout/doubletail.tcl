@@ -31,6 +31,10 @@ proc ::comparator::doubletail::check_floorplan {sizes} {
             error "layout: the form with $name 1 is not drawn, only the one with every option 0"
         }
     }
+    set nf [dict get $sizes devices Mtail1 nf]
+    if {$nf % 2 != 0} {
+        error "layout: Mtail1 has nf $nf, it needs an even count to sit on the centre line"
+    }
     dict for {name device} [dict get $sizes devices] {
         if {$name ni {Mtail1 M1 M2} && [dict get $device nf] != 1} {
             error "layout: $name has nf [dict get $device nf], the latch rows are drawn with one finger a device"
@@ -248,11 +252,11 @@ proc ::comparator::doubletail::route_supply {plan} {
 proc ::comparator::doubletail::route_tail {plan} {
     set y_pad [dict get $plan pad_row]
     set drains [terminal Mtail1 d]
-    set top [top_edge Mtail1]
+    set bottom [top_edge Mtail1]
     if {[llength $drains] > 1} {
-        contact_bar $drains $top 1
+        set bottom [contact_bar $drains $bottom 1 0]
     }
-    vertical m1 0 $top $y_pad
+    vertical m1 0 $bottom $y_pad
     via1 0 $y_pad
 }
 
@@ -367,8 +371,8 @@ proc ::comparator::doubletail::build {sizes} {
     set x_input [+ $array_half [rule tap_clearance] $tap_half]
     dict set plan input_side $x_input
     lassign [well $plan] well_left well_bottom well_right well_top
-    set x_block [+ [max $x_input [+ [dict get $plan half_width] [rule tap_clearance]] \
-        [+ $well_right [rule tap_clearance]]] $tap_half]
+    set x_block [+ [max [+ $x_input $tap_half [rule tap_clearance]] \
+        [+ [dict get $plan half_width] [rule tap_clearance]] [+ $well_right [rule tap_clearance]]] $tap_half]
     dict set plan block_side $x_block
     dict set plan block_top [+ $well_top [rule tap_clearance] $tap_half]
     rings $plan
@@ -378,13 +382,26 @@ proc ::comparator::doubletail::build {sizes} {
     foreach name {dummy_0 dummy_1} side {-1 1} {
         array::tie_dummy $name [dict get $plan pad_row] [* $side $x_input]
     }
+    # drain bars out to the fn and fp wires, both as long as the longer one needs
     set x_fn [dict get $plan fn]
-    foreach name [list [net M1 d] [net M2 d]] {
-        horizontal m2 [- $x_fn 0.2] [+ [- $x_fn] 0.2] [dict get $plan bar,$name] [rule track]
+    set reach [- $x_fn]
+    set units [lrange $row 1 end-1]
+    foreach name $units {
+        foreach x [terminal $name d] {
+            set reach [max $reach [abs $x]]
+        }
     }
+    foreach name [list [net M1 d] [net M2 d]] {
+        horizontal m2 [- [- $reach] 0.2] [+ $reach 0.2] [dict get $plan bar,$name] [rule track]
+    }
+
+    # input tracks out to the block's sides
     set x_edge [+ $x_block $tap_half [rule port_overhang]]
-    horizontal m2 [- $x_edge] [lindex [gate M1_1] 0] [dict get $plan track,[net M1 g]] [rule track]
-    horizontal m2 [lindex [gate M2_0] 0] $x_edge [dict get $plan track,[net M2 g]] [rule track]
+    foreach name $units {
+        lappend gates([table_name $name]) [lindex [gate $name] 0]
+    }
+    horizontal m2 [- $x_edge] [max {*}$gates(M1)] [dict get $plan track,[net M1 g]] [rule track]
+    horizontal m2 [min {*}$gates(M2)] $x_edge [dict get $plan track,[net M2 g]] [rule track]
 
     # supplies and the first-stage tail
     route_ground $plan

@@ -177,11 +177,12 @@ proc ::searchsizer::topology::cell {name} {
 # The diffusions of a device of nf fingers are numbered 0 to nf across it. The
 # layout script puts the input pair's drains on the even ones, so that x and y
 # take both ends, the tail node on the middle one and every second one from it,
-# and the drain of a one-finger device on diffusion 1.
+# and the drain of a one-finger device on diffusion 1. The first-stage tail of
+# the double-tail takes the rule of the conventional latch's tail.
 proc ::searchsizer::topology::drain_parity {name nf} {
     switch -- $name {
         M1 - M2 {return 0}
-        Mtail {return [expr {(($nf + 1) / 2) % 2}]}
+        Mtail - Mtail1 {return [expr {(($nf + 1) / 2) % 2}]}
         default {return 1}
     }
 }

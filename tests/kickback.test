@@ -39,7 +39,7 @@ vdd = 1.2
 temp = 27
 
 [library]
-cells = ["comparator_conventional"]
+cells = ["comparator_doubletail"]
 layout = ""
 schematic = "tests/cases/standin_clock_coupled.spice"
 

@@ -272,7 +272,7 @@ test noise-4.2 {the conventional latch keeps the output common mode, and the dua
 } -result {{outputs fallen {meas tran fallen when common=$&threshold fall=1 td=$&edge}} {outputs {fallen delayed} {meas tran fallen when common=$&threshold fall=1 td=$&edge}}}
 
 test noise-4.3 {a behavioural stand-in without transistors decides on its outputs} -body {
-    set criterion [criterion_of [file join [testhelpers::root] tests cases standin_noise_known.spice] comparator_conventional]
+    set criterion [criterion_of [file join [testhelpers::root] tests cases standin_noise_known.spice] comparator_doubletail]
     list [dict get $criterion kind] [dict get $criterion ends]
 } -result {outputs fallen}
 
@@ -360,9 +360,9 @@ test noise-5.1 {the study's configuration gives the noise command the topology's
         [string match *comparator_conventional* $text] [llength $decks] [lsort -unique $renamed]
 } -result {1 1 0 5 1}
 
-test noise-5.2 {a command bench that names the conventional cell stops the study's configuration} -body {
-    study_config doubletail_leftover STUDY_CONFIG=tests/cases/doubletail_study_leftover.toml
-} -returnCodes error -match glob -result {*doubletail_study_leftover.toml:*: comparator_conventional left in command = *}
+test noise-5.2 {a command bench that names the cell of the deck benches stops the study's configuration of another topology} -body {
+    study_config conventional_leftover STUDY_CONFIG=tests/cases/conventional_study_leftover.toml
+} -returnCodes error -match glob -result {*conventional_study_leftover.toml:*: comparator_doubletail left in command = *}
 
 test noise-5.3 {a configuration without top stops the study's configuration} -body {
     study_config doubletail_no_top STUDY_CONFIG=tests/cases/doubletail_study_no_top.toml

@@ -2,7 +2,7 @@
 include = "signoff/comparator.limits.toml"
 
 [library]
-cells = ["comparator_conventional"]
+cells = ["comparator_doubletail"]
 schematic = "build/netlist/{cell}.spice"
 
 [[bench]]

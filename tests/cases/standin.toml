@@ -24,7 +24,7 @@ vdd = 1.4
 temp = 125
 
 [library]
-cells = ["comparator_conventional"]
+cells = ["comparator_doubletail"]
 layout = ""
 schematic = "tests/cases/standin_$standin.spice"
 
@@ -51,5 +51,5 @@ deck = "benches/offset.sp"
 
 [[bench]]
 name = "noise"
-command = "tclsh benches/noise.tcl comparator_conventional"
-cell = "comparator_conventional"
+command = "tclsh benches/noise.tcl comparator_doubletail"
+cell = "comparator_doubletail"

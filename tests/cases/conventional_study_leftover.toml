@@ -1,8 +1,8 @@
-# a study configuration whose command bench names the conventional cell instead of $top
+# a study configuration whose command bench names the cell of the deck benches instead of $top
 include = "signoff/comparator.limits.toml"
 
 [vars]
-top = "comparator_conventional"
+top = "comparator_doubletail"
 
 [library]
 cells = ["$top"]
@@ -14,5 +14,5 @@ deck = "benches/delay.sp"
 
 [[bench]]
 name = "noise"
-command = "tclsh benches/noise.tcl comparator_conventional"
+command = "tclsh benches/noise.tcl comparator_doubletail"
 cell = "$top"
