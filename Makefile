@@ -163,7 +163,7 @@ STUDY_RUN_TEXT = The tables were taken at commit $(STUDY_COMMIT) by `make study`
 study: doc/sizing_study.md
 
 study-extracted:
-	$(MAKE) study STUDY_EXTRACTED=conventional
+	$(MAKE) study STUDY_EXTRACTED=$(patsubst comparator_%,%,$(SIGNOFF_TOP))
 
 FORCE:
 
@@ -496,6 +496,11 @@ size-%: tables-signoff
 test: tables-signoff
 	tclsh tests/all.tcl
 	$(MAKE) guard-ring
+
+# the picture of the layout in doc/layout.md, drawn by KLayout
+.PHONY: layout-picture
+layout-picture: layout
+	$(PYTHON_EXE) doc/layout_picture.py build/layout/$(TOP).gds doc/layout.png
 
 # The project's own layout check: a closed ring of substrate tap round the
 # input pair, which extraction cannot see. M1 and M2 are the input pair of

@@ -52,17 +52,27 @@ proc ::comparator::array::row {a b nf} {
     return $result
 }
 
-# units side by side at the diffusion spacing, standing on y_bottom and
+# Units side by side at the diffusion spacing, standing on y_bottom and
 # centred on x = 0, the left half as drawn and the right half mirrored;
-# returns the row's half width
+# returns the row's half width. The units pair off from the left, each A
+# with the B beside it, and the two drains of a pair face each other, so
+# that fn and fp each have the other's drain beside them and a source on
+# their far side.
 proc ::comparator::array::place_row {names y_bottom} {
+    variable ::comparator::devices
     set half_width [dimension [lindex $names 0] half_width]
-    set pitch [+ [* 2 $half_width] [rule diff_space]]
+    set pitch [+ [* 2 $half_width] [rule unit_space]]
     set count [llength $names]
     for {set i 0} {$i < $count} {incr i} {
         set name [lindex $names $i]
         set x [* [- $i [/ [- $count 1] 2.0]] $pitch]
-        place $name $x [+ $y_bottom [dimension $name half_height]] [expr {$x < 0 ? 1 : -1}]
+        set side [expr {$x < 0 ? 1 : -1}]
+        place $name $x [+ $y_bottom [dimension $name half_height]] $side
+
+        # drain to the right for the first unit of a pair, which is diffusion 0
+        # turned inwards on the left half and outwards on the right
+        set first [expr {($i - 1) % 2 == 0}]
+        dict set devices $name flip [expr {$first == ($side > 0)}]
     }
     return [+ [* [/ [- $count 1] 2.0] $pitch] $half_width]
 }

@@ -19,15 +19,8 @@ proc ::comparator::conventional::check_floorplan {sizes} {
     if {[dict get $sizes topology] ne "conventional"} {
         error "layout: only the conventional topology is drawn, not [dict get $sizes topology]"
     }
-    foreach name [searchsizer::topology::option_names [dict get $sizes topology]] {
-        if {[dict get $sizes options $name] != 0} {
-            error "layout: the form with $name 1 is not drawn, only the one with every option 0"
-        }
-    }
-    set nf [dict get $sizes devices Mtail nf]
-    if {$nf % 2 != 0} {
-        error "layout: Mtail has nf $nf, it needs an even count to sit on the centre line"
-    }
+    refuse_options $sizes
+    refuse_odd_tail $sizes Mtail
 }
 
 # device centres and the heights of the rows, from the bottom tap bar up

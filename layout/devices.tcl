@@ -29,6 +29,9 @@ namespace eval ::comparator {
         track_pitch 0.5
         port_overhang 0.3
         label_inset 0.15
+        unit_space 0.6
+        drain_bar_gap 0.5
+        latch_track_gap 0.5
     }
 
     # gate contact row from the channel edge; the kit's p generators set 0.32,
@@ -216,16 +219,20 @@ proc ::comparator::centre {name} {
     return [dict get $devices $name centre]
 }
 
-# contact x positions of a device in the top cell, outer one first
-proc ::comparator::contacts {name} {
+# x positions in the top cell of a device's contacts or gates, outer one first
+proc ::comparator::placed {name key} {
     variable devices
     lassign [centre $name] x y
     set side [dict get $devices $name side]
     set result {}
-    foreach offset [dict get $devices $name geometry contacts] {
+    foreach offset [dict get $devices $name geometry $key] {
         lappend result [+ $x [* $side $offset]]
     }
     return $result
+}
+
+proc ::comparator::contacts {name} {
+    return [placed $name contacts]
 }
 
 # Contact x positions of a device's drains or sources, outer one first, by
@@ -248,14 +255,23 @@ proc ::comparator::terminal {name terminal} {
 }
 
 proc ::comparator::gate {name} {
-    variable devices
-    lassign [centre $name] x y
-    set side [dict get $devices $name side]
-    set result {}
-    foreach offset [dict get $devices $name geometry gates] {
-        lappend result [+ $x [* $side $offset]]
+    return [placed $name gates]
+}
+
+# the forms that a floorplan does not draw
+proc ::comparator::refuse_options {sizes} {
+    foreach name [searchsizer::topology::option_names [dict get $sizes topology]] {
+        if {[dict get $sizes options $name] != 0} {
+            error "layout: the form with $name 1 is not drawn, only the one with every option 0"
+        }
     }
-    return $result
+}
+
+proc ::comparator::refuse_odd_tail {sizes name} {
+    set nf [dict get $sizes devices $name nf]
+    if {$nf % 2 != 0} {
+        error "layout: $name has nf $nf, it needs an even count to sit on the centre line"
+    }
 }
 
 proc ::comparator::dimension {name key} {

@@ -18,23 +18,23 @@ namespace eval ::comparator::doubletail {
         output {Mon Mpon Mop Mpop}
     }
 
-    # devices whose drain is on the side away from the centre line
-    variable outer_drains {Mcn1 Mcp1 Mcn2 Mcp2 M7 M5 M8 M6 M3 M4 Mon Mpon Mop Mpop}
+    # Devices whose drain is on the side away from the centre line. The
+    # second clock inverter has its drain, clkd, on the centre side and its
+    # gate link, clkb, on the outer side, so the gate links of both latch
+    # halves have clkb beside them.
+    variable outer_drains {Mcn1 Mcp1 M7 M5 M8 M6 M3 M4 Mon Mpon Mop Mpop}
 
-    # tracks between the n and p rows, from the bottom up
-    variable tracks {clk latchp latchn clkb clkd}
+    # Tracks between the n and p rows, from the bottom up. Every clock net
+    # has two tracks of one length, placed alike on either side of the pair
+    # latchp and latchn, so that each clock edge couples the same charge into
+    # both latch nodes; a few tens of aF more on one of them moved the trip
+    # point by over a millivolt.
+    variable tracks {clk_lower clkd_lower clkb_lower latchp latchn clkb_upper clkd_upper clk_upper}
 }
 
 proc ::comparator::doubletail::check_floorplan {sizes} {
-    foreach name [searchsizer::topology::option_names [dict get $sizes topology]] {
-        if {[dict get $sizes options $name] != 0} {
-            error "layout: the form with $name 1 is not drawn, only the one with every option 0"
-        }
-    }
-    set nf [dict get $sizes devices Mtail1 nf]
-    if {$nf % 2 != 0} {
-        error "layout: Mtail1 has nf $nf, it needs an even count to sit on the centre line"
-    }
+    refuse_options $sizes
+    refuse_odd_tail $sizes Mtail1
     dict for {name device} [dict get $sizes devices] {
         if {$name ni {Mtail1 M1 M2} && [dict get $device nf] != 1} {
             error "layout: $name has nf [dict get $device nf], the latch rows are drawn with one finger a device"
@@ -108,12 +108,20 @@ proc ::comparator::doubletail::floorplan {sizes} {
     set y_pad [+ $y_inp [rule track_pitch]]
     dict set plan pad_row $y_pad
     # The units stand on one line, so their gate rows are in line whatever
-    # their widths; the drain bars cross them low down.
+    # their widths. The drain bars cross the middle of the lowest unit, far
+    # from the tail1 bar below and the vss rail above, either of which would
+    # couple more to the nearer bar.
     set array_bottom [+ $y_pad [dict get $::comparator::pad_offset n]]
     dict set plan array $array_bottom
-    dict set plan bar,[net M2 d] [+ $array_bottom [rule track_pitch]]
-    dict set plan bar,[net M1 d] [+ $array_bottom [* 2 [rule track_pitch]]]
-    set array_top [+ $array_bottom [* 2 [widest {M1_0 M1_1 M2_0 M2_1} half_height]]]
+    variable ::comparator::devices
+    set units [concat [dict keys $devices M1_*] [dict keys $devices M2_*]]
+    set lowest [dimension M1_0 half_height]
+    foreach name $units {
+        set lowest [min $lowest [dimension $name half_height]]
+    }
+    dict set plan bar,[net M2 d] [- [+ $array_bottom $lowest] [/ [rule drain_bar_gap] 2.0]]
+    dict set plan bar,[net M1 d] [+ $array_bottom $lowest [/ [rule drain_bar_gap] 2.0]]
+    set array_top [+ $array_bottom [* 2 [widest $units half_height]]]
     dict set plan ring_top [+ $array_top [max [rule tap_clearance] \
         [+ [dict get $sky130::ruleset gate_extension] [rule poly_tap_space]]] $tap_half]
 
@@ -131,6 +139,9 @@ proc ::comparator::doubletail::floorplan {sizes} {
     # tracks between the rows, then the p row with bottoms in line
     set y [+ $n_pad [rule track_pitch]]
     foreach name $tracks {
+        if {$name eq "latchn"} {
+            set y [+ $y [rule latch_track_gap]]
+        }
         dict set plan track,$name $y
         set y [+ $y [rule track_pitch]]
     }
@@ -264,7 +275,7 @@ proc ::comparator::doubletail::route_tail {plan} {
 proc ::comparator::doubletail::route_clock {plan} {
     set y_low [gate_strip Mtail1 bottom 0]
     stack 0 $y_low
-    set y_track [dict get $plan track,clk]
+    set y_track [dict get $plan track,clk_lower]
     via2 0 $y_track
     set bottom [- 0 [/ [rule tap] 2.0] [rule port_overhang]]
     vertical m3 0 $bottom $y_track [rule clock_wire]
@@ -272,8 +283,10 @@ proc ::comparator::doubletail::route_clock {plan} {
 }
 
 # One n device under one p device as an inverter: drain link and gate link
-# between the rows. Returns the x of the drain link and of the gate link.
-proc ::comparator::doubletail::route_inverter {n_device p_device plan} {
+# between the rows, the gate link over whichever contact on its side, inner
+# or outer, lies nearer the centre line. Returns the x of the drain link and
+# of the gate link.
+proc ::comparator::doubletail::route_inverter {n_device p_device plan {gate_side inner}} {
     set n_top [top_edge $n_device]
     set p_bottom [dict get $plan p_bottom]
 
@@ -286,10 +299,11 @@ proc ::comparator::doubletail::route_inverter {n_device p_device plan} {
     set y_bar [contact_bar [terminal $p_device d] $p_bottom -1 $link]
     vertical m1 $link $n_top $y_bar
 
-    # gate link on the centre side of both devices
-    set n_inner [inner_contact $n_device]
-    set p_inner [inner_contact $p_device]
-    set x_gate [expr {abs($n_inner) < abs($p_inner) ? $n_inner : $p_inner}]
+    # gate link
+    set index [expr {$gate_side eq "inner" ? "end" : 0}]
+    set n_contact [lindex [contacts $n_device] $index]
+    set p_contact [lindex [contacts $p_device] $index]
+    set x_gate [expr {abs($n_contact) < abs($p_contact) ? $n_contact : $p_contact}]
     set y_low [gate_strip $n_device top $x_gate]
     set y_high [gate_strip $p_device bottom $x_gate]
     mcon $x_gate $y_low
@@ -326,9 +340,7 @@ proc ::comparator::doubletail::route_transfer {n_device p_device latch_link x_fn
     set x_gate [inner_contact $p_device]
     set y_pad [gate_strip $p_device bottom $x_gate]
     mcon $x_gate $y_pad
-    set y_track [dict get $plan track,[net $p_device g]]
-    vertical m1 $x_gate $y_track $y_pad
-    via1 $x_gate $y_track
+    vertical m1 $x_gate [dict get $plan track,[net $p_device g]_upper] $y_pad
     return $x_gate
 }
 
@@ -382,18 +394,20 @@ proc ::comparator::doubletail::build {sizes} {
     foreach name {dummy_0 dummy_1} side {-1 1} {
         array::tie_dummy $name [dict get $plan pad_row] [* $side $x_input]
     }
-    # drain bars out to the fn and fp wires, both as long as the longer one needs
+    # The fn bar runs from the fn wire on the left over every drain of the
+    # array, and the fp bar is its mirror image, so neither bar crosses the
+    # other's wire.
     set x_fn [dict get $plan fn]
-    set reach [- $x_fn]
+    set reach 0
     set units [lrange $row 1 end-1]
     foreach name $units {
         foreach x [terminal $name d] {
             set reach [max $reach [abs $x]]
         }
     }
-    foreach name [list [net M1 d] [net M2 d]] {
-        horizontal m2 [- [- $reach] 0.2] [+ $reach 0.2] [dict get $plan bar,$name] [rule track]
-    }
+    set end [+ [/ [rule via_pad] 2.0] 0.02]
+    horizontal m2 [- $x_fn $end] [+ $reach $end] [dict get $plan bar,[net M1 d]] [rule track]
+    horizontal m2 [- [- $reach] $end] [+ [- $x_fn] $end] [dict get $plan bar,[net M2 d]] [rule track]
 
     # input tracks out to the block's sides
     set x_edge [+ $x_block $tap_half [rule port_overhang]]
@@ -414,7 +428,8 @@ proc ::comparator::doubletail::build {sizes} {
     foreach column {clock latch output} {
         lassign [dict get $columns $column] n_left p_left n_right p_right
         dict set links $column left [route_inverter $n_left $p_left $plan]
-        dict set links $column right [route_inverter $n_right $p_right $plan]
+        set side [expr {$column eq "clock" ? "outer" : "inner"}]
+        dict set links $column right [route_inverter $n_right $p_right $plan $side]
     }
     lassign [dict get $columns transfer] n_left p_left n_right p_right
     set clkd_left [route_transfer $n_left $p_left [lindex [dict get $links latch left] 0] $x_fn $plan]
@@ -423,20 +438,28 @@ proc ::comparator::doubletail::build {sizes} {
     # Mtail2's gate to clkb
     set y_pad [gate_strip Mtail2 bottom 0]
     mcon 0 $y_pad
-    vertical m1 0 [dict get $plan track,clkb] $y_pad
+    vertical m1 0 [dict get $plan track,clkb_upper] $y_pad
 
     # tracks between the rows
-    track clk [list [lindex [dict get $links clock left] 1]] $plan 0
+    set clkb_links [list [lindex [dict get $links clock left] 0] [lindex [dict get $links clock right] 1]]
+    set clkd_ends [list $clkd_left $clkd_right]
+    foreach half {lower upper} {
+        track clk_$half [list [lindex [dict get $links clock left] 1]] $plan $clkd_ends
+        track clkb_$half $clkb_links $plan
+        track clkd_$half [list [lindex [dict get $links clock right] 0]] $plan $clkd_ends
+    }
+    via1 0 [dict get $plan track,clkb_upper]
+    foreach x $clkd_ends {
+        via1 $x [dict get $plan track,clkd_upper]
+    }
     track latchp [list [lindex [dict get $links output left] 1] [lindex [dict get $links latch left] 0] \
         [lindex [dict get $links latch right] 1]] $plan
     track latchn [list [lindex [dict get $links output right] 1] [lindex [dict get $links latch right] 0] \
         [lindex [dict get $links latch left] 1]] $plan
-    track clkb [list [lindex [dict get $links clock left] 0] 0 [lindex [dict get $links clock right] 1]] $plan
-    track clkd [list $clkd_left [lindex [dict get $links clock right] 0] $clkd_right] $plan
 
     # ports
     set inset [rule label_inset]
-    set y_out [dict get $plan track,clk]
+    set y_out [dict get $plan track,clk_lower]
     label_ports [dict create \
         [net Mtail1 g] [list metal3 0 [+ $clock_bottom $inset] input] \
         [net M1 g] [list metal2 [+ [- $x_edge] $inset] [dict get $plan track,[net M1 g]] input] \
