@@ -144,5 +144,5 @@ The findings are numbered as in the review of the double-tail change, which read
    * - 18
      - The tail fault would quarter the double-tail's first-stage tail, which hardly sets its delay
      - medium
-     - For the double-tail, ``tail_quarter_width`` will quarter the latch tail Mtail2, in the netlist and the layout
-     - Not built. The fault's patch follows ``[vars] top``, which stays the conventional latch until the chosen topology has a layout (``unbuilt:layout:chosen_variant``), so today it quarters the conventional latch's Mtail
+     - For the double-tail, ``tail_quarter_width`` quarters the latch tail Mtail2, in the netlist and the layout
+     - The ``tail_quarter_width`` fault of ``signoff/comparator.toml``, whose patch sets Mtail2 of ``sizes/doubletail.tcl`` from 3 um to 0.75 um; its outcome in ``signoff run`` stands in ``signoff/pending`` (Layout of the double-tail latch)

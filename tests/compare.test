@@ -437,10 +437,16 @@ proc compare_line {output} {
     return -code error "no compare line in: $output"
 }
 
-test compare-11.1 {make compare of the conventional latch reads the signoff run and writes doc/model_agreement.md} -body {
-    set line [compare_line [make_compare conventional -n -o predict]]
+test compare-11.1 {make compare of the cell that signoff signs off, the double-tail, reads the signoff run and writes doc/model_agreement.md} -body {
+    set line [compare_line [make_compare doubletail -n -o predict]]
     list [regexp -- {--run build/signoff/comparator/spec } $line] [regexp -- {--out doc/model_agreement.md( |$)} $line] \
-        [regexp -- {-predicted conventional( |$)} $line]
+        [regexp -- {-predicted doubletail( |$)} $line]
+} -result {1 1 1}
+
+test compare-11.4 {make compare of the conventional latch, no longer signed off, reads its study run and writes a report of its own} -body {
+    set line [compare_line [make_compare conventional -n -o predict]]
+    list [regexp -- {--run build/study/conventional/sim/spec } $line] \
+        [regexp -- {--out doc/model_agreement_conventional.md( |$)} $line] [regexp -- {-predicted conventional( |$)} $line]
 } -result {1 1 1}
 
 test compare-11.2 {make compare of the dual-foot variant reads its study run and writes a report of its own} -body {

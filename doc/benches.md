@@ -1,4 +1,4 @@
-# Benches of comparator_conventional
+# Benches of the comparator
 
 Every bench is a plain ngspice deck under `benches/`, apart from the noise bench, which is a Tcl command that writes and runs its own decks. `signoff run signoff/comparator.toml` runs each bench at the nine corners of the specification on the extracted netlist of `[vars] top`, and runs the offset bench also on 40 mismatch samples at tt and at fs_1v0_m40. Each output carries 20 fF, the clock runs at 100 MHz with the evaluation in its second half and 50 ps edges, and the input common mode is half the supply.
 
@@ -68,7 +68,45 @@ Runs of the noise bench on the extracted block of commit 53da2f8 check it agains
 
 ## Figures at the nine corners
 
-The figures below are those of `signoff run signoff/comparator.toml` at commit 53da2f8, on the extracted layout of the conventional latch with the 12 um tail. Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
+The figures below are those of `signoff run signoff/comparator.toml` at commit ce7a447, on the extracted layout of the double-tail latch (Layout of the double-tail latch). Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
+
+| Corner | Delay (ns) | Offset (mV) | Hysteresis (mV) | Noise (mV) | Kickback (mV) | Energy (fJ) | Clock-stopped current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.63 / 2.62 / 2.81 / 2.79 | 0.0 | 0.78 | 0.614 ± 0.049 | 13.3 | 282.9 / 241.0 / 41.9 | 8.12e-05 / 0.000589 |
+| ss_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -50.0 | 0.00 | no value | 2.7 | 245.3 / 208.2 / 37.1 | 1.39e-05 / 9.41e-06 |
+| ss_1v0_125 | n.r. / n.r. / n.r. / n.r. | 50.0 | 0.00 | no value | 9.0 | 280.9 / 237.4 / 43.5 | 0.00244 / 0.00963 |
+| ff_1v4_m40 | 1.48 / 1.48 / 1.50 / 1.50 | 0.0 | -0.02 | 0.565 ± 0.046 | 17.5 | 273.8 / 232.5 / 41.3 | 2.35e-05 / 8e-05 |
+| ff_1v4_125 | 1.82 / 1.77 / 1.84 / 1.79 | 0.0 | -0.02 | 0.922 ± 0.076 | 22.5 | 340.4 / 292.4 / 48.1 | 0.0463 / 0.456 |
+| sf_1v0_m40 | n.r. / n.r. / n.r. / n.r. | 50.0 | 0.00 | no value | 5.1 | 231.5 / 195.0 / 36.5 | 1.41e-05 / 1.18e-05 |
+| fs_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -50.0 | 0.00 | no value | 2.4 | 291.1 / 249.1 / 42.0 | 3.5e-05 / 0.000668 |
+| sf_1v4_125 | 1.94 / 1.89 / 2.30 / 2.13 | 0.4 | 3.98 | 1.336 ± 0.119 | 22.7 | 284.6 / 241.5 / 43.1 | 0.00219 / 0.00476 |
+| fs_1v4_125 | 2.11 / 2.02 / 2.16 / 2.05 | 0.2 | -0.02 | 0.778 ± 0.062 | 19.8 | 353.8 / 305.1 / 48.7 | 0.117 / 0.973 |
+
+With mismatch, the offset sigma of 40 samples is 7.60 mV at tt and 19.76 mV at fs_1v0_m40, against 4 mV. At fs_1v0_m40 35 of the 40 samples find no trip point.
+
+At the four 1.0 V corners the extracted latch does not decide within the 5 ns half period, so the offset ramps find no trip point, the bench prints the edge of the span, and the noise bench stops for want of a trip point. The extraction is slower than the schematic at every corner, 2.62 ns against 1.80 ns steady at tt. Most of the difference is the wire capacitance of latchp and latchn, about 5.9 fF each against a few fF of their devices: the tt deck of the run above, with the two nodes' wire capacitors taken out and run with ngspice outside the project, decided in 1.93 ns and 1.96 ns steady. The rows that these figures leave unmet stand in `signoff/pending`.
+
+## Systematic offset after extraction
+
+The common-centroid array, the mirrored latch and the clock tracks placed alike on either side of the latch tracks are there to keep the systematic offset of the extraction at that of the schematic. The offset bench without mismatch was run at the nine corners on both views at commit ce7a447, with `signoff sim signoff/comparator.toml offset --samples 0 -j 2` and the same with `--schematic`.
+
+| Corner | Extracted offset (mV) | Extracted hysteresis (mV) | Schematic offset (mV) | Schematic hysteresis (mV) |
+|---|---|---|---|---|
+| tt | 0.0 | 0.78 | 0.0 | -0.02 |
+| ss_1v0_m40 | no trip point (-50) | 0.00 | 0.0 | 0.78 |
+| ss_1v0_125 | no trip point (+50) | 0.00 | 0.1 | 7.78 |
+| ff_1v4_m40 | 0.0 | -0.02 | 0.0 | -0.02 |
+| ff_1v4_125 | 0.0 | -0.02 | 0.0 | -0.02 |
+| sf_1v0_m40 | no trip point (+50) | 0.00 | 0.1 | 2.98 |
+| fs_1v0_m40 | no trip point (-50) | 0.00 | 0.0 | -0.02 |
+| sf_1v4_125 | 0.4 | 3.98 | 0.0 | 0.38 |
+| fs_1v4_125 | 0.2 | -0.02 | 0.0 | -0.02 |
+
+Where the extracted latch decides, its offset is within 0.4 mV of the schematic's, at the 0.2 mV resolution of the ramp. At the four 1.0 V corners it does not decide within the half period, so no offset is measured there. Earlier forms of the layout, which were not committed, read 1.4 mV to 6.1 mV at tt and the 1.4 V corners, from clock tracks that coupled a few tens of aF more into one latch node than into the other, and from input units whose drains saw different neighbours (Layout of the double-tail latch).
+
+## Figures of the conventional latch
+
+The figures below are those of `signoff run signoff/comparator.toml` at commit 53da2f8, on the extracted layout of the conventional latch with the 12 um tail, when it was `[vars] top`. Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
 
 | Corner | Delay (ns) | Offset (mV) | Hysteresis (mV) | Noise (mV) | Kickback (mV) | Energy (fJ) | Clock-stopped current (uA) |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +122,7 @@ The figures below are those of `signoff run signoff/comparator.toml` at commit 5
 
 With mismatch, the offset sigma of 40 samples is 1.887 mV at tt and 1.798 mV at fs_1v0_m40, against 4 mV.
 
-The rows that these figures leave unmet stand in `signoff/pending`. The offset at sf_1v0_m40 reads the edge of the span, because the reset devices do not bring the losing output back up within the 5 ns low phase there, so the latch keeps one decision over the whole ramp. The noise has no value at sf_1v0_m40 for the same reason, and none at ss_1v0_125, where the latch's memory of its last decision moves the trip point by tens of mV. After a preset beyond both trip points no level about the downward trip point gave both outcomes within the three passes. The kickback row, a stretch row, is missed at every corner, by up to 46.2 mV at ff_1v4_125, because the 24 um input devices couple the tail's fall onto the held nodes.
+The offset at sf_1v0_m40 reads the edge of the span, because the reset devices do not bring the losing output back up within the 5 ns low phase there, so the latch keeps one decision over the whole ramp. The noise has no value at sf_1v0_m40 for the same reason, and none at ss_1v0_125, where the latch's memory of its last decision moves the trip point by tens of mV. After a preset beyond both trip points no level about the downward trip point gave both outcomes within the three passes. The kickback row, a stretch row, is missed at every corner, by up to 46.2 mV at ff_1v4_125, because the 24 um input devices couple the tail's fall onto the held nodes.
 
 The tail of the searched sizes was 15 um. With it the extracted block drew 308.8 fJ at ff_1v4_125 (227.8 fJ from the supply and 81.0 fJ from the clock), over the 300 fJ of energy_1v2. A tail of 12 um over the same four fingers draws 295.7 fJ there, keeps the steady delay at ss_1v0_125 within the row (1.42 ns and 1.43 ns), and adds 0.03 ns to 0.05 ns to the steady delay at tt. Input devices of 20 um instead, or both changes, also met the energy row, but took the steady delay at ss_1v0_125 to 1.79 ns and 1.93 ns. The 15 um figures come from `signoff sim signoff/comparator.toml energy` with the energy bench of commit ef42808 on the layout of commit 4222224, and the three others from `signoff sim signoff/comparator.toml energy delay leakage` with the same bench on layouts drawn from edited copies of that sizes file.
 
