@@ -249,12 +249,7 @@ proc ::comparator::conventional::route_latch_half {n_device p_device reset plan}
     set n_outer [lindex [contacts $n_device] 0]
     set p_outer [lindex [contacts $p_device] 0]
     set x_gate [expr {abs($n_outer) > abs($p_outer) ? $n_outer : $p_outer}]
-    set y_low [gate_strip $n_device top $x_gate]
-    set y_high [gate_strip $p_device bottom $x_gate]
-    mcon $x_gate $y_low
-    mcon $x_gate $y_high
-    set edge [+ [/ [rule contact] 2.0] [rule mcon_enclosure]]
-    vertical m1 $x_gate [- $y_low $edge] [+ $y_high $edge]
+    gate_link $n_device $p_device $x_gate
 
     # sources to vdd
     set y_rail [dict get $plan n_tap]

@@ -330,3 +330,13 @@ proc ::comparator::contact_bar {xs y_edge direction {reach {}}} {
     horizontal m1 [- [min {*}$ends] $half] [+ [max {*}$ends] $half] $y
     return $y
 }
+
+# an n device's top gate row joined to the p device's bottom one at x on met1
+proc ::comparator::gate_link {n_device p_device x} {
+    set y_low [gate_strip $n_device top $x]
+    set y_high [gate_strip $p_device bottom $x]
+    mcon $x $y_low
+    mcon $x $y_high
+    set edge [+ [/ [rule contact] 2.0] [rule mcon_enclosure]]
+    vertical m1 $x [- $y_low $edge] [+ $y_high $edge]
+}

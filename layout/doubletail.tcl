@@ -86,7 +86,8 @@ proc ::comparator::doubletail::column_places {} {
     return $plan
 }
 
-proc ::comparator::doubletail::floorplan {sizes} {
+proc ::comparator::doubletail::floorplan {} {
+    variable ::comparator::devices
     variable columns
     variable tracks
     set plan [column_places]
@@ -107,13 +108,13 @@ proc ::comparator::doubletail::floorplan {sizes} {
     dict set plan track,[net M1 g] $y_inp
     set y_pad [+ $y_inp [rule track_pitch]]
     dict set plan pad_row $y_pad
+
     # The units stand on one line, so their gate rows are in line whatever
     # their widths. The drain bars cross the middle of the lowest unit, far
     # from the tail1 bar below and the vss rail above, either of which would
     # couple more to the nearer bar.
     set array_bottom [+ $y_pad [dict get $::comparator::pad_offset n]]
     dict set plan array $array_bottom
-    variable ::comparator::devices
     set units [concat [dict keys $devices M1_*] [dict keys $devices M2_*]]
     set lowest [dimension M1_0 half_height]
     foreach name $units {
@@ -304,12 +305,7 @@ proc ::comparator::doubletail::route_inverter {n_device p_device plan {gate_side
     set n_contact [lindex [contacts $n_device] $index]
     set p_contact [lindex [contacts $p_device] $index]
     set x_gate [expr {abs($n_contact) < abs($p_contact) ? $n_contact : $p_contact}]
-    set y_low [gate_strip $n_device top $x_gate]
-    set y_high [gate_strip $p_device bottom $x_gate]
-    mcon $x_gate $y_low
-    mcon $x_gate $y_high
-    set edge [+ [/ [rule contact] 2.0] [rule mcon_enclosure]]
-    vertical m1 $x_gate [- $y_low $edge] [+ $y_high $edge]
+    gate_link $n_device $p_device $x_gate
     return [list $link $x_gate]
 }
 
@@ -373,7 +369,7 @@ proc ::comparator::doubletail::build {sizes} {
 
     cellname create $cell
     load $cell
-    set plan [floorplan $sizes]
+    set plan [floorplan]
     set row [array::row M1 M2 [dict get $sizes devices M1 nf]]
     set array_half [array::place_row $row [dict get $plan array]]
     place_devices $plan
@@ -394,6 +390,7 @@ proc ::comparator::doubletail::build {sizes} {
     foreach name {dummy_0 dummy_1} side {-1 1} {
         array::tie_dummy $name [dict get $plan pad_row] [* $side $x_input]
     }
+
     # The fn bar runs from the fn wire on the left over every drain of the
     # array, and the fp bar is its mirror image, so neither bar crosses the
     # other's wire.
