@@ -6,6 +6,7 @@ package require searchsizer::characterise
 namespace eval ::corners {
     namespace import ::searchsizer::characterise::*
     variable grid_benches {delay leakage offset kickback noise energy}
+    variable command_benches {noise}
     variable delay_row delay_1mv
     variable plot_temperatures {-40 125}
 }
@@ -14,9 +15,9 @@ proc ::corners::fail {message} {
     return -code error $message
 }
 
-# The records of every point's run, each in a folder CORNER+V+T of its own.
-# Every point of the grid must have exactly one run, and a run only values of
-# its own point.
+# The records of every point's run, each in a folder CORNER+V+T of its own,
+# and a dict of point to the name of its run. Every point of the grid must have
+# exactly one run, and a run only values of its own point.
 proc ::corners::grid_records {spec folder} {
     if {![file isdirectory $folder]} {
         fail "$folder: no grid run"
@@ -55,25 +56,154 @@ proc ::corners::grid_records {spec folder} {
             fail "$folder: no run at $point"
         }
     }
-    return $records
+    return [list $records $found]
+}
+
+# A bench that signoff runs as a command and that stops with an error prints
+# no figure, and its log ends with a line of its own, "noise: reason". That
+# measure failed, and it stands among the figures as "no value: reason".
+proc ::corners::failed {value} {
+    return [string match "no value: *" $value]
+}
+
+# What stands for a row's missing value at a point: the failed measure of a
+# command bench, or "" for a row of any other bench. A command bench without
+# its one run at the point, or whose log ends with another line, is an error.
+proc ::corners::failed_measure {spec grid runs row_name point} {
+    variable command_benches
+    set bench [bench_of [dict get $spec rows $row_name]]
+    if {$bench ni $command_benches} {
+        return ""
+    }
+
+    set folder [file join $grid [dict get $runs $point] spec $bench]
+    set bench_runs [glob -nocomplain -directory $folder -tails -types d *]
+    if {[llength $bench_runs] != 1} {
+        fail "$folder: no value of $row_name at $point, and [llength $bench_runs] runs of the $bench bench, not one"
+    }
+    set run [lindex $bench_runs 0]
+    set corners [dict get $spec corners]
+    if {![regexp {^(.+)_temp_(\S+)_vdd_(\S+)$} $run -> corner temp vdd] || ![dict exists $corners $corner]
+            || ![is_number $temp] || ![is_number $vdd]
+            || [point_name [dict get $corners $corner process] $vdd $temp] ne $point} {
+        fail "$folder: no value of $row_name at $point, and the run $run of the $bench bench is not at $point"
+    }
+
+    set path [file join $folder $run command.log]
+    if {![file exists $path]} {
+        fail "$path: no value of $row_name at $point, and no log of the $bench bench"
+    }
+    set last ""
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] ne ""} {
+            set last [string trim $line]
+        }
+    }
+    if {![string match "$bench: *" $last]} {
+        fail "$path: no value of $row_name at $point, and the log does not end with an error line of the $bench bench"
+    }
+    return "no value: [string range $last [string length "$bench: "] end]"
 }
 
 proc ::corners::format_value {value} {
     return [format %.4g $value]
 }
 
+# the text of a table cell
+proc ::corners::cell {text} {
+    return [string map {| \\|} $text]
+}
+
+# a figure in a table, with its unit if given, or a failed measure's text
+proc ::corners::figure_text {value {unit ""}} {
+    if {[failed $value]} {
+        return [cell $value]
+    }
+    if {$unit eq ""} {
+        return [format_value $value]
+    }
+    return "[format_value $value] $unit"
+}
+
+proc ::corners::margin_text {margin} {
+    if {$margin eq ""} {
+        return missed
+    }
+    return [format_value $margin]
+}
+
+# Of point and value pairs, the pair with the least margin and its margin, the
+# first of equals. A failed measure is worse than any figure, and its margin
+# is "".
+proc ::corners::worst_of {properties pairs} {
+    foreach {point value} $pairs {
+        if {[failed $value]} {
+            return [list $point $value ""]
+        }
+    }
+    return [worst $properties $pairs]
+}
+
+# whether margin a is less than margin b, a failed measure's the least
+proc ::corners::less {a b} {
+    if {$b eq ""} {
+        return 0
+    }
+    return [expr {$a eq "" || $a < $b}]
+}
+
+proc ::corners::compare_margins {a b} {
+    if {[less $a $b]} {
+        return -1
+    }
+    return [less $b $a]
+}
+
+# A row missed at every point of several, each with a figure, is named once
+# for all of them.
+proc ::corners::missed_everywhere {failing count} {
+    if {$count < 2 || [llength $failing] / 2 != $count} {
+        return 0
+    }
+    foreach {point value} $failing {
+        if {[failed $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # A figure of a missed row in the list of points and in a pending row.
 proc ::corners::missed_text {row_name value unit} {
+    if {[failed $value]} {
+        return $value
+    }
     if {[string match delay_1mv* $row_name]} {
         return [missed_delay_text $value]
     }
     return "[format_value $value] $unit"
 }
 
-# every figure of the grid, as row, point and values
+# the benches with a failed measure at a point of the grid
+proc ::corners::failed_benches {spec figures} {
+    set benches {}
+    dict for {row_name row_figures} $figures {
+        dict for {point values} $row_figures {
+            foreach value $values {
+                if {[failed $value]} {
+                    lappend benches [bench_of [dict get $spec rows $row_name]]
+                }
+            }
+        }
+    }
+    return [lsort -unique $benches]
+}
+
+# every figure of the grid, as row, point and values, with the failed measures
 proc ::corners::figures {spec grid} {
     variable grid_benches
-    return [gather $spec [grid_records $spec $grid] $grid_benches [grid_points] $grid]
+    lassign [grid_records $spec $grid] records runs
+    return [gather $spec $records $grid_benches [grid_points] $grid [list ::corners::failed_measure $spec $grid $runs]]
 }
 
 # The shmoo's delays from the run logs, as a dict of point to case delays.
@@ -164,17 +294,17 @@ proc ::corners::beyond_corners {spec figures} {
         if {[llength $corner_pairs] == 0} {
             fail "row $row_name has no value at a signoff corner"
         }
-        lassign [worst $properties $corner_pairs] corner corner_value corner_margin
+        lassign [worst_of $properties $corner_pairs] corner corner_value corner_margin
         set worse {}
         dict for {point values} [dict get $figures $row_name] {
             if {$point in $corner_points} continue
-            lassign [worst $properties [concat {*}[lmap value $values {list $point $value}]]] - value margin
-            if {$margin < $corner_margin} {
+            lassign [worst_of $properties [concat {*}[lmap value $values {list $point $value}]]] - value margin
+            if {[less $margin $corner_margin]} {
                 lappend worse [list $point $value $margin]
             }
         }
         if {[llength $worse] > 0} {
-            set sorted [lsort -real -index 2 $worse]
+            set sorted [lsort -command ::corners::compare_margins -index 2 $worse]
             lappend result $row_name $corner $corner_value [concat {*}[lmap entry $sorted {lrange $entry 0 1}]]
         }
     }
@@ -241,9 +371,16 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
         section sf has the fast n device and the slow p device, and fs the reverse." ""
 
     # rows
+    set failed_benches [failed_benches $spec $figures]
     lappend lines "## Rows" "" \
-        "The worst point of a row is the one with the least margin to its limit. A negative margin is a miss." "" \
-        "| Row | Kind | Limit | Unit | Worst point | Figure | Margin | Points missed |" "|---|---|---|---|---|---|---|---|"
+        "The worst point of a row is the one with the least margin to its limit. A negative margin is a miss." ""
+    if {[llength $failed_benches] > 0} {
+        lappend lines "At some points the [join $failed_benches { and }] bench[expr {[llength $failed_benches] > 1 ? "es" : ""}]\
+            stopped with an error of [expr {[llength $failed_benches] > 1 ? "their" : "its"}] own and gave no figure.\
+            Such a point is a miss of the row, as signoff takes a row that was not measured, and it is worse than any\
+            figure. The tables give it as no value, followed by the reason from the last line of the bench's log." ""
+    }
+    lappend lines "| Row | Kind | Limit | Unit | Worst point | Figure | Margin | Points missed |" "|---|---|---|---|---|---|---|---|"
     set missed [dict create]
     dict for {row_name properties} [dict get $spec rows] {
         if {![dict exists $figures $row_name]} continue
@@ -253,16 +390,16 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
             foreach value $values {
                 lappend pairs $point $value
             }
-            lassign [worst $properties [concat {*}[lmap value $values {list $point $value}]]] - value margin
-            if {$margin < 0} {
+            lassign [worst_of $properties [concat {*}[lmap value $values {list $point $value}]]] - value margin
+            if {[less $margin 0]} {
                 lappend failing $point $value
             }
         }
-        lassign [worst $properties $pairs] point value margin
+        lassign [worst_of $properties $pairs] point value margin
         set count [dict size [dict get $figures $row_name]]
         set kind [expr {[dict get $properties stretch] ? "stretch" : "binding"}]
         lappend lines "| $row_name | $kind | [limit_text $properties] | [dict get $properties unit] | $point |\
-            [format_value $value] | [format_value $margin] | [expr {[llength $failing] / 2}] of $count |"
+            [figure_text $value] | [margin_text $margin] | [expr {[llength $failing] / 2}] of $count |"
         if {[llength $failing] > 0} {
             dict set missed $row_name [list $failing $count]
         }
@@ -303,12 +440,12 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
         dict for {row_name entry} $missed {
             lassign $entry failing count
             set unit [dict get $spec rows $row_name unit]
-            if {$count > 1 && [llength $failing] / 2 == $count} {
+            if {[missed_everywhere $failing $count]} {
                 set values [lmap {point value} $failing {set value}]
                 lappend lines "| $row_name | all $count points ([format_value [tcl::mathfunc::min {*}$values]] to\
                     [format_value [tcl::mathfunc::max {*}$values]] $unit) |"
             } else {
-                lappend lines "| $row_name | [join [lmap {point value} $failing {string cat $point " (" [missed_text $row_name $value $unit] ")"}] {, }] |"
+                lappend lines "| $row_name | [join [lmap {point value} $failing {string cat $point " (" [cell [missed_text $row_name $value $unit]] ")"}] {, }] |"
             }
         }
     }
@@ -324,8 +461,8 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
         lappend lines "| Row | Worst signoff corner | Figure | Points with less margin |" "|---|---|---|---|"
         foreach {row_name corner value points} $beyond {
             set unit [dict get $spec rows $row_name unit]
-            lappend lines "| $row_name | $corner | [format_value $value] $unit |\
-                [join [lmap {point other} $points {string cat $point " (" [format_value $other] ")"}] {, }] |"
+            lappend lines "| $row_name | $corner | [figure_text $value $unit] |\
+                [join [lmap {point other} $points {string cat $point " (" [figure_text $other] ")"}] {, }] |"
         }
     }
 
@@ -410,7 +547,13 @@ proc ::corners::document {spec cell view grid shmoo supplies name plot} {
     foreach run $runs {
         lappend lines "    [lindex $run 0] at commit [lindex $run 1]"
     }
-    lappend lines "" "signoff sim exits 1 where a row misses, and the script fails on any point without a figure."
+    if {[llength $failed_benches] == 0} {
+        lappend lines "" "signoff sim exits 1 where a row misses, and the script fails on any point without a figure."
+    } else {
+        lappend lines "" "signoff sim exits 1 where a row misses. The script fails on any point without a figure, except\
+            where the log of the [join $failed_benches { and }] bench ends with the bench's own error, which the\
+            tables give as no value."
+    }
 
     return [list "[join $lines \n]\n" [plot_script $spec $plot_delays $plot_supplies "$name at commit [join $commits { and }]"] \
         $missed [lindex $runs 0 1]]
@@ -425,7 +568,7 @@ proc ::corners::pending_rows {spec missed source commit} {
         set unit [dict get $spec rows $row_name unit]
         set limit [limit_text [dict get $spec rows $row_name]]
         set run "($source at commit $commit)"
-        if {$count > 1 && [llength $failing] / 2 == $count} {
+        if {[missed_everywhere $failing $count]} {
             set values [lmap {point value} $failing {set value}]
             lappend rows [pending_row grid:$row_name:* "missed at all $count points of the grid,\
                 [format_value [tcl::mathfunc::min {*}$values]] to [format_value [tcl::mathfunc::max {*}$values]] $unit,\

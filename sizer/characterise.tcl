@@ -253,7 +253,9 @@ proc ::searchsizer::characterise::bench_of {row} {
 # a row with a corners list only at those corners' points. Values of a row at
 # a point where the row does not hold are dropped, values at a point outside
 # the list are an error, and every point where a row holds must have a value.
-proc ::searchsizer::characterise::gather {spec records benches points path} {
+# Where it has none, the command missing, if given, is called with the row and
+# the point and returns what stands for the value, or "" to make it an error.
+proc ::searchsizer::characterise::gather {spec records benches points path {missing ""}} {
     set corners [dict get $spec corners]
     set held [dict create]
     dict for {name row} [dict get $spec rows] {
@@ -313,13 +315,18 @@ proc ::searchsizer::characterise::gather {spec records benches points path} {
     set result [dict create]
     dict for {name at_points} $held {
         foreach point $at_points {
-            if {![dict exists $figures $name]} {
-                fail $path "no value of $name at $point"
-            }
             set values {}
-            foreach {other value} [dict get $figures $name] {
-                if {$other eq $point} {
-                    lappend values $value
+            if {[dict exists $figures $name]} {
+                foreach {other value} [dict get $figures $name] {
+                    if {$other eq $point} {
+                        lappend values $value
+                    }
+                }
+            }
+            if {[llength $values] == 0 && $missing ne ""} {
+                set stand_in [{*}$missing $name $point]
+                if {$stand_in ne ""} {
+                    lappend values $stand_in
                 }
             }
             if {[llength $values] == 0} {

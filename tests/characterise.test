@@ -148,6 +148,30 @@ test characterise-1.16 {point names in the form of the signoff corners} -body {
         [searchsizer::characterise::point_name ff 1.00 125.0]
 } -result {ss_1v05_m40 tt_1v2_27 ff_1v0_125}
 
+# stands in for delay_1mv only, and keeps the rows and points it was asked for
+proc stand_in {row point} {
+    lappend ::asked $row $point
+    if {$row eq "delay_1mv"} {
+        return "no value: a stand-in"
+    }
+    return ""
+}
+
+test characterise-1.17 {a missing value takes what the command missing gives, asked only where a value is missing} -body {
+    set asked {}
+    set path [case values_missing.csv]
+    set figures [searchsizer::characterise::gather $limits [searchsizer::characterise::read_values $path] \
+        {delay offset energy} $two_points $path stand_in]
+    list [dict get $figures delay_1mv] $asked
+} -result {{tt_1v0_27 1.2 ss_1v2_27 {{no value: a stand-in}}} {delay_1mv ss_1v2_27}}
+
+test characterise-1.18 {a missing value is an error where the command missing gives nothing} -body {
+    set asked {}
+    set path [case values_tt_point.csv]
+    searchsizer::characterise::gather $limits [searchsizer::characterise::read_values $path] \
+        {delay offset energy} {tt_1v2_27 {process tt vdd 1.2 temp 27}} $path stand_in
+} -returnCodes error -match glob -result {*values_tt_point.csv: no value of delay_1mv_tt at tt_1v2_27}
+
 # statistics against hand calculation: the samples 1, 2, 3, 4 and 10 mV have
 # mean 4 and squared deviations 9, 4, 1, 0 and 36, so sigma is sqrt(50 / 4)
 test characterise-2.1 {sigma about the mean with n - 1} -body {
@@ -500,6 +524,96 @@ test grid-2.6 {the shmoo is compared with the grid at their common points, in ps
     lassign [corners [grid_run for_shmoo] -shmoo $shmoo -supplies 1.0,1.1,1.2,1.3,1.4] code output out
     list $code [lines_starting $out "At the "]
 } -result {0 {{At the 45 points that the shmoo shares with the grid, its delays differ from the grid's by 2.5 ps at most.}}}
+
+# The log of the noise bench at a point of a grid run, written by the test in
+# the folder where signoff sim keeps it. A point is given by its name.
+proc noise_log {grid point text} {
+    regexp {^([a-z]+)_([0-9])v([0-9])_(m?)([0-9]+)$} $point -> process units tenths minus degrees
+    set corner [dict get {tt tt ss ss_1v0_m40 ff ff_1v4_m40 sf sf_1v0_m40 fs fs_1v0_m40} $process]
+    set vdd $units.$tenths
+    set temp [expr {$minus eq "" ? $degrees : -$degrees}]
+    write_file [file join $grid $corner+$vdd+$temp spec noise ${corner}_temp_$temp.0_vdd_$vdd command.log] $text
+}
+
+set no_trip "noise: the offset ramps found no trip point (offset -50 mV, 0.0 trip points)"
+set no_fit "noise: the decisions after the preset above do not fit a sigma (step): above -1.7 mV 20/20"
+
+test grid-3.1 {a noise log that ends with the bench's error is no value with its reason, in the tables and a pending row} -body {
+    set grid [grid_run no_trip {noise_rms {ss_1v0_m40 omit}}]
+    noise_log $grid ss_1v0_m40 "pass 1: centres 0 and 0 mV\n$no_trip\n\n"
+    lassign [corners $grid] code output out pending
+    list $code [row_line $out noise_rms] [section_starting $out "Points missed" "| noise_rms |"] \
+        [split [string trim [read_file $pending]] \n]
+} -result {0 {| noise_rms | binding | at most 1.0 | mV | ss_1v0_m40 | no value: the offset ramps found no trip point (offset -50 mV, 0.0 trip points) | missed | 1 of 45 |} {{| noise_rms | ss_1v0_m40 (no value: the offset ramps found no trip point (offset -50 mV, 0.0 trip points)) |}} {{grid:noise_rms:ss_1v0_m40               no value: the offset ramps found no trip point (offset -50 mV, 0.0 trip points), at most 1.0 (make corners VIEW=schematic TOPOLOGY=doubletail at commit abc1234)}}}
+
+test grid-3.2 {a document with a failed measure says that it is a miss, and one without keeps its sentences} -body {
+    set grid [grid_run no_fit {noise_rms {tt_1v0_27 omit}}]
+    noise_log $grid tt_1v0_27 "$no_fit\n"
+    lassign [corners $grid] code output out
+    set failed [list [lines_starting $out "At some points"] [lines_starting $out "signoff sim exits"]]
+    lassign [corners [grid_run none_failed]] - - out
+    list $code {*}$failed [lines_starting $out "At some points"] [lines_starting $out "signoff sim exits"]
+} -result {0 {{At some points the noise bench stopped with an error of its own and gave no figure. Such a point is a miss of the row, as signoff takes a row that was not measured, and it is worse than any figure. The tables give it as no value, followed by the reason from the last line of the bench's log.}} {{signoff sim exits 1 where a row misses. The script fails on any point without a figure, except where the log of the noise bench ends with the bench's own error, which the tables give as no value.}} {} {{signoff sim exits 1 where a row misses, and the script fails on any point without a figure.}}}
+
+test grid-3.3 {a point without a noise value and without a run or a log of the bench fails, naming the point} -body {
+    set grid [grid_run no_run {noise_rms {sf_1v2_125 omit}}]
+    set first [lrange [corners $grid] 0 1]
+    file mkdir [file join $grid sf_1v0_m40+1.2+125 spec noise sf_1v0_m40_temp_125.0_vdd_1.2]
+    list $first [lrange [corners $grid] 0 1]
+} -match glob -result {{1 {corners: */no_run/sf_1v0_m40+1.2+125/spec/noise: no value of noise_rms at sf_1v2_125, and 0 runs of the noise bench, not one}} {1 {corners: */sf_1v0_m40_temp_125.0_vdd_1.2/command.log: no value of noise_rms at sf_1v2_125, and no log of the noise bench}}}
+
+test grid-3.4 {a point without a noise value whose log ends with an error trace or is empty fails, naming the log} -body {
+    set grid [grid_run trace {noise_rms {ff_1v4_125 omit}}]
+    noise_log $grid ff_1v4_125 "$no_trip\n    while executing\n\"::noisebench::main\"\n"
+    set traced [lrange [corners $grid] 0 1]
+    noise_log $grid ff_1v4_125 ""
+    list $traced [lrange [corners $grid] 0 1]
+} -match glob -result {{1 {corners: */ff_1v4_m40_temp_125.0_vdd_1.4/command.log: no value of noise_rms at ff_1v4_125, and the log does not end with an error line of the noise bench}} {1 {corners: */ff_1v4_m40_temp_125.0_vdd_1.4/command.log: no value of noise_rms at ff_1v4_125, and the log does not end with an error line of the noise bench}}}
+
+test grid-3.5 {a noise log at another point's run fails} -body {
+    set grid [grid_run elsewhere {noise_rms {tt_1v4_27 omit}}]
+    write_file [file join $grid tt+1.4+27 spec noise tt_temp_27.0_vdd_1.2 command.log] "$no_trip\n"
+    lrange [corners $grid] 0 1
+} -match glob -result {1 {corners: */tt+1.4+27/spec/noise: no value of noise_rms at tt_1v4_27, and the run tt_temp_27.0_vdd_1.2 of the noise bench is not at tt_1v4_27}}
+
+test grid-3.6 {a failed measure is the worst point against a real miss, the failed point first in the grid and last} -body {
+    set grid [grid_run failed_first {noise_rms {tt_1v0_m40 omit fs_1v4_27 1.2}}]
+    noise_log $grid tt_1v0_m40 "$no_trip\n"
+    lassign [corners $grid] code - out
+    set first [list $code [row_line $out noise_rms] [section_starting $out "Points missed" "| noise_rms |"] \
+        [section_starting $out "Points beyond the signoff corners" "| noise_rms |"]]
+    set grid [grid_run failed_last {noise_rms {tt_1v0_m40 1.2 fs_1v4_27 omit}}]
+    noise_log $grid fs_1v4_27 "$no_fit\n"
+    lassign [corners $grid] code - out
+    concat $first [list $code [row_line $out noise_rms] [section_starting $out "Points missed" "| noise_rms |"] \
+        [section_starting $out "Points beyond the signoff corners" "| noise_rms |"]]
+} -result {0 {| noise_rms | binding | at most 1.0 | mV | tt_1v0_m40 | no value: the offset ramps found no trip point (offset -50 mV, 0.0 trip points) | missed | 2 of 45 |} {{| noise_rms | tt_1v0_m40 (no value: the offset ramps found no trip point (offset -50 mV, 0.0 trip points)), fs_1v4_27 (1.2 mV) |}} {{| noise_rms | tt_1v2_27 | 0.5 mV | tt_1v0_m40 (no value: the offset ramps found no trip point (offset -50 mV, 0.0 trip points)), fs_1v4_27 (1.2) |}} 0 {| noise_rms | binding | at most 1.0 | mV | fs_1v4_27 | no value: the decisions after the preset above do not fit a sigma (step): above -1.7 mV 20/20 | missed | 2 of 45 |} {{| noise_rms | tt_1v0_m40 (1.2 mV), fs_1v4_27 (no value: the decisions after the preset above do not fit a sigma (step): above -1.7 mV 20/20) |}} {{| noise_rms | tt_1v2_27 | 0.5 mV | fs_1v4_27 (no value: the decisions after the preset above do not fit a sigma (step): above -1.7 mV 20/20), tt_1v0_m40 (1.2) |}}}
+
+test grid-3.7 {of two failed measures the first in the grid is the worst, and one at a signoff corner leaves none beyond it} -body {
+    set grid [grid_run two_failed {noise_rms {ss_1v2_27 omit fs_1v0_m40 omit tt_1v0_125 1.3}}]
+    noise_log $grid ss_1v2_27 "$no_fit\n"
+    noise_log $grid fs_1v0_m40 "$no_trip\n"
+    lassign [corners $grid] code - out pending
+    list $code [row_line $out noise_rms] [section_starting $out "Points beyond the signoff corners" "| noise_rms |"] \
+        [pending_keys $pending]
+} -result {0 {| noise_rms | binding | at most 1.0 | mV | ss_1v2_27 | no value: the decisions after the preset above do not fit a sigma (step): above -1.7 mV 20/20 | missed | 3 of 45 |} {} {grid:noise_rms:tt_1v0_125 grid:noise_rms:ss_1v2_27 grid:noise_rms:fs_1v0_m40}}
+
+test grid-3.8 {a row missed at every point, one of them a failed measure, gets a pending row for each point} -body {
+    set figures {}
+    foreach process {tt ss ff sf fs} {
+        foreach temp {-40 27 125} {
+            foreach vdd {1.0 1.2 1.4} {
+                dict set figures noise_rms [searchsizer::characterise::point_name $process $vdd $temp] 1.1
+            }
+        }
+    }
+    dict set figures noise_rms sf_1v4_m40 omit
+    set grid [grid_run noise_everywhere $figures]
+    noise_log $grid sf_1v4_m40 "$no_trip\n"
+    lassign [corners $grid] code - out pending
+    list $code [llength [pending_keys $pending]] [lindex [pending_keys $pending] 29] \
+        [llength [lines_starting $out "| noise_rms | all"]]
+} -result {0 45 grid:noise_rms:sf_1v4_m40 0}
 
 # The crossing run, written by the test. delays is a dict of corner to the
 # four case delays; a corner not given decides in 1 ns.
