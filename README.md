@@ -26,7 +26,7 @@ Other targets: `make schematic` writes the xschem schematic of the topology of `
 
 | Characterisation target | What it does |
 |---|---|
-| `make corners` | Runs every short bench (delay, clock-stopped current, offset without mismatch, kickback, noise, and the energy at 1.2 V) at the 45 points of the grid (five processes, 1.0, 1.2 and 1.4 V, -40, 27 and 125 C) through `signoff sim`, one run a point on every core, printing each point as it ends. It writes `doc/corners.md` (worst point and margin of each row, the delay at every point, the points missed, the shmoo when one was run) and `doc/corners_delay.png`, drawn by gnuplot from `doc/corners_delay.gp`. A point without a figure of a row fails it |
+| `make corners` | Runs every short bench (delay, clock-stopped current, offset without mismatch, kickback, noise, and the energy at 1.2 V) at the 45 points of the grid (five processes, 1.0, 1.2 and 1.4 V, -40, 27 and 125 C) through `signoff sim`, one run a point on every core, printing each point as it ends. It writes `doc/corners.md` (worst point and margin of each row, the delay at every point, the points missed, the shmoo when one was run) and `doc/corners_delay.png`, drawn by gnuplot from `doc/corners_delay.gp`. A point without a figure of a row fails it, except a point where the noise bench stopped with an error of its own, which the document gives as no value with that reason and counts as a miss |
 | `make shmoo` | Runs the delay bench from 1.00 V to 1.40 V in 0.05 V steps at -40, 27 and 125 C at every process and writes `doc/corners.md` again with the lowest supply at which the delay row holds, steady and after the stop. It needs the grid of `make corners` |
 | `make mc` | Runs the offset bench with 500 mismatch samples at tt and fs_1v0_m40 and 100 at the seven other signoff corners (`SAMPLES=N` sets both counts) and writes `doc/montecarlo.md` with the mean, the sigma and its 95% interval, the yield against the sigma and systematic limits, the worst samples and a histogram of each corner |
 | `make crossings` | Runs the delay bench at the crossings of the specification's ranges in `benches/crossings.toml` and, on an extraction, with the wire capacitors scaled high and low, and writes `doc/crossings.md` |

@@ -60,3 +60,20 @@ The offset bench runs a 10 us ramp of 1010 cycles at a step of 100 ps, and a sho
 The double-tail latch adds its writer, model, search and noise-bench tests to `make test`; the block that `signoff run` judges is still the conventional latch.
 
 `taskset -c 0,1 .ci/run` with HOME set to a new empty folder took 27 min 5 s on a fresh clone of commit 901c55c and exited 0 in SIGNOFF OPEN, with `make test` at 493 passed, 0 failed and two listed misses (models-4.1, models-7.15). In that run `signoff` reported 790 s for the specification over nine corners and the 80 offset samples, and 509 s for the two fault runs. The table build (27 ngspice runs, two at once), `make test`, `make netlist layout` and the lock, drc, lvs and pex checks took the remaining 326 s. The layout of the chosen topology, its benches and the layout faults will add to this.
+
+## After the layout of the double-tail
+
+The double-tail latch is `[vars] top` from here on, so `signoff run` extracts its layout and runs every bench on that extraction at the nine corners, with the 40 offset samples. `make test` adds the guard ring check on the block (`make guard-ring`), its own tests on small layouts drawn by Magic, and the layout tests of the double-tail floorplan, two of which run signoff's lvs on a drawn case. The faults grow from two to seven: `tail_quarter_width` runs the delay row and `input_half_width_offset` the systematic offset row on a faulted copy at the nine corners, `input_half_width_lvs` and `latch_output_open` run lvs, `poly_spacing_cut` drc, `guard_ring_removed` the guard ring check, and `worst_corner_swapped` runs `make test` whole.
+
+`taskset -c 0,1 .ci/run` with HOME set to a new empty folder took 40 min 21 s (2421 s) on a fresh clone of commit 91d3f02 and exited 0 in SIGNOFF OPEN, with `make test` at 614 passed, 0 failed and three listed misses (layout-3.7, models-4.1, models-7.15). The other six cores of the machine ran `make mc VIEW=extracted` at the same time, pinned to them.
+
+| Step | Time |
+|---|---|
+| Table build (27 ngspice runs, two at once) | 3.2 min |
+| tcltest files | 4.7 min |
+| `make guard-ring`, `make netlist layout` | a few seconds |
+| signoff: lock, drc, lvs, pex | about 10 s |
+| signoff: specification over nine corners and 80 offset samples | 1262 s (21.0 min) |
+| signoff: seven fault runs | 681 s (11.4 min) |
+
+On the conventional latch the specification took 790 s at commit 901c55c and 1174 s at commit 15766e5, on a host whose speed varied between those runs, so the double-tail's extraction, with 20 devices and the wire capacitors of about 20 nets, costs little more. The whole run leaves about 20 minutes of the 60-minute bound, and the benches' `minutes` are unchanged.
