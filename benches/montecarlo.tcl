@@ -86,12 +86,21 @@ proc ::montecarlo::read_run {spec folder} {
         fail "$bench: no mismatch samples"
     }
 
+    # Signoff writes a sigma only where its row holds; elsewhere the count is
+    # that of the samples found, and the sigma is this script's alone.
+    set row_corners [dict get $spec rows $sigma_row corners]
     set samples [dict create]
+    set unchecked {}
     dict for {corner indices} $found {
-        if {![dict exists $sigmas $corner]} {
+        if {[dict exists $sigmas $corner]} {
+            lassign [dict get $sigmas $corner] signoff_sigma count
+        } elseif {$corner ni $row_corners} {
+            set signoff_sigma ""
+            set count [llength $indices]
+            lappend unchecked $corner
+        } else {
             fail "$values_path: no $sigma_row at $corner"
         }
-        lassign [dict get $sigmas $corner] signoff_sigma count
         for {set k 1} {$k <= $count} {incr k} {
             if {$k ni $indices} {
                 fail "$bench: no sample $k at $corner"
@@ -105,14 +114,14 @@ proc ::montecarlo::read_run {spec folder} {
         # signoff's sigma is a second computation of the same figure
         set offsets [lmap sample [dict get $samples $corner] {dict get $sample offset_mv}]
         set own [sigma $offsets]
-        if {abs($own - $signoff_sigma) > 1e-6 * max(abs($own), 1e-3)} {
+        if {$signoff_sigma ne "" && abs($own - $signoff_sigma) > 1e-6 * max(abs($own), 1e-3)} {
             fail "$values_path: signoff's sigma at $corner is $signoff_sigma mV, the samples give $own mV"
         }
         if {![dict exists $nominal $corner]} {
             fail "$values_path: no $::montecarlo::systematic_row at $corner"
         }
     }
-    return [list $samples $nominal]
+    return [list $samples $nominal $unchecked]
 }
 
 proc ::montecarlo::bin_width {values} {
@@ -237,9 +246,11 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
     set samples [dict create]
     set nominal [dict create]
     set commands {}
+    set unchecked {}
     foreach folder $runs {
         lappend commands [run_command $folder]
-        lassign [read_run $spec $folder] run_samples run_nominal
+        lassign [read_run $spec $folder] run_samples run_nominal run_unchecked
+        lappend unchecked {*}$run_unchecked
         dict for {corner list} $run_samples {
             if {[dict exists $samples $corner]} {
                 fail "$folder: corner $corner is in two runs"
@@ -285,6 +296,29 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
         lappend lines [format "| %s | %d | %.3f | %.3f | %.2f to %.2f | %s | %s | %s | %s |" $corner [dict get $result count] \
             [dict get $result mean] [dict get $result sigma] $low $high $ci_text $sigma_verdict [nominal_text $value] \
             [verdict $systematic $value]]
+    }
+
+    # corners where the ramps mostly find no trip point
+    set edge_corners {}
+    foreach corner $corner_order {
+        set edges 0
+        foreach sample [dict get $samples $corner] {
+            if {[dict get $sample trips_found] < 2} {
+                incr edges
+            }
+        }
+        if {2 * $edges > [llength [dict get $samples $corner]]} {
+            lappend edge_corners $corner
+        }
+    }
+    if {[llength $edge_corners] > 0} {
+        set named [join $edge_corners {, }]
+        if {[llength $edge_corners] > 1} {
+            set named "[join [lrange $edge_corners 0 end-1] {, }] and [lindex $edge_corners end]"
+        }
+        lappend lines "" "At $named most samples find no trip point on the ramp and print the edge of\
+            its span (Worst samples), so the figures of those corners describe the edge of the span and not the\
+            offset of the comparator."
     }
 
     # yield
@@ -344,8 +378,15 @@ proc ::montecarlo::document {spec cell view runs ci_count name} {
     foreach command $commands {
         lappend lines "    [lindex $command 0] at commit [lindex $command 1]"
     }
-    lappend lines "" "Each sample's offset is read from its run log. The sigma of every corner agrees with the\
-        one signoff wrote into values.csv, which the script checks."
+    if {[llength $unchecked] == 0} {
+        lappend lines "" "Each sample's offset is read from its run log. The sigma of every corner agrees with the\
+            one signoff wrote into values.csv, which the script checks."
+    } else {
+        lappend lines "" "Each sample's offset is read from its run log. The sigma of every corner where the\
+            $sigma_row row holds agrees with the one signoff wrote into values.csv, which the script checks.\
+            Signoff writes no sigma where the row does not hold, so the sigma at\
+            [join [lsort $unchecked] {, }] is this script's alone."
+    }
     return [list "[join $lines \n]\n" $figures $nominal [lindex $commits end]]
 }
 

@@ -623,12 +623,20 @@ proc ::searchsizer::characterise::normal_cdf {z} {
 # The chance that count samples of a normal population with the given sigma
 # give a sample sigma at most limit.
 proc ::searchsizer::characterise::sigma_pass_chance {sigma limit count} {
+    if {$sigma == 0} {
+        return [expr {$limit >= 0 ? 1.0 : 0.0}]
+    }
     set degrees [expr {$count - 1}]
     return [chi2_cdf [expr {$degrees * ($limit / $sigma) ** 2}] $degrees]
 }
 
-# the share of a normal population inside [low, high]
+# The share of a normal population inside [low, high]. Samples that are all
+# equal, as when every ramp prints the edge of its span, have no spread, and
+# the population is then wholly inside or wholly outside.
 proc ::searchsizer::characterise::normal_share {average sigma low high} {
+    if {$sigma == 0} {
+        return [expr {$average >= $low && $average <= $high ? 1.0 : 0.0}]
+    }
     return [expr {[normal_cdf [expr {($high - $average) / $sigma}]]
         - [normal_cdf [expr {($low - $average) / $sigma}]]}]
 }

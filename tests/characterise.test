@@ -209,6 +209,13 @@ test characterise-2.7 {a sigma of one sample is an error} -body {
     searchsizer::characterise::sigma {1.0}
 } -returnCodes error -result {1 samples, fewer than the two a sigma needs}
 
+test characterise-2.8 {samples without spread are wholly inside or wholly outside, and always pass the sigma limit} -body {
+    list [searchsizer::characterise::normal_share 2.0 0.0 -4.0 4.0] \
+        [searchsizer::characterise::normal_share 50.0 0.0 -4.0 4.0] \
+        [searchsizer::characterise::normal_share -50.0 0.0 -4.0 4.0] \
+        [searchsizer::characterise::sigma_pass_chance 0.0 4.0 40]
+} -result {1.0 0.0 0.0 1.0}
+
 # the mismatch document
 proc mc {runs {ci 5}} {
     set out [file join $::scratch montecarlo.md]
@@ -292,6 +299,41 @@ test montecarlo-1.12 {a sample log without an offset fails} -body {
     write_file [file join $copy spec offset tt_sample_4 run.log] "trips_found = 2\n"
     lrange [mc $copy] 0 1
 } -match glob -result {1 {montecarlo: */tt_sample_4/run.log: no offset_mv}}
+
+# a copy of mc_forward moved from tt to corner, its values.csv replaced by lines
+proc mc_moved {corner values} {
+    set copy [mc_copy mc_forward]
+    foreach run [glob -directory [file join $copy spec offset] -tails *] {
+        set moved [string map [list tt $corner] $run]
+        if {$moved ne $run} {
+            file rename [file join $copy spec offset $run] [file join $copy spec offset $moved]
+        }
+    }
+    write_file [file join $copy spec values.csv] "row,where,value,unit,netlist\n[join $values \n]\n"
+    return $copy
+}
+
+test montecarlo-1.13 {where the sigma row does not hold, signoff's missing sigma is left out and said so} -body {
+    set copy [mc_moved ff_1v4_125 {offset_systematic,ff_1v4_125,0.2,mV,schematic}]
+    lassign [mc $copy] code output out
+    list $code [lindex [lines_starting $out "| ff_1v4_125 |"] 0] \
+        [string match "*so the sigma at ff_1v4_125 is this script's alone.*" [read_file $out]]
+} -result {0 {| ff_1v4_125 | 5 | 4.000 | 3.536 | 2.12 to 10.16 | 3.536 | - | 0.2 | met |} 1}
+
+test montecarlo-1.14 {where the sigma row holds, a missing sigma of signoff fails} -body {
+    set copy [mc_moved tt {offset_systematic,tt,0.2,mV,schematic}]
+    lrange [mc $copy] 0 1
+} -match glob -result {1 {montecarlo: */values.csv: no offset_sigma at tt}}
+
+test montecarlo-1.15 {samples that all print the edge of the span have no spread and are said to be the edge} -body {
+    set copy [mc_moved ss_1v0_125 {offset_systematic,ss_1v0_125,50.0,mV,schematic}]
+    foreach k {1 2 3 4 5} {
+        write_file [file join $copy spec offset ss_1v0_125_sample_$k run.log] "offset_mv = 50\ntrips_found = 0\n"
+    }
+    lassign [mc $copy] code output out
+    list $code [lindex [lines_starting $out "| ss_1v0_125 |"] 0] \
+        [string match "*At ss_1v0_125 most samples find no trip point*" [read_file $out]]
+} -result {0 {| ss_1v0_125 | 5 | 50.000 | 0.000 | 0.00 to 0.00 | 0.000 | - | 50 | missed |} 1}
 
 # The corner grid, written by the test: every row meets its limit at every
 # point unless a test changes it. figures is a dict of row and point to the
