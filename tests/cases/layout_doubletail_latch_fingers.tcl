@@ -1,4 +1,4 @@
-# hand-written sizes test case: the sized double-tail with two fingers in M5 and M6
+# sizes test case, a copy of sizes/doubletail.tcl made by sed with two fingers in M5 and M6
 topology doubletail
 cell comparator_doubletail
 options {series_p 0 boost 0}

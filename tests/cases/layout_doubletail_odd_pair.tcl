@@ -1,4 +1,4 @@
-# hand-written sizes test case: the sized double-tail with three fingers in each input device
+# sizes test case, a copy of sizes/doubletail.tcl made by sed with three fingers in each input device
 topology doubletail
 cell comparator_doubletail
 options {series_p 0 boost 0}

@@ -1,4 +1,4 @@
-# hand-written sizes test case: the sized double-tail with p devices in series, which the layout does not draw
+# sizes test case, a copy of sizes/doubletail.tcl made by sed with p devices in series, which the layout does not draw
 topology doubletail
 cell comparator_doubletail
 options {series_p 1 boost 0}

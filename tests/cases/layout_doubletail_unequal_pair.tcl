@@ -1,4 +1,4 @@
-# hand-written sizes test case: the sized double-tail with M2 narrower than M1
+# sizes test case, a copy of sizes/doubletail.tcl made by sed with M2 narrower than M1
 topology doubletail
 cell comparator_doubletail
 options {series_p 0 boost 0}

@@ -84,7 +84,7 @@ The figures below are those of `signoff run signoff/comparator.toml` at commit c
 
 With mismatch, the offset sigma of 40 samples is 7.60 mV at tt and 19.76 mV at fs_1v0_m40, against 4 mV. At fs_1v0_m40 35 of the 40 samples find no trip point.
 
-At the four 1.0 V corners the extracted latch does not decide within the 5 ns half period, so the offset ramps find no trip point, the bench prints the edge of the span, and the noise bench stops for want of a trip point. The extraction is slower than the schematic at every corner, 2.62 ns against 1.80 ns steady at tt. Most of the difference is the wire capacitance of latchp and latchn, about 5.9 fF each against a few fF of their devices: the tt deck of the run above, with the two nodes' wire capacitors taken out and run with ngspice outside the project, decided in 1.93 ns and 1.96 ns steady. The rows that these figures leave unmet stand in `signoff/pending`.
+At the four 1.0 V corners the extracted latch does not decide within the 5 ns half period, so the offset ramps find no trip point, the bench prints the edge of the span, and the noise bench stops for want of a trip point. The extraction is slower than the schematic at every corner, 2.62 ns against 1.80 ns steady at tt (the schematic's figure from `signoff sim signoff/comparator.toml delay --schematic --samples 0`, run on the tree of commit 221a2ac, whose schematic and delay bench commit ce7a447 keeps). Most of the difference is the wire capacitance of latchp and latchn, about 5.9 fF each against a few fF of their devices: the tt deck of the run above, with the two nodes' wire capacitors taken out and run with ngspice outside the project, decided in 1.93 ns and 1.96 ns steady. The rows that these figures leave unmet stand in `signoff/pending`.
 
 ## Systematic offset after extraction
 
