@@ -14,7 +14,7 @@ einplus inp 0 value={vdd/2+v(difference)}
 einminus inn 0 value={vdd/2-v(difference)}
 
 * device under test
-xdut clk inp inn outp outn vdd vss comparator_doubletail
+xdut clk inp inn outp outn vdd vss @TOP@
 
 * loads
 cload_p outp 0 20f

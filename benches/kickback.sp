@@ -36,8 +36,8 @@ chold_inp_negative inp_negative 0 1p
 chold_inn_negative inn_negative 0 1p
 
 * devices under test, one for each sign
-xpositive clk inp_positive inn_positive outp_positive outn_positive vdd vss comparator_doubletail
-xnegative clk inp_negative inn_negative outp_negative outn_negative vdd vss comparator_doubletail
+xpositive clk inp_positive inn_positive outp_positive outn_positive vdd vss @TOP@
+xnegative clk inp_negative inn_negative outp_negative outn_negative vdd vss @TOP@
 
 * loads
 cload_pp outp_positive 0 20f

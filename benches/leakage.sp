@@ -14,7 +14,7 @@ vplus inp 0 {vdd/2+vin/2}
 vminus inn 0 {vdd/2-vin/2}
 
 * device under test
-xdut clk inp inn outp outn vdd vss comparator_doubletail
+xdut clk inp inn outp outn vdd vss @TOP@
 
 * loads
 cload_p outp 0 20f

@@ -175,15 +175,16 @@ proc ::noisebench::trip {folder header netlist cellname} {
     set lines [split [read_text $offset_deck] \n]
     set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
     append deck [join [lrange $lines 1 end] \n]
-    regsub -all -line {^(x\S*\s.*\s)comparator_\w+\s*$} $deck "\\1$cellname" deck
+    set deck [string map [list @TOP@ $cellname] $deck]
     set values [simulate $folder offset $deck]
     set offset [expr {[value $values offset_mv "the offset run"] * 1e-3}]
-    set hysteresis [expr {[value $values hysteresis_mv "the offset run"] * 1e-3}]
+    set up [expr {[value $values trip_up_mv "the offset run"] * 1e-3}]
+    set down [expr {[value $values trip_down_mv "the offset run"] * 1e-3}]
     set found [value $values trips_found "the offset run"]
     if {$found != 2 || abs($offset) >= $offset_span} {
         fail "the offset ramps found no trip point (offset [format %.4g [expr {$offset * 1e3}]] mV, $found trip points)"
     }
-    return [dict create below [expr {$offset + $hysteresis / 2.0}] above [expr {$offset - $hysteresis / 2.0}]]
+    return [dict create below $up above $down]
 }
 
 # true when a device gated by each of two nets has the other on its drain or

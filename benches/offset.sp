@@ -1,4 +1,4 @@
-* comparator input offset and hysteresis from a slow ramp of inp against inn at half the supply
+* comparator input offset and hysteresis from a slow ramp of inp against inn at half the supply, up and down
 
 .param span=50m
 .param tramp=5u
@@ -27,7 +27,7 @@ vreference reference 0 pwl(0 {-span} {tlead+tskew} {-span} {tlead+tskew+tramp} {
 + td={tsample-5n}
 
 * device under test
-xdut clk inp inn outp outn vdd vss comparator_doubletail
+xdut clk inp inn outp outn vdd vss @TOP@
 
 * loads
 cload_p outp 0 20f
@@ -80,18 +80,22 @@ foreach sense 1 -1
   end
 end
 
-* a missing trip point puts the offset at the edge of the span, never at the mean
-let offset_mv = (trip_up+trip_down)/2
+* The offset is the trip point farther from zero, not the mean of the two,
+* because the mean hides a latch that remembers its last decision: 63 mV of
+* hysteresis about zero read as -0.1 mV. A ramp without a trip point has the
+* edge of its span, which is the farther one.
+let trip_up_mv = trip_up
+let trip_down_mv = trip_down
 let hysteresis_mv = trip_up-trip_down
-if trips_found < 2
-  if offset_mv < 0
-    let offset_mv = -span_mv
-  else
-    let offset_mv = span_mv
-  end
+if abs(trip_up) >= abs(trip_down)
+  let offset_mv = trip_up
+else
+  let offset_mv = trip_down
 end
 print offset_mv
 print hysteresis_mv
+print trip_up_mv
+print trip_down_mv
 print trips_found
 .endc
 

@@ -13,7 +13,7 @@ namespace eval ::searchsizer::spec {
         spec {
             name string figure string max number min number unit string
             stretch boolean samples integer statistic string corners strings
-            at numbers reason string about string
+            at numbers reason string about string out_of_reach strings
         }
     }
     variable at_keys {vdd temp}
@@ -236,6 +236,15 @@ proc ::searchsizer::spec::check_row {path table corners rows} {
                 fail $path [dict get $lines corners] "row $name names corner '$corner' twice"
             }
             lappend seen $corner
+        }
+    }
+    if {[dict exists $values out_of_reach]} {
+        set records [dict get $values out_of_reach]
+        if {[llength $records] == 0} {
+            fail $path [dict get $lines out_of_reach] "row $name has an empty out_of_reach list"
+        }
+        if {[llength [lsort -unique $records]] != [llength $records]} {
+            fail $path [dict get $lines out_of_reach] "row $name names an attempt record twice in out_of_reach"
         }
     }
     if {[dict exists $values at]} {

@@ -437,16 +437,21 @@ proc compare_line {output} {
     return -code error "no compare line in: $output"
 }
 
-test compare-11.1 {make compare of the cell that signoff signs off, the double-tail, reads the signoff run and writes doc/model_agreement.md} -body {
-    set line [compare_line [make_compare doubletail -n -o predict]]
+# the topology of [vars] top, and one that signoff does not sign off
+set signed_topology [string map {comparator_ ""} [testhelpers::top]]
+set study_topology [expr {$signed_topology eq "doubletail" ? "conventional" : "doubletail"}]
+
+test compare-11.1 {make compare of the topology of [vars] top reads the signoff run and writes doc/model_agreement.md} -body {
+    set line [compare_line [make_compare $signed_topology -n -o predict]]
     list [regexp -- {--run build/signoff/comparator/spec } $line] [regexp -- {--out doc/model_agreement.md( |$)} $line] \
-        [regexp -- {-predicted doubletail( |$)} $line]
+        [regexp -- "-predicted ${signed_topology}( |\$)" $line]
 } -result {1 1 1}
 
-test compare-11.4 {make compare of the conventional latch, no longer signed off, reads its study run and writes a report of its own} -body {
-    set line [compare_line [make_compare conventional -n -o predict]]
-    list [regexp -- {--run build/study/conventional/sim/spec } $line] \
-        [regexp -- {--out doc/model_agreement_conventional.md( |$)} $line] [regexp -- {-predicted conventional( |$)} $line]
+test compare-11.4 {make compare of a topology that signoff does not sign off reads its study run and writes a report of its own} -body {
+    set line [compare_line [make_compare $study_topology -n -o predict]]
+    list [regexp -- "--run build/study/$study_topology/sim/spec " $line] \
+        [regexp -- "--out doc/model_agreement_$study_topology.md( |\$)" $line] \
+        [regexp -- "-predicted ${study_topology}( |\$)" $line]
 } -result {1 1 1}
 
 test compare-11.2 {make compare of the dual-foot variant reads its study run and writes a report of its own} -body {

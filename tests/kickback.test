@@ -15,41 +15,7 @@ proc kick {step_capacitance all_capacitance} {
 
 # the kickback bench with its run cut short at stop, on the clock-coupled stand-in
 proc short_run {stop} {
-    set folder [file join [testhelpers::root] build tests kickback_short]
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join [testhelpers::root] benches kickback.sp] r]
-    set deck [read $channel]
-    close $channel
-    if {[regsub -line {^tran 10p 21n$} $deck "tran 10p $stop" deck] != 1} {
-        return -code error "no line 'tran 10p 21n' in benches/kickback.sp"
-    }
-    set channel [open [file join $folder kickback.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    set channel [open [file join $folder short.toml] w]
-    puts $channel {kind = "analog"
-kit = "sky130"
-name = "kickback-short"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.2
-temp = 27
-
-[library]
-cells = ["comparator_doubletail"]
-layout = ""
-schematic = "tests/cases/standin_clock_coupled.spice"
-
-[[bench]]
-name = "kickback"
-deck = "build/tests/kickback_short/kickback.sp"}
-    close $channel
-    exec signoff sim build/tests/kickback_short/short.toml kickback --corner tt --schematic \
-        --out build/tests/kickback_short/run 2>@1
-    return [testhelpers::figures_from_log [file join $folder run spec kickback tt run.log]]
+    testhelpers::edited_bench_figures kickback_short kickback [list {tran 10p 21n} "tran 10p $stop"] clock_coupled
 }
 
 # hand calculation
@@ -84,7 +50,7 @@ test kickback-1.4 {a rise of 10 fF then a fall of 40 fF below the start is judge
 # inputs and figures that cannot be read
 test kickback-2.1 {a stand-in that does not exist fails the run} -body {
     testhelpers::bench_figures kickback no_such_standin
-} -returnCodes error -match glob -result {signoff sim kickback on no_such_standin failed:*}
+} -returnCodes error -match glob -result {*standin_no_such_standin.spice: file not found}
 
 test kickback-2.2 {a stand-in with a garbled line fails the run} -body {
     testhelpers::bench_figures kickback garbled

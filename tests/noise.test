@@ -272,7 +272,9 @@ test noise-4.2 {the conventional latch keeps the output common mode, and the dua
 } -result {{outputs fallen {meas tran fallen when common=$&threshold fall=1 td=$&edge}} {outputs {fallen delayed} {meas tran fallen when common=$&threshold fall=1 td=$&edge}}}
 
 test noise-4.3 {a behavioural stand-in without transistors decides on its outputs} -body {
-    set criterion [criterion_of [file join [testhelpers::root] tests cases standin_noise_known.spice] comparator_doubletail]
+    testhelpers::standin noise_known
+    set criterion [criterion_of [file join [testhelpers::root] build tests standins standin_noise_known.spice] \
+        [testhelpers::top]]
     list [dict get $criterion kind] [dict get $criterion ends]
 } -result {outputs fallen}
 

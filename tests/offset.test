@@ -1,6 +1,8 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+lappend auto_path [file join [testhelpers::root] sizer]
+package require searchsizer::spec
 
 proc offset_figures {standin} {
     set figures [testhelpers::bench_figures offset $standin]
@@ -56,16 +58,40 @@ test offset-2.6 {a falling ramp that decides below from its first cycle takes it
     list $offset [near $hysteresis -5.0] $trips
 } -result {50.0 1 1.0}
 
-# hysteresis
-test offset-3.1 {a stand-in that holds its decision, trips at +2 mV up and -2 mV down, reads +4 mV hysteresis} -body {
+# hysteresis, with the trip point farther from zero as the offset
+test offset-3.1 {a stand-in that holds its decision, trips at +2 mV up and -2 mV down, reads +4 mV hysteresis and 2 mV offset} -body {
     lassign [offset_figures offset_holding] offset hysteresis trips
-    list [near $offset 0.0] [near $hysteresis 4.0] $trips
+    list [near [expr {abs($offset)}] 2.0] [near $hysteresis 4.0] $trips
 } -result {1 1 2.0}
 
-test offset-3.2 {a stand-in that trips at -2 mV up and +2 mV down reads -4 mV hysteresis} -body {
+test offset-3.2 {a stand-in that trips at -2 mV up and +2 mV down reads -4 mV hysteresis and 2 mV offset} -body {
     lassign [offset_figures offset_leading] offset hysteresis trips
-    list [near $offset 0.0] [near $hysteresis -4.0] $trips
+    list [near [expr {abs($offset)}] 2.0] [near $hysteresis -4.0] $trips
 } -result {1 1 2.0}
+
+test offset-3.3 {trips at +6 mV up and -2 mV down read +6 mV, the one farther from zero, not the mean of +2 mV} -body {
+    set figures [testhelpers::bench_figures offset offset_holding_up_far]
+    lmap name {offset_mv trip_up_mv trip_down_mv hysteresis_mv} expected {6.0 6.0 -2.0 8.0} {
+        near [testhelpers::figure $figures $name] $expected
+    }
+} -result {1 1 1 1}
+
+test offset-3.4 {trips at +2 mV up and -6 mV down read -6 mV, the one farther from zero, not the mean of -2 mV} -body {
+    set figures [testhelpers::bench_figures offset offset_holding_down_far]
+    lmap name {offset_mv trip_up_mv trip_down_mv hysteresis_mv} expected {-6.0 2.0 -6.0 8.0} {
+        near [testhelpers::figure $figures $name] $expected
+    }
+} -result {1 1 1 1}
+
+# The mean of the two trip points, which the bench printed before, is 0 mV
+# here and met the row.
+test offset-3.5 {20 mV of hysteresis about zero reads 10 mV of offset and fails the systematic offset row} -body {
+    lassign [offset_figures offset_hysteresis] offset hysteresis trips
+    set row [dict get [searchsizer::spec::load [file join [testhelpers::root] signoff comparator.limits.toml]] \
+        rows offset_systematic]
+    list [near [expr {abs($offset)}] 10.0] [near $hysteresis 20.0] \
+        [expr {$offset < [dict get $row min] || $offset > [dict get $row max]}]
+} -result {1 1 1}
 
 # no decision and unreadable figures
 test offset-4.1 {outputs that never differ make no decision and print the upper edge of the span} -body {

@@ -52,6 +52,10 @@ test spec-1.6 {a row without min has no min and a row without reason has no reas
     list [dict exists $row min] [dict exists $row reason] [dict exists $row about]
 } -result {0 0 1}
 
+test spec-1.11 {the delay row names its four attempt records in out_of_reach} -body {
+    dict get [locked] rows delay_1mv out_of_reach
+} -result {doc/attempts/delay_1mv_1.md doc/attempts/delay_1mv_2.md doc/attempts/delay_1mv_3.md doc/attempts/delay_1mv_4.md}
+
 test spec-1.7 {the binding rows are the six rows without stretch} -body {
     searchsizer::spec::binding_rows [locked]
 } -result {delay_1mv offset_sigma offset_systematic noise_rms energy_1v2 idd_stopped}
@@ -161,6 +165,14 @@ test spec-2.22 {a number with a leading zero is an error, not an octal number} -
 test spec-2.23 {a stretch flag given as a string is an error} -body {
     searchsizer::spec::load [case limits_bad_stretch.toml]
 } -returnCodes error -match glob -result {spec: */limits_bad_stretch.toml:22: stretch is a string, not true or false}
+
+test spec-2.24 {an empty out_of_reach list is an error} -body {
+    searchsizer::spec::load [case limits_out_of_reach_empty.toml]
+} -returnCodes error -match glob -result {spec: */limits_out_of_reach_empty.toml:15: row delay_1mv has an empty out_of_reach list}
+
+test spec-2.25 {an out_of_reach list that names a record twice is an error} -body {
+    searchsizer::spec::load [case limits_out_of_reach_twice.toml]
+} -returnCodes error -match glob -result {spec: */limits_out_of_reach_twice.toml:15: row delay_1mv names an attempt record twice*}
 
 # files of corners alone, as the crossing corners are kept
 test spec-3.1 {a file of corners is read without rows, with the passives of a corner that sets them} -body {

@@ -10,7 +10,7 @@ schematic = "build/netlist/{cell}.spice"
 
 [[bench]]
 name = "delay"
-deck = "benches/delay.sp"
+deck = "build/benches/delay.sp"
 
 [[bench]]
 name = "noise"

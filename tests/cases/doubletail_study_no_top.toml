@@ -7,4 +7,4 @@ schematic = "build/netlist/{cell}.spice"
 
 [[bench]]
 name = "delay"
-deck = "benches/delay.sp"
+deck = "build/benches/delay.sp"

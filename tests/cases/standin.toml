@@ -4,6 +4,8 @@ name = "standin-$standin"
 
 [vars]
 standin = "known_delay"
+# the tests give top as [vars] top of signoff/comparator.toml
+top = "comparator_top"
 
 [[corner]]
 name = "tt"
@@ -24,32 +26,32 @@ vdd = 1.4
 temp = 125
 
 [library]
-cells = ["comparator_doubletail"]
+cells = ["$top"]
 layout = ""
-schematic = "tests/cases/standin_$standin.spice"
+schematic = "build/tests/standins/standin_$standin.spice"
 
 [[bench]]
 name = "delay"
-deck = "benches/delay.sp"
+deck = "build/benches/delay.sp"
 may_fail = ["delay_steady_positive", "delay_steady_negative", "delay_idle_positive", "delay_idle_negative"]
 
 [[bench]]
 name = "energy"
-deck = "benches/energy.sp"
+deck = "build/benches/energy.sp"
 
 [[bench]]
 name = "leakage"
-deck = "benches/leakage.sp"
+deck = "build/benches/leakage.sp"
 
 [[bench]]
 name = "kickback"
-deck = "benches/kickback.sp"
+deck = "build/benches/kickback.sp"
 
 [[bench]]
 name = "offset"
-deck = "benches/offset.sp"
+deck = "build/benches/offset.sp"
 
 [[bench]]
 name = "noise"
-command = "tclsh benches/noise.tcl comparator_doubletail"
-cell = "comparator_doubletail"
+command = "tclsh benches/noise.tcl $top"
+cell = "$top"

@@ -1,6 +1,6 @@
 * stand-in for the energy bench: 100 fF charged from vdd while the clock is low and
 * emptied into vss while it is high, so each cycle draws 100 fF times vdd squared
-.subckt comparator_doubletail clk inp inn outp outn vdd vss
+.subckt @TOP@ clk inp inn outp outn vdd vss
 * the charging switch senses the clock inverted, so it is closed below half the supply
 scharge vdd top vss clk switch_model_low
 sempty top vss clk vss switch_model_high

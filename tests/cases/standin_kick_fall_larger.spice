@@ -2,7 +2,7 @@
 * falls 2 ns after the clock rises and rises with the clock's fall, so a held 1 pF node
 * moves up by 10 fF over 1050 fF times the clock step and then down to 30 fF over 1050 fF
 * times the step below where it started
-.subckt comparator_doubletail clk inp inn outp outn vdd vss
+.subckt @TOP@ clk inp inn outp outn vdd vss
 tdelay clk vss late vss z0=50 td=2n
 rmatch late vss 50
 bfall fall vss v = v(vdd)-min(v(clk), v(late))

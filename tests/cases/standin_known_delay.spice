@@ -1,5 +1,5 @@
 * stand-in for the delay bench: the losing output follows the clock 0.5 ns late
-.subckt comparator_doubletail clk inp inn outp outn vdd vss
+.subckt @TOP@ clk inp inn outp outn vdd vss
 tdelay clk vss late vss z0=50 td=0.5n
 rmatch late vss 50
 boutn outn vss v = v(inp) > v(inn) ? v(vdd)-v(late) : v(vdd)

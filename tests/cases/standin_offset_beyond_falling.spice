@@ -1,5 +1,5 @@
 * stand-in for the offset bench: trips at +45 mV while the input rises and at -55 mV while it falls
-.subckt comparator_doubletail clk inp inn outp outn vdd vss
+.subckt @TOP@ clk inp inn outp outn vdd vss
 * input difference, held from the clock rise
 bdifference difference vss v = v(inp)-v(inn)
 shold difference held vss clk switch_model_low

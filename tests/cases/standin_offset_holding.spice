@@ -1,5 +1,5 @@
 * stand-in for the offset bench: holds its previous decision, trips at +2 mV after a decision below and at -2 mV after one above
-.subckt comparator_doubletail clk inp inn outp outn vdd vss
+.subckt @TOP@ clk inp inn outp outn vdd vss
 * input difference, held from the clock rise
 bdifference difference vss v = v(inp)-v(inn)
 shold difference held vss clk switch_model_low

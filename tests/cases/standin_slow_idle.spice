@@ -1,6 +1,6 @@
 * stand-in for the delay bench: decides 1.0 ns after the clock, and 2.5 ns after the clock
 * for the first decision after the clock was stopped low for more than 1 us
-.subckt comparator_doubletail clk inp inn outp outn vdd vss
+.subckt @TOP@ clk inp inn outp outn vdd vss
 tfast clk vss fast vss z0=50 td=1.0n
 rfast fast vss 50
 tslow clk vss slow vss z0=50 td=2.5n

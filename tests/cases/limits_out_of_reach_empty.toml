@@ -1,0 +1,15 @@
+# hand-written limits test case: an out_of_reach list that is empty
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "delay_1mv"
+figure = "delay.delay_ns"
+max = 1.5
+out_of_reach = []

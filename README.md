@@ -1,6 +1,6 @@
 # searchsizer
 
-searchsizer sizes clocked regenerative comparators for the SkyWater sky130 process. It is proved on a comparator for a 1.2 V SAR front end that must hold its figures from 1.0 V to 1.4 V and from -40 C to 125 C. Three topologies are sized against the same specification: `comparator_conventional`, a dynamic latch, `comparator_dualfoot`, the same latch with two clocked feet on x and y driven by a delayed clock made inside the block, and `comparator_doubletail`, a double-tail latch whose latch has its own clocked p tail and starts from ground. Each is drawn as an xschem schematic from a sizes file written by the tool. The double-tail latch is the chosen topology, `[vars] top` of `signoff/comparator.toml`: it is laid out by a Magic script with a common-centroid input pair in a guard ring of its own, extracted, and simulated at the nine corners of the specification by the sign-off command `signoff`, a tool that the project needs. The Magic script also draws the conventional latch.
+searchsizer sizes clocked regenerative comparators for the SkyWater sky130 process. It is proved on a comparator for a 1.2 V SAR front end that must hold its figures from 1.0 V to 1.4 V and from -40 C to 125 C. Three topologies are sized against the same specification: `comparator_conventional`, a dynamic latch, `comparator_dualfoot`, the same latch with two clocked feet on x and y driven by a delayed clock made inside the block, and `comparator_doubletail`, a double-tail latch whose latch has its own clocked p tail and starts from ground. Each is drawn as an xschem schematic from a sizes file written by the tool. The conventional latch is the signed-off topology, `[vars] top` of `signoff/comparator.toml`, because after extraction it meets every binding row but the delay row, which no sizing of the three topologies meets (doc/sizing_study.md, Choice of the signed-off topology). It is laid out by a Magic script with a common-centroid input pair in a guard ring of its own, extracted, and simulated at the nine corners of the specification by the sign-off command `signoff`, a tool that the project needs. The Magic script also draws the double-tail latch, which keeps its sizes, schematic and documents as a studied topology.
 
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -11,6 +11,8 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `make` | Writes the schematic from the sizes file, netlists it, draws the layout and runs `signoff run signoff/comparator.toml` |
 | `make test` | Runs the project's own tests (tcltest), which end with a line `N passed, N failed`, then the guard ring check on the block's layout (`make guard-ring`). A failed test that is not listed in `tests/misses`, a test file that stops with an error, a run in which no test ran, or a guard ring check that does not print `guard ring: closed` fails it |
 
+The benches in `benches/` name the cell under test `@TOP@`. `make benches` writes each into `build/benches/` with the cell of `[vars] top` in its place, and `signoff` runs those copies, so the top is named once, in `signoff/comparator.toml`. `make` and `make test` write them first.
+
 `make delay-sweep` runs the delay bench on the extracted block at the nine corners at inputs of 0.5, 1, 2, 5, 10 and 50 mV and writes `doc/delay_sweep.md`. The benches and their checks are described in `doc/benches.md`.
 
 Other targets: `make schematic` writes the xschem schematic of the topology of `[vars] top` from its sizes file (`TOPOLOGY=conventional` or `TOPOLOGY=dualfoot` for the others), `make netlist` netlists it into `build/netlist/`, `make views` writes the schematic and the tool's SPICE netlist of every sizes file into `cells/`, `make layout` draws the layout into `build/layout/` (the floorplan is described in `doc/layout.md`), `make guard-ring` runs the guard ring check on it, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
@@ -20,7 +22,7 @@ Other targets: `make schematic` writes the xschem schematic of the topology of `
 | `make tables` | Runs the operating-point sweeps of the kit's devices at every process and temperature into `build/optables/`, keyed by a checksum of the kit's model files. A table that is current is not run again |
 | `make size-conventional`, `make size-dualfoot`, `make size-doubletail` | Searches for the sizes of a topology from its hand-written start in `sizes/start/` and writes `sizes/TOPOLOGY.tcl`, printing each step and, for a row that no size meets, the best figure and the corner that binds. `BUDGET` sets the most candidates (400). Every candidate with its figures is written to `build/search/TOPOLOGY/history.txt`, and `tclsh sizer/searchsizer.tcl tradeoff -history FILE -out FILE.md` tabulates the candidates on the edge of the delay at ss_1v0_m40, the offset sigma at fs_1v0_m40 and the clock-stopped current at fs_1v4_125 |
 | `make predict` | Predicts every figure of the sized block at the nine corners of the limits file, prints the worst corner of each binding row and writes `build/predict/TOPOLOGY.csv` |
-| `make compare` | Compares the predictions of `TOPOLOGY` with the figures of its own measurement. The cell that `signoff/comparator.toml` signs off (`[vars] top`, the double-tail latch) is compared with the last `signoff run` in `build/signoff/` into `doc/model_agreement.md`; run `make signoff` first, on a clean tree, so that the named commit is the one that was measured. Any other topology is compared with the schematic run of `make study` in `build/study/TOPOLOGY/sim/spec` into `doc/model_agreement_TOPOLOGY.md`, and stops with a message when that run is missing. A run whose decks instantiate another cell is refused |
+| `make compare` | Compares the predictions of `TOPOLOGY` with the figures of its own measurement. The cell that `signoff/comparator.toml` signs off (`[vars] top`, the conventional latch) is compared with the last `signoff run` in `build/signoff/` into `doc/model_agreement.md`; run `make signoff` first, on a clean tree, so that the named commit is the one that was measured. Any other topology is compared with the schematic run of `make study` in `build/study/TOPOLOGY/sim/spec` into `doc/model_agreement_TOPOLOGY.md`, and stops with a message when that run is missing. A run whose decks instantiate another cell is refused |
 | `make study` | Simulates the schematic of each topology with every bench (delay, energy, leakage, offset with its 40 mismatch samples at tt and fs_1v0_m40, kickback and noise) at the nine corners through `signoff sim`, compares the predictions, and writes `doc/sizing_study.md` from `doc/sizing_study.in.md`. `STUDY_BENCHES` narrows the benches and `JOBS` the runs at once. `make study-extracted` takes the figures of `[vars] top` from the last `signoff run` instead |
 | `make attempt-NAME` | Simulates the sizes of a recorded attempt at the delay row, `doc/attempts/NAME.tcl`, with the delay, energy and leakage benches at the nine corners, into `build/attempts/NAME/` |
 
@@ -35,7 +37,7 @@ These run the extracted layout of `[vars] top` by default, and the schematic of 
 
 `make test` builds the tables first. The first build takes about a minute on eight cores and a few minutes on two.
 
-`bash .ci/run` installs the Debian packages it needs, runs `make test`, builds the netlist and the layout, runs `signoff` whole and prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`bash .ci/run` installs the Debian packages it needs, runs `make test`, builds the netlist, the layout and the benches, runs `signoff` whole and prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ## Tools
 
