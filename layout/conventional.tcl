@@ -3,194 +3,222 @@ namespace eval ::comparator::conventional {
 
     # gate contact rows of each device: top, bottom
     variable pad_rows {
-        Mtail {0 1} M1 {0 1} M2 {0 1} M3 {1 0} M4 {1 0}
-        M5 {0 1} M6 {0 1} M7 {1 0} M8 {1 0}
+        Mtail {0 1} M1 {0 1} M2 {0 1} dummy {0 1}
+        M3 {1 0} M4 {1 0} M5 {0 1} M6 {0 1} M7 {1 0} M8 {1 0}
     }
 
-    # left half, right half
-    variable pairs {{M1 M2} {M3 M4} {M5 M6} {M7 M8}}
+    # latch pairs, left half then right half
+    variable pairs {{M3 M4} {M5 M6} {M7 M8}}
 
     # Diffusion 0 of these devices is the inner end, not the outer one, so
     # that a reset device of odd nf has its drain next to the latch device.
     variable inner_first {M7 M8}
+
+    # An input unit's gate contact lies on met1 between the vias of its
+    # source and drain, which leave it no room below this length in um.
+    variable shortest_input 0.64
 }
 
 proc ::comparator::conventional::check_floorplan {sizes} {
     if {[dict get $sizes topology] ne "conventional"} {
         error "layout: only the conventional topology is drawn, not [dict get $sizes topology]"
     }
+    variable shortest_input
     refuse_options $sizes
     refuse_odd_tail $sizes Mtail
-}
-
-# device centres and the heights of the rows, from the bottom tap bar up
-proc ::comparator::conventional::floorplan {} {
-    variable ::comparator::devices
-    variable pairs
-    set tail [dict get $devices Mtail geometry]
-    foreach pair $pairs {
-        lassign $pair left right
-        set a [dict get $devices $left geometry]
-        set b [dict get $devices $right geometry]
-        foreach key {half_width half_height pad pad_reach reach} {
-            dict set size $left $key [max [dict get $a $key] [dict get $b $key]]
+    foreach name {M1 M2} {
+        set l [dict get $sizes devices $name l]
+        if {$l < $shortest_input} {
+            error "layout: $name has l $l, the input array needs at least $shortest_input"
         }
     }
+}
+
+# the larger of the two devices of a latch pair
+proc ::comparator::conventional::pair_dimension {name key} {
+    variable pairs
+    foreach pair $pairs {
+        if {$name in $pair} {
+            lassign $pair left right
+            return [max [dimension $left $key] [dimension $right $key]]
+        }
+    }
+    error "layout: $name is not in a latch pair"
+}
+
+proc ::comparator::conventional::floorplan {} {
+    variable ::comparator::devices
     set plan [dict create]
+    set tap_half [/ [rule tap] 2.0]
 
-    # tail row
+    # tail over the bottom bar
     set clock_pad [max [+ [/ [rule rail] 2.0] [rule m1_space] [/ [rule via_pad] 2.0]] \
-        [+ [/ [rule tap] 2.0] [rule contact_tap_space] [/ [rule contact] 2.0]]]
-    dict set plan clock_pad $clock_pad
-    set y_tail [+ $clock_pad [dict get $tail pad]]
-    dict set plan Mtail [list 0 $y_tail]
-    set tail_top [+ $y_tail [dict get $tail half_height]]
+        [+ $tap_half [rule contact_tap_space] [/ [rule contact] 2.0]]]
+    dict set plan Mtail [+ $clock_pad [dimension Mtail pad]]
+    set tail_top [+ [dict get $plan Mtail] [dimension Mtail half_height]]
 
-    # input pair
-    set y_pair [+ $tail_top [dict get $sky130::ruleset gate_extension] [rule poly_space] \
-        [dict get $size M1 pad_reach]]
-    set x_pair [- [max [+ [/ [rule pair_gap] 2.0] [dict get $size M1 half_width]] \
-        [+ [dict get $size M1 reach] [rule via_pad] [rule m1_space]]]]
-    dict set plan M1 [list $x_pair $y_pair]
-    set stage_bar [+ $y_pair [dict get $size M1 half_height] [rule m1_space] [/ [rule wire] 2.0]]
-    dict set plan stage_bar $stage_bar
+    # input ring, its tracks and the array
+    set y_ring [+ $tail_top [rule tap_clearance] $tap_half]
+    dict set plan ring_bottom $y_ring
+    set y_inn [+ $y_ring $tap_half [rule tap_clearance] [/ [rule track] 2.0]]
+    set y_inp [+ $y_inn [rule track_pitch]]
+    dict set plan track,[net M2 g] $y_inn
+    dict set plan track,[net M1 g] $y_inp
+    set y_pad [+ $y_inp [rule track_pitch]]
+    dict set plan pad_row $y_pad
+
+    # The units stand on one line, so their gate rows are in line whatever
+    # their widths. The drain bars cross the middle of the lowest unit, away
+    # from the tail bar below and the ring above.
+    set array_bottom [+ $y_pad [dict get $::comparator::pad_offset n]]
+    dict set plan array $array_bottom
+    set units [concat [dict keys $devices M1_*] [dict keys $devices M2_*]]
+    set lowest [dimension M1_0 half_height]
+    set highest 0
+    foreach name $units {
+        set lowest [min $lowest [dimension $name half_height]]
+        set highest [max $highest [dimension $name half_height]]
+    }
+    dict set plan bar,[net M2 d] [- [+ $array_bottom $lowest] [/ [rule drain_bar_gap] 2.0]]
+    dict set plan bar,[net M1 d] [+ $array_bottom $lowest [/ [rule drain_bar_gap] 2.0]]
+    set array_top [+ $array_bottom [* 2 $highest]]
+    set ring_top [+ $array_top [max [rule tap_clearance] \
+        [+ [dict get $sky130::ruleset gate_extension] [rule poly_tap_space]]] $tap_half]
+    dict set plan ring_top $ring_top
+
+    # The x and y wires rise from their bars in the two gaps of the array
+    # next to the middle one, each between the facing drains of a pair.
+    dict set plan stage_wire [+ [* 2 [dimension dummy_0 half_width]] [rule unit_space]]
 
     # reset and latch columns, from the centre line out
     set x_reset [- [max \
-        [+ [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule wire] 2.0] [dict get $size M7 reach]] \
-        [+ [/ [rule diff_space] 2.0] [dict get $size M7 half_width]]]]
-    set x_latch [min [- $x_reset [dict get $size M7 half_width] [rule diff_space] [dict get $size M5 half_width]] \
-        [- [+ [/ [rule diff_space] 2.0] [dict get $size M3 half_width]]]]
+        [+ [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule wire] 2.0] [pair_dimension M7 reach]] \
+        [+ [/ [rule diff_space] 2.0] [pair_dimension M7 half_width]]]]
+    set x_latch [min \
+        [- $x_reset [pair_dimension M7 half_width] [rule diff_space] [pair_dimension M5 half_width]] \
+        [- [+ [/ [rule diff_space] 2.0] [pair_dimension M3 half_width]]]]
+    dict set plan x_reset $x_reset
+    dict set plan x_latch $x_latch
 
-    # latch n row
-    set y_latch [+ $stage_bar [/ [rule wire] 2.0] [rule m1_space] [dict get $size M3 half_height]]
-    dict set plan M3 [list $x_latch $y_latch]
-    set latch_top [+ $y_latch [dict get $size M3 half_height]]
+    # latch n row over the ring's top bar
+    set y_latch [+ $ring_top $tap_half [rule tap_clearance] [pair_dimension M3 half_height]]
+    dict set plan M3 $y_latch
+    set latch_top [+ $y_latch [pair_dimension M3 half_height]]
 
-    # tap bar between the n and p rows, then the p row
-    set ring_top [+ $latch_top [max \
-        [+ [dict get $size M3 pad_reach] [- [dict get $size M3 half_height]] [rule poly_tap_space]] \
-        [+ [dict get $size M3 pad] [- [dict get $size M3 half_height]] [/ [rule contact] 2.0] \
-            [rule contact_tap_space]]] [/ [rule tap] 2.0]]
-    dict set plan ring_top $ring_top
-    set track [+ $latch_top [- [dict get $size M3 pad] [dict get $size M3 half_height]] [rule track_offset]]
+    # two output tracks over the n row's gate contact row
+    set track [+ $latch_top [- [pair_dimension M3 pad] [pair_dimension M3 half_height]] [rule track_offset]]
     dict set plan tracks [list $track [+ $track [rule track_pitch]]]
+
+    # p row, bottoms in line, clear of the tracks' vias, the n row's gate
+    # pads and the n diffusion
     set well_below 0
     foreach name {M5 M6 M7 M8} {
         set bottom [lindex [dict get $devices $name well] 1]
-        set well_below [max $well_below [- [- $bottom] [dict get $devices $name geometry half_height]]]
+        set well_below [max $well_below [- [- $bottom] [dimension $name half_height]]]
     }
-    set p_bottom [+ $ring_top [/ [rule tap] 2.0] [max \
-        [+ [rule poly_tap_space] [- [dict get $size M5 pad_reach] [dict get $size M5 half_height]]] \
-        [+ [rule contact_tap_space] [/ [rule contact] 2.0] \
-            [- [dict get $size M5 pad] [dict get $size M5 half_height]]] \
-        [+ [rule tap_nwell_space] $well_below]]]
+    set p_bottom [max \
+        [+ $track [rule track_pitch] [/ [rule via1] 2.0] [rule m1_space]] \
+        [+ $y_latch [pair_dimension M3 pad_reach] [rule poly_space] \
+            [- [pair_dimension M5 pad_reach] [pair_dimension M5 half_height]]] \
+        [+ $latch_top [rule diff_space] $well_below]]
     dict set plan well_bottom [- $p_bottom $well_below]
     dict set plan p_bottom $p_bottom
-    dict set plan M5 [list $x_latch [+ $p_bottom [dict get $size M5 half_height]]]
-    dict set plan M7 [list $x_reset [+ $p_bottom [dict get $size M7 half_height]]]
 
-    # clock contact row above the reset devices, then the n-well tap bar
-    set clock_top [+ $p_bottom [dict get $size M7 half_height] [dict get $size M7 pad]]
-    dict set plan clock_top $clock_top
-    set p_top [+ $p_bottom [* 2 [max [dict get $size M5 half_height] [dict get $size M7 half_height]]]]
+    # clock contact row over the reset devices, then the n-well tap
+    set clock_row [+ $p_bottom [pair_dimension M7 half_height] [pair_dimension M7 pad]]
+    set p_top [+ $p_bottom [* 2 [max [pair_dimension M5 half_height] [pair_dimension M7 half_height]]]]
     dict set plan n_tap [max \
-        [+ $clock_top [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule rail] 2.0]] \
-        [+ $clock_top [/ [rule contact] 2.0] [rule contact_diff_space] [/ [rule tap] 2.0]] \
-        [+ $p_top [rule diff_space] [/ [rule tap] 2.0]] \
-        [+ $p_top [dict get $sky130::ruleset gate_extension] [rule poly_tap_space] [/ [rule tap] 2.0]] \
+        [+ $clock_row [/ [rule via_pad] 2.0] [rule m1_space] [/ [rule rail] 2.0]] \
+        [+ $clock_row [/ [rule contact] 2.0] [rule contact_diff_space] $tap_half] \
+        [+ $p_top [rule diff_space] $tap_half] \
+        [+ $p_top [dict get $sky130::ruleset gate_extension] [rule poly_tap_space] $tap_half] \
         [+ $p_top [rule m1_space] [/ [rule rail] 2.0]]]
 
-    # outline of the tap ring and the n-well
-    set n_side [max [dict get $tail half_width] \
-        [+ [- $x_pair] [dict get $size M1 half_width]] [+ [- $x_latch] [dict get $size M3 half_width]] \
-        [+ [- $x_latch] [max [dict get $size M3 reach] [dict get $size M5 reach]] [/ [rule contact] 2.0]]]
-    dict set plan ring_side [+ $n_side [rule tap_clearance] [/ [rule tap] 2.0]]
-    dict set plan tap_side [+ [- $x_latch] [dict get $size M5 half_width]]
-    set well_side 0
-    foreach pair {{M5 M6} {M7 M8}} {
-        set x [lindex [dict get $plan [lindex $pair 0]] 0]
-        foreach name $pair {
-            lassign [dict get $devices $name well] x1 y1 x2 y2
-            set well_side [max $well_side [+ [abs $x] [abs $x1]] [+ [abs $x] [abs $x2]]]
-        }
-    }
-    dict set plan well_side $well_side
+    # half width of the latch n row, with its gate links
+    dict set plan latch_side [+ [- $x_latch] [max [pair_dimension M3 half_width] \
+        [+ [pair_dimension M3 reach] [/ [rule contact] 2.0]] \
+        [+ [pair_dimension M5 reach] [/ [rule contact] 2.0]]]]
     return $plan
 }
 
 proc ::comparator::conventional::place_devices {plan} {
-    variable pairs
-    lassign [dict get $plan Mtail] x y
-    place Mtail $x $y 1
-    foreach pair $pairs {
-        lassign $pair left right
-        lassign [dict get $plan $left] x y
-        place $left $x $y 1
-        place $right [- $x] $y -1
+    place Mtail 0 [dict get $plan Mtail] 1
+    set x_latch [dict get $plan x_latch]
+    set x_reset [dict get $plan x_reset]
+    set p_bottom [dict get $plan p_bottom]
+    foreach {name x} [list M3 $x_latch M4 [- $x_latch]] {
+        place $name $x [dict get $plan M3] [expr {$x < 0 ? 1 : -1}]
+    }
+    foreach {name x} [list M5 $x_latch M6 [- $x_latch] M7 $x_reset M8 [- $x_reset]] {
+        place $name $x [+ $p_bottom [dimension $name half_height]] [expr {$x < 0 ? 1 : -1}]
     }
 }
 
-# ptap ring around the n devices, met1 rail along the bottom for vss
-proc ::comparator::conventional::substrate_ring {plan} {
-    set side [dict get $plan ring_side]
-    set top [dict get $plan ring_top]
+# A closed ring of substrate tap round the input array, and the block's
+# ring round everything. The input ring's top bar runs out to the block's
+# sides, between the array and the latch.
+proc ::comparator::conventional::rings {plan} {
+    set x_block [dict get $plan block_side]
+    set x_input [dict get $plan input_side]
+    set y_bottom [dict get $plan ring_bottom]
+    set y_top [dict get $plan ring_top]
     set gap [* 2 [rule contact]]
-    tap_bar psd psc [- $side] 0 $side 0
-    tap_bar psd psc [- $side] $top $side $top
-    foreach x [list [- $side] $side] {
-        tap_bar psd psc $x 0 $x $top [list $gap [- $top $gap]]
+
+    # input ring
+    tap_bar psd psc [- $x_input] $y_bottom $x_input $y_bottom
+    tap_bar psd psc [- $x_block] $y_top $x_block $y_top
+    foreach x [list [- $x_input] $x_input] {
+        tap_bar psd psc $x $y_bottom $x $y_top [list [+ $y_bottom $gap] [- $y_top $gap]]
     }
-    rail [- $side] $side 0
+
+    # block ring
+    tap_ring [- $x_block] 0 $x_block [dict get $plan block_top]
+    rail [- $x_block] $x_block 0
 }
 
 # n-well over the p row, with its tap bar and the vdd rail on top
 proc ::comparator::conventional::well {plan} {
-    set side [dict get $plan tap_side]
-    set y [dict get $plan n_tap]
-    set top [+ $y [/ [rule tap] 2.0] [rule nwell_surround]]
-    set inset [/ [rule tap] 2.0]
-    set outer [max [dict get $plan well_side] [+ $side [rule nwell_surround]]]
-    rect nwell [- $outer] [dict get $plan well_bottom] $outer $top
-    tap_bar nsd nsc [+ [- $side] $inset] $y [- $side $inset] $y
-    rail [+ [- $side] $inset] [- $side $inset] $y
-}
-
-# tail: sources of the input pair on met2, down the centre line to Mtail
-proc ::comparator::conventional::route_tail {} {
-    set y_tail [lindex [centre Mtail] 1]
-    set y_pair [lindex [centre M1] 1]
-    set joined [terminal Mtail d]
-    set tail_top [+ $y_tail [dimension Mtail half_height]]
-    if {[llength $joined] > 1} {
-        set y_bar [+ $tail_top [rule m1_space] [/ [rule wire] 2.0]]
-        foreach x $joined {vertical m1 $x $tail_top $y_bar}
-        horizontal m1 [- [lindex $joined 0] [/ [rule wire] 2.0]] [+ [lindex $joined end] [/ [rule wire] 2.0]] $y_bar
+    variable ::comparator::devices
+    set tap_half [/ [rule tap] 2.0]
+    set x1 0
+    set x2 0
+    foreach name {M5 M6 M7 M8} {
+        lassign [centre $name] x y
+        lassign [dict get $devices $name well] left bottom right top
+        set x1 [min $x1 [+ $x $left] [- $x $right]]
+        set x2 [max $x2 [+ $x $right] [- $x $left]]
     }
-    vertical m1 0 $tail_top $y_pair
-    via1 0 $y_pair
-
-    set ends {0}
-    foreach name {M1 M2} {
-        foreach x [terminal $name s] {
-            via1 $x $y_pair
-            lappend ends $x
-        }
-    }
-    horizontal m2 [min {*}$ends] [max {*}$ends] $y_pair [rule track]
+    set side [- [max $x2 [- $x1]] [rule nwell_surround] $tap_half]
+    set y_tap [dict get $plan n_tap]
+    set top [+ $y_tap $tap_half [rule nwell_surround]]
+    rect nwell $x1 [dict get $plan well_bottom] $x2 $top
+    tap_bar nsd nsc [- $side] $y_tap $side $y_tap
+    rail [- $side] $side $y_tap
+    return [list $x1 $x2 $top]
 }
 
 # vss: sources of Mtail down to the bottom rail
 proc ::comparator::conventional::route_ground {} {
-    set bottom [- [lindex [centre Mtail] 1] [dimension Mtail half_height]]
     foreach x [terminal Mtail s] {
-        vertical m1 $x 0 $bottom
+        vertical m1 $x 0 [bottom_edge Mtail]
     }
 }
 
-# clock on met3 up the centre line, from below the ring to the reset gates
-proc ::comparator::conventional::route_clock {plan} {
-    set y_low [gate_strip Mtail bottom]
+# tail: the drain of Mtail up the centre line to the array's tail bar
+proc ::comparator::conventional::route_tail {plan} {
+    set y_pad [dict get $plan pad_row]
+    set drains [terminal Mtail d]
+    set bottom [top_edge Mtail]
+    if {[llength $drains] > 1} {
+        set bottom [contact_bar $drains $bottom 1 0]
+    }
+    vertical m1 0 $bottom $y_pad
+    via1 0 $y_pad
+}
+
+# clock on met3 up the centre line, from below the block ring to the reset gates
+proc ::comparator::conventional::route_clock {} {
+    set y_low [gate_strip Mtail bottom 0]
     stack 0 $y_low
     set y_high [gate_strip M7 top 0]
     gate_strip M8 top 0
@@ -200,39 +228,32 @@ proc ::comparator::conventional::route_clock {plan} {
     return $bottom
 }
 
-# input gates out to the ring side on met1, x nodes up to M3 and M4
-proc ::comparator::conventional::route_stage {name latch plan} {
-    variable ::comparator::devices
-    set side [dict get $devices $name side]
-    set y [lindex [centre $name] 1]
-    set drains [terminal $name d]
-    set outer [lindex $drains 0]
+# An input device's drain bar up to the sources of the latch device above,
+# on met3 from the bar at x_wire to a met1 bar under the latch device.
+proc ::comparator::conventional::route_stage {input latch x_wire plan} {
+    set y_bar [dict get $plan bar,[net $input d]]
+    via2 $x_wire $y_bar
 
-    # gate row out of the ring
-    set y_gate [gate_strip $name bottom $outer]
-    mcon $outer $y_gate
-    set edge [* [- $side] [+ [dict get $plan ring_side] [/ [rule tap] 2.0] [rule port_overhang]]]
-    horizontal m1 $outer $edge $y_gate
-
-    # drains up to the stage bar, latch sources down to it
-    set top [+ $y [dimension $name half_height]]
-    set y_bar [dict get $plan stage_bar]
-    foreach x_drain $drains {vertical m1 $x_drain $top $y_bar}
+    # the bar is as tall as the via's met1 pad, which would otherwise stand
+    # out of it towards the latch device's contacts
+    set bottom [bottom_edge $latch]
+    set y_top [- $bottom [rule m1_space] [/ [rule via1] 2.0]]
     set sources [terminal $latch s]
-    set y_latch [lindex [centre $latch] 1]
-    foreach x_source $sources {
-        vertical m1 $x_source $y_bar [- $y_latch [dimension $latch half_height]]
+    foreach x $sources {
+        vertical m1 $x $y_top $bottom
     }
-    set ends [concat $drains $sources]
     set half [/ [rule wire] 2.0]
-    horizontal m1 [- [min {*}$ends] $half] [+ [max {*}$ends] $half] $y_bar
-    return [list $edge $y_gate]
+    set ends [concat $sources $x_wire]
+    horizontal m1 [- [min {*}$ends] $half] [+ [max {*}$ends] $half] $y_top [rule via1]
+    via1 $x_wire $y_top
+    via2 $x_wire $y_top
+    vertical m3 $x_wire $y_bar $y_top [rule clock_wire]
 }
 
 # one latch half: drain link and gate link between the n and p rows,
 # the reset drains joined to the latch drains, sources up to the vdd rail
 proc ::comparator::conventional::route_latch_half {n_device p_device reset plan} {
-    set n_top [+ [lindex [centre $n_device] 1] [dimension $n_device half_height]]
+    set n_top [top_edge $n_device]
     set p_bottom [dict get $plan p_bottom]
 
     # drain link from the innermost n drain to a bar under the p row
@@ -245,7 +266,7 @@ proc ::comparator::conventional::route_latch_half {n_device p_device reset plan}
     set y_bar [contact_bar $p_drains $p_bottom -1 $link]
     vertical m1 $link $n_top $y_bar
 
-    # gate link outside both devices, contacted on each gate row
+    # gate link outside both devices
     set n_outer [lindex [contacts $n_device] 0]
     set p_outer [lindex [contacts $p_device] 0]
     set x_gate [expr {abs($n_outer) > abs($p_outer) ? $n_outer : $p_outer}]
@@ -254,8 +275,9 @@ proc ::comparator::conventional::route_latch_half {n_device p_device reset plan}
     # sources to vdd
     set y_rail [dict get $plan n_tap]
     foreach name [list $p_device $reset] {
-        set top [+ [lindex [centre $name] 1] [dimension $name half_height]]
-        foreach x [terminal $name s] {vertical m1 $x $top $y_rail}
+        foreach x [terminal $name s] {
+            vertical m1 $x [top_edge $name] $y_rail
+        }
     }
     return [list $link $x_gate]
 }
@@ -265,27 +287,12 @@ proc ::comparator::conventional::route_cross {left right plan} {
     lassign $left left_drain left_gate
     lassign $right right_drain right_gate
     lassign [dict get $plan tracks] low high
+    set half [/ [rule via1] 2.0]
     foreach {from to y} [list $left_drain $right_gate $low $right_drain $left_gate $high] {
         via1 $from $y
         via1 $to $y
-        horizontal m2 $from $to $y [rule track]
+        horizontal m2 [- [min $from $to] $half] [+ [max $from $to] $half] $y [rule track]
     }
-    return [list $left_drain $low $right_drain $high]
-}
-
-proc ::comparator::conventional::port_places {plan inputs outputs clock_bottom} {
-    lassign $inputs left right
-    lassign $outputs left_drain low right_drain high
-    set side [dict get $plan ring_side]
-    set inset [rule label_inset]
-    return [dict create \
-        [net Mtail g] [list metal3 0 [+ $clock_bottom $inset] input] \
-        [net M1 g] [list metal1 [+ [lindex $left 0] $inset] [lindex $left 1] input] \
-        [net M2 g] [list metal1 [- [lindex $right 0] $inset] [lindex $right 1] input] \
-        [net M3 d] [list metal2 $left_drain $low output] \
-        [net M4 d] [list metal2 $right_drain $high output] \
-        [net M5 s] [list metal1 0 [dict get $plan n_tap] inout power] \
-        [net Mtail s] [list metal1 [+ [- $side] $inset] 0 inout ground]]
 }
 
 proc ::comparator::conventional::build {sizes} {
@@ -297,8 +304,10 @@ proc ::comparator::conventional::build {sizes} {
     check_floorplan $sizes
     set gate_rows $pad_rows
 
-    # devices from the kit's generators, one cell each
-    draw_devices [dict get $sizes devices]
+    # devices from the kit's generators, one cell each, the input pair as units
+    set drawn [dict remove [dict get $sizes devices] M1 M2]
+    set drawn [dict merge $drawn [array::units $sizes M1 M2]]
+    draw_devices $drawn
     foreach name $inner_first {
         dict set devices $name flip 1
     }
@@ -306,21 +315,74 @@ proc ::comparator::conventional::build {sizes} {
     cellname create $cell
     load $cell
     set plan [floorplan]
+    set row [array::row M1 M2 [dict get $sizes devices M1 nf]]
+    set array_half [array::place_row $row [dict get $plan array]]
     place_devices $plan
 
-    # taps
-    substrate_ring $plan
-    well $plan
+    # outline
+    set tap_half [/ [rule tap] 2.0]
+    set x_input [+ $array_half [rule tap_clearance] $tap_half]
+    dict set plan input_side $x_input
+    lassign [well $plan] well_left well_right well_top
+    set x_block [+ [max [+ $x_input $tap_half [rule tap_clearance]] \
+        [+ [dict get $plan latch_side] [rule tap_clearance]] [+ $well_right [rule tap_clearance]]] $tap_half]
+    dict set plan block_side $x_block
+    dict set plan block_top [+ $well_top [rule tap_clearance] $tap_half]
+    rings $plan
 
-    # wiring
+    # input array
+    array::route $row $plan
+    foreach name {dummy_0 dummy_1} side {-1 1} {
+        array::tie_dummy $name [dict get $plan pad_row] [* $side $x_input]
+    }
+
+    # The x and y bars both run over every drain of the array, so that they
+    # have one length and the same neighbours.
+    set reach 0
+    set units [lrange $row 1 end-1]
+    foreach name $units {
+        foreach x [terminal $name d] {
+            set reach [max $reach [abs $x]]
+        }
+    }
+    set end [+ [/ [rule via_pad] 2.0] 0.02]
+    foreach input {M1 M2} {
+        horizontal m2 [- [- $reach] $end] [+ $reach $end] [dict get $plan bar,[net $input d]] [rule track]
+    }
+
+    # input tracks out to the block's sides
+    set x_edge [+ $x_block $tap_half [rule port_overhang]]
+    foreach name $units {
+        lappend gates([table_name $name]) [lindex [gate $name] 0]
+    }
+    horizontal m2 [- $x_edge] [max {*}$gates(M1)] [dict get $plan track,[net M1 g]] [rule track]
+    horizontal m2 [min {*}$gates(M2)] $x_edge [dict get $plan track,[net M2 g]] [rule track]
+
+    # tail, clock and ground
     route_ground
-    route_tail
-    set clock_bottom [route_clock $plan]
-    set inputs [list [route_stage M1 M3 $plan] [route_stage M2 M4 $plan]]
+    route_tail $plan
+    set clock_bottom [route_clock]
+
+    # x and y up to the latch
+    set x_wire [dict get $plan stage_wire]
+    route_stage M1 M3 [- $x_wire] $plan
+    route_stage M2 M4 $x_wire $plan
+
+    # latch
     set left [route_latch_half M3 M5 M7 $plan]
     set right [route_latch_half M4 M6 M8 $plan]
-    set outputs [route_cross $left $right $plan]
+    route_cross $left $right $plan
 
-    label_ports [port_places $plan $inputs $outputs $clock_bottom]
+    # ports
+    set inset [rule label_inset]
+    lassign [dict get $plan tracks] low high
+    label_ports [dict create \
+        [net Mtail g] [list metal3 0 [+ $clock_bottom $inset] input] \
+        [net M1 g] [list metal2 [+ [- $x_edge] $inset] [dict get $plan track,[net M1 g]] input] \
+        [net M2 g] [list metal2 [- $x_edge $inset] [dict get $plan track,[net M2 g]] input] \
+        [net M3 d] [list metal2 [lindex $left 0] $low output] \
+        [net M4 d] [list metal2 [lindex $right 0] $high output] \
+        [net M5 s] [list metal1 0 [dict get $plan n_tap] inout power] \
+        [net Mtail s] [list metal1 [+ [- $x_block] $inset] 0 inout ground]]
     return $cell
 }

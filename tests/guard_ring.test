@@ -25,6 +25,25 @@ proc draw {case} {
     return [file join $folder ring.mag]
 }
 
+# Draws a sizes file with the layout script of the folder layout, the
+# project's own or a patched copy, and returns the path of the top cell.
+proc draw_block {case sizes cell {layout layout}} {
+    set folder [case_folder $case]
+    exec env SIZES=$sizes LAYOUT_DIR=$folder {*}[magic_command $layout/comparator.tcl] < /dev/null 2>@1
+    return [file join $folder $cell.mag]
+}
+
+# A copy of the layout scripts with a fault patch applied, beside the case.
+proc patched_layout {case patch} {
+    set root [testhelpers::root]
+    set tree [file join $root build tests guard_ring ${case}_tree]
+    file delete -force $tree
+    file mkdir $tree
+    file copy [file join $root layout] [file join $tree layout]
+    exec patch -p1 -d $tree -i [file join $root $patch]
+    return [file join $tree layout]
+}
+
 proc write_layout {case text} {
     set path [file join [case_folder $case] ring.mag]
     set channel [open $path w]
@@ -191,5 +210,15 @@ test guard_ring-10.7 {M10 in the inner ring is not an M1 and fails} -body {
 test guard_ring-10.8 {a gap in the inner ring and the block's ring round it fail as shared} -body {
     check LAYOUT=[draw block_gap] "DEVICES=M1 M2"
 } -result {1 {guard ring: ring_Mtail1_0 shares the ring of ring_M1_0}}
+
+test guard_ring-11.1 {the sized conventional latch has its input array in a closed ring of its own} -body {
+    check LAYOUT=[draw_block conventional sizes/conventional.tcl comparator_conventional] "DEVICES=M1 M2"
+} -result {0 {guard ring: closed around 8 input devices of comparator_conventional}}
+
+test guard_ring-11.2 {the conventional latch drawn without the input ring fails naming Mtail} -body {
+    set layout [patched_layout conventional_ring_removed tests/faults/guard_ring_removed.patch]
+    set path [draw_block conventional_ring_removed sizes/conventional.tcl comparator_conventional $layout]
+    check LAYOUT=$path "DEVICES=M1 M2"
+} -result {1 {guard ring: comparator_conventional_Mtail_0 shares the ring of comparator_conventional_M1_0_0}}
 
 cleanupTests

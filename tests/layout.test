@@ -39,6 +39,14 @@ test layout-1.5 {the layout script refuses an odd finger count in Mtail} -body {
     run_layout tests/cases/layout_tail_three.tcl {*layout: Mtail has nf 3*}
 } -result {1 1 1}
 
+test layout-1.6 {the layout script refuses input devices too short for the array's gate contacts} -body {
+    run_layout tests/cases/layout_conventional_short_input.tcl {*layout: M1 has l 0.5, the input array needs at least 0.64*}
+} -result {1 1 1}
+
+test layout-1.7 {the layout script refuses an odd finger count in the conventional input pair} -body {
+    run_layout tests/cases/layout_conventional_odd_pair.tcl {*layout: M1 has nf 3, the ABBA array needs an even count*}
+} -result {1 1 1}
+
 test layout-2.1 {the layout script draws two fingers in each latch and reset device} -body {
     run_layout tests/cases/layout_two_fingers.tcl *
 } -result {0 1 0}
@@ -55,24 +63,32 @@ test layout-2.4 {the layout script draws M3 and M4 wider than the p devices abov
     run_layout tests/cases/layout_wide_latch.tcl *
 } -result {0 1 0}
 
-# Draws a double-tail sizes case, writes the tool netlist of the same file
-# beside it and runs signoff's lvs on the two; returns the layout's exit
-# status and the verdict line of the lvs check.
-proc layout_lvs {name} {
+# Draws a sizes file, writes the tool netlist of the same file beside it and
+# runs signoff's lvs on the two; returns the layout's exit status and the
+# verdict line of the lvs check.
+proc layout_lvs {sizes cell} {
     set root [testhelpers::root]
-    set sizes tests/cases/layout_doubletail_$name.tcl
-    lassign [run_layout $sizes * comparator_doubletail] status
+    set case [file rootname [file tail $sizes]]
+    lassign [run_layout $sizes * $cell] status
     if {$status != 0} {
         return [list $status {}]
     }
-    set folder [file join $root build tests layout layout_doubletail_$name]
+    set folder [file join $root build tests layout $case]
     exec tclsh [file join $root sizer searchsizer.tcl] netlist -sizes $sizes \
-        -out [file join $folder comparator_doubletail.spice]
-    catch {exec signoff run tests/cases/layout_lvs.toml -D case=$name --only lvs 2>@1} output
+        -out [file join $folder $cell.spice]
+    catch {exec signoff run tests/cases/layout_lvs.toml -D case=$case -D cell=$cell --only lvs 2>@1} output
     set verdict {}
     regexp -line {^(PASS|FAIL) +lvs\M.*$} $output verdict
     return [list $status [lindex $verdict 0]]
 }
+
+test layout-2.5 {the sized conventional latch, four fingers in each input device, matches its netlist} -body {
+    layout_lvs sizes/conventional.tcl comparator_conventional
+} -result {0 PASS}
+
+test layout-2.6 {six fingers in each input device match their netlist} -body {
+    layout_lvs tests/cases/layout_conventional_six_fingers.tcl comparator_conventional
+} -result {0 PASS}
 
 test layout-3.1 {the layout script draws the sized double-tail} -body {
     run_layout sizes/doubletail.tcl * comparator_doubletail
@@ -104,7 +120,7 @@ test layout-3.6 {the layout script refuses latch devices of two fingers} -body {
 } -result {1 1 1}
 
 test layout-3.7 {four fingers in each input device and in Mtail1, drains on diffusions 0, 2 and 4, match their netlist} -body {
-    layout_lvs four_fingers
+    layout_lvs tests/cases/layout_doubletail_four_fingers.tcl comparator_doubletail
 } -result {0 PASS}
 
 test layout-3.8 {the layout script refuses an odd finger count in Mtail1} -body {

@@ -5,7 +5,8 @@ kit = "sky130"
 name = "layout-lvs-$case"
 
 [vars]
-case = "four_fingers"
+case = "layout_doubletail_four_fingers"
+cell = "comparator_doubletail"
 
 [[corner]]
 name = "tt"
@@ -26,6 +27,6 @@ vdd = 1.4
 temp = 125
 
 [library]
-cells = ["comparator_doubletail"]
-layout = "build/tests/layout/layout_doubletail_$case/{cell}.gds"
-schematic = "build/tests/layout/layout_doubletail_$case/{cell}.spice"
+cells = ["$cell"]
+layout = "build/tests/layout/$case/{cell}.gds"
+schematic = "build/tests/layout/$case/{cell}.spice"

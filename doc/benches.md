@@ -1,11 +1,11 @@
 # Benches of the comparator
 
-Every bench is a plain ngspice deck under `benches/`, apart from the noise bench, which is a Tcl command that writes and runs its own decks. `signoff run signoff/comparator.toml` runs each bench at the nine corners of the specification on the extracted netlist of `[vars] top`, and runs the offset bench also on 40 mismatch samples at tt and at fs_1v0_m40. Each output carries 20 fF, the clock runs at 100 MHz with the evaluation in its second half and 50 ps edges, and the input common mode is half the supply.
+Every bench is a plain ngspice deck under `benches/`, apart from the noise bench, which is a Tcl command that writes and runs its own decks. A deck names the cell under test `@TOP@`, and `make benches` writes it into `build/benches/` with the cell of `[vars] top` in that place (`benches/instantiate.tcl`), which is the copy that `signoff` runs. A deck without the placeholder, or one that names another comparator cell, is refused. `signoff run signoff/comparator.toml` runs each bench at the nine corners of the specification on the extracted netlist of `[vars] top`, and runs the offset bench also on 40 mismatch samples at tt and at fs_1v0_m40. Each output carries 20 fF, the clock runs at 100 MHz with the evaluation in its second half and 50 ps edges, and the input common mode is half the supply.
 
 | Bench | File | Stimulus | Figures | Rows |
 |---|---|---|---|---|
-| delay | benches/delay.sp | 1 mV of each sign, three cycles, then the clock stopped low for 10 us | delay_ns, resolved | delay_1mv, delay_1mv_tt |
-| offset | benches/offset.sp | inp ramped from -50 mV to +50 mV about inn and back, 0.2 mV a cycle | offset_mv, hysteresis_mv, trips_found | offset_systematic, offset_sigma |
+| delay | benches/delay.sp | 1 mV of each sign, each judged cycle after a decision of the other sign at 50 mV, in steady clocking and after the clock stopped low for 10 us | delay_ns, resolved, opposite | delay_1mv, delay_1mv_tt |
+| offset | benches/offset.sp | inp ramped from -50 mV to +50 mV about inn and back, 0.2 mV a cycle | offset_mv, hysteresis_mv, trip_up_mv, trip_down_mv, trips_found | offset_systematic, offset_sigma |
 | noise | benches/noise.tcl | decisions at levels about the trip points, with a random current in every transistor | noise_mv, noise_error_mv | noise_rms |
 | kickback | benches/kickback.sp | each input held on 1 pF behind a kit switch that opens before the clock rises | kickback_mv | kickback |
 | energy | benches/energy.sp | 1 mV of alternating sign at 1.2 V | energy_fj, energy_supply_fj, energy_clock_fj | energy_1v2 |
@@ -13,13 +13,15 @@ Every bench is a plain ngspice deck under `benches/`, apart from the noise bench
 
 ## Delay
 
-The delay is timed from the clock crossing half the supply to the output difference reaching half the supply with the sign that the input sets, for both signs, on the third cycle and on the first cycle after the stop. A cycle that does not decide within the 5 ns half period prints 5 ns and `resolved = 0`. `make delay-sweep` runs the same deck at 0.5, 1, 2, 5, 10 and 50 mV through `signoff sim ... delay --at vin=...` and writes `doc/delay_sweep.md`.
+The delay is timed from the clock crossing half the supply to the output difference reaching half the supply with the sign that the input sets, for both signs, on the third cycle and on the first cycle after the stop. A cycle that does not decide within the 5 ns half period prints 5 ns and `resolved = 0`.
+
+Each judged cycle follows a cycle whose input has the other sign and 50 mV, as a SAR's next bit can follow its last. The clock rises at 5, 15, 25 and 35 ns, stays low for 10 us from 40 ns and rises once more. The input is -50 mV on the first two cycles, turns to +1 mV 1 ns into the third reset phase, back to -50 mV 1 ns into the fourth, and to +1 mV 1 ns into the stop, so the third and the fifth cycles are judged, each after an opposite decision. The block for the other sign sees the same input with the sign reversed. A latch that keeps part of its last decision, because its reset is incomplete, is then judged against that decision, where an input of one sign on every cycle would help it. `opposite` is 1 when the output difference 100 ps before the clock falls on the cycle before the judged one is past half the supply with the other sign, and 0 when that cycle did not decide. The reset phase before each judged edge and the judged evaluation phase are stepped at 10 ps at most. `make delay-sweep` runs the same deck at 0.5, 1, 2, 5, 10 and 50 mV through `signoff sim ... delay --at vin=...` and writes `doc/delay_sweep.md`.
 
 ## Offset
 
-inn is held at half the supply and inp starts 50 mV below it for ten cycles, which are not judged, because the first decision after the operating point has the wrong sign at ss_1v0_m40. inp then rises to 50 mV above inn over 500 cycles and falls back over 500 more. Each decision is read from the sign of outp - outn 100 ps before the clock falls, and paired with the input difference at its own clock rise. The upward trip point is the midpoint between the last decision below and the next decision above on the rising ramp, and the downward one the reverse. `offset_mv` is their mean and `hysteresis_mv` the upward trip point minus the downward one, so a comparator that holds its last decision shows a positive hysteresis.
+inn is held at half the supply and inp starts 50 mV below it for ten cycles, which are not judged, because the first decision after the operating point has the wrong sign at ss_1v0_m40. inp then rises to 50 mV above inn over 500 cycles and falls back over 500 more. Each decision is read from the sign of outp - outn 100 ps before the clock falls, and paired with the input difference at its own clock rise. The upward trip point (`trip_up_mv`) is the midpoint between the last decision below and the next decision above on the rising ramp, and the downward one (`trip_down_mv`) the reverse. `offset_mv` is the trip point farther from zero, the upward one when both are as far, and `hysteresis_mv` the upward trip point minus the downward one, so a comparator that holds its last decision shows a positive hysteresis. The mean of the two trip points would hide such a comparator: the conventional latch with 1.5/0.7 um reset devices had 62.98 mV of hysteresis at ss_1v0_125 and a mean of -0.1 mV in `signoff run` at commit 53da2f8.
 
-A ramp that never reaches the new sign takes the far edge of the span as its trip point, and one whose first decision already has the new sign takes the near edge. When either ramp finds no trip point, `offset_mv` is set to 50 mV with the sign of the mean, so the row fails instead of reading a mean that can lie inside ±4 mV. `trips_found` says how many ramps found one.
+A ramp that never reaches the new sign takes the far edge of the span as its trip point, and one whose first decision already has the new sign takes the near edge. The edge is 50 mV from zero, farther than any trip point inside the span, so when either ramp finds no trip point `offset_mv` is at the edge and the row fails. `trips_found` says how many ramps found one.
 
 The transient keeps a maximum step of 100 ps. The decks that `signoff sim signoff/comparator.toml offset` wrote for the layout of commit 4222224 were run again with ngspice at steps down to 10 ps. At tt and at the cold corners the trip points agreed to 0.01 mV with the run at 10 ps. At ss_1v0_125, where the outputs are only partly resolved when sampled, they moved by up to 0.4 mV between steps of 100 ps and 10 ps.
 
@@ -57,8 +59,9 @@ The bench tests run each bench on behavioural stand-ins through `signoff sim` (`
 
 | Bench | Tests | What they check |
 |---|---|---|
-| delay | benches-1.1 to 1.4 | a known delay, outputs that fall together, the wrong sign, the first decision after the stop |
-| offset | offset-1.1 to 4.2 | offsets of ±3 mV within 0.3 mV, a trip just inside the span, trips beyond it on either side and in either ramp, hysteresis of both signs, outputs that never differ, a garbled and a missing figure |
+| delay | benches-1.1 to 1.7 | a known delay, outputs that fall together, the wrong sign, the first decision after the stop, a stand-in with memory that reads 2.5 ns after an opposite decision and 0.5 ns with the input sign held on every cycle, a stand-in without memory that reads the same under both stimuli |
+| offset | offset-1.1 to 4.3 | offsets of ±3 mV within 0.3 mV, a trip just inside the span, trips beyond it on either side and in either ramp, hysteresis of both signs, unequal trip points in both orders read as the farther one, 20 mV of hysteresis about zero failing the systematic offset row, outputs that never differ, a garbled and a missing figure |
+| all decks | benches-5.1 to 5.6 | every deck that signoff runs instantiates the cell of `[vars] top` and nothing else, a deck that names another comparator cell or has no placeholder is refused, a garbled cell name and a missing deck |
 | noise | noise-1.1 to 5.3 | 0.5 mV of injected noise within 20% and three standard errors, 0.2 mV of offset with 0.5 mV of noise read as 0.5 mV, no noise a failed measure, the fit against exact tallies, its standard error against a hand calculation and against the spread of 200 fits, the source amplitude against kT/C in a second simulation, the netlist reader, the end of the integration for each topology and for a double-tail with unnamed nets, the earlier of the double-tail's two measures in either order, the study's configuration of the noise command |
 | kickback | kickback-1.1 to 2.6 | coupling of 10 fF and more from the clock against C/(C + 1 pF) times the clock step, unequal coupling in both orders, a garbled, missing or infinite figure |
 | energy | benches-2.1 to 2.3 | 100 fF charged from the supply, 50 fF on the clock against C vdd^2, supply and clock shares together |
