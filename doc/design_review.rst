@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, a second review of the plan added three cases later, and a review of the double-tail change added findings 15 to 18. Each finding is listed with its severity, the change it made, and the test, bench or run that covers it. Where the part is not built yet, the pending row that stands for it is named instead. Test names refer to ``make test``, and rows of the form ``comparator:...`` or ``unbuilt:...`` are rows of ``signoff/pending``.
+The plan was reviewed once before any design work, a second review of the plan added three cases later, a review of the double-tail change added findings 15 to 18, and a review of the return to the conventional latch added findings 19 to 24. Each finding is listed with its severity, the change it made, and the test, bench or run that covers it. Where the part is not built yet, the pending row that stands for it is named instead. Test names refer to ``make test``, and rows of the form ``comparator:...`` or ``unbuilt:...`` are rows of ``signoff/pending``.
 
 First review
 ------------
@@ -146,3 +146,48 @@ The findings are numbered as in the review of the double-tail change, which read
      - medium
      - For the double-tail, ``tail_quarter_width`` quarters the latch tail Mtail2, in the netlist and the layout
      - The ``tail_quarter_width`` fault of ``signoff/comparator.toml``, whose patch sets Mtail2 of ``sizes/doubletail.tcl`` from 3 um to 0.75 um; its outcome in ``signoff run`` stands in ``signoff/pending`` (Layout of the double-tail latch)
+
+Review of the return to the conventional latch
+----------------------------------------------
+
+The findings are numbered as in the review of the return to the conventional latch, which checked its numbers by schematic runs of the conventional latch with the measured wire capacitances lumped to ground. Each is listed with the change it made and the test or run that covers it. Extracted figures are those of ``signoff run signoff/comparator.toml`` at commit c6e706e (Benches of the comparator, Figures at the nine corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 19
+     - The clocked reset of x and y breaks the energy and clock-stopped current rows that the conventional latch meets
+     - high
+     - The outputs of the top are reset by M7 and M8 alone, at 2.0/0.5 um, and the sizes file keeps ``reset_xy 0``
+     - The energy and leakage rows at the nine corners after extraction: 285.07 fJ at ff_1v4_125 and 0.835 uA with the clock stopped high at fs_1v4_125. The runs behind the reset size are recorded in the header of ``sizes/conventional.tcl``. The search still offers ``reset_xy`` as a move, because its energy, leakage and reset levels are not modelled yet
+   * - 20
+     - The models start every cycle from a complete reset, so the search cannot see the reset and can undo it
+     - high
+     - Not built in this change. The lumped transient still starts each cycle from a complete reset, so M7 and M8 were sized by the measured runs in the header of ``sizes/conventional.tcl``, not by the search
+     - The offset bench's hysteresis at the nine corners in ``signoff run`` (at most 0.78 mV, at ss_1v0_125), and the delay bench's judged cycles after an opposite decision. No search test prices the reset yet
+   * - 21
+     - No row that CI judges sees hysteresis
+     - high
+     - ``benches/offset.sp`` prints as ``offset_mv`` the trip point farther from zero, and prints both trip points and the hysteresis beside it
+     - Tests offset-3.3 and offset-3.4 (unequal trip points in both orders read as the farther one) and offset-3.5 (20 mV of hysteresis about zero reads 10 mV and fails offset_systematic). The row offset_systematic at the nine corners after extraction: -0.59 mV at its worst, with 0.78 mV of hysteresis
+   * - 22
+     - The resize-and-extract loop has no energy guard band, no stop rule it can meet and no check for a stale wiring table
+     - high
+     - Not built in this change. The sizes were changed by recorded hand steps on the extraction, which left 14.9 fJ of margin on energy_1v2
+     - The energy row after extraction (285.07 fJ at ff_1v4_125). The wiring table, the guard band in the search and the ``[[rebuilt]]`` entry on the table are not written
+   * - 23
+     - A behavioural model with one delay hides the cycles that do not decide
+     - medium
+     - Not built in this change
+     - ``unbuilt:view:verilog``
+   * - 24
+     - The delay bench holds one input sign on every cycle, so a latch with memory is judged after a decision that helps it
+     - high
+     - Each judged cycle of ``benches/delay.sp``, steady and after the stop, follows a cycle whose input has the other sign and 50 mV, and the bench prints ``opposite`` for each case
+     - Tests benches-1.5 (a stand-in with memory reads 2.5 ns under the bench and 0.5 ns with the input sign held) and benches-1.6 (a stand-in without memory reads the same under both). The delay row at the nine corners after extraction: the steady cycle at ss_1v0_125 no longer decides within 5 ns, and the row stands in ``comparator:spec:delay_1mv*``

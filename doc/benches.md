@@ -71,43 +71,29 @@ Runs of the noise bench on the extracted block of commit 53da2f8 check it agains
 
 ## Figures at the nine corners
 
-The figures below are those of `signoff run signoff/comparator.toml` at commit ce7a447, on the extracted layout of the double-tail latch (Layout of the double-tail latch). Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
+The figures below are those of `signoff run signoff/comparator.toml` at commit c6e706e, run on a clean clone of that commit, on the extracted layout of the conventional latch (Layout, Conventional latch) with M1 and M2 at 20 um, M7 and M8 at 2.0/0.5 um and the delay bench that judges each cycle after an opposite decision. Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
 
 | Corner | Delay (ns) | Offset (mV) | Hysteresis (mV) | Noise (mV) | Kickback (mV) | Energy (fJ) | Clock-stopped current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.63 / 2.62 / 2.81 / 2.79 | 0.0 | 0.78 | 0.614 ± 0.049 | 13.3 | 282.9 / 241.0 / 41.9 | 8.12e-05 / 0.000589 |
-| ss_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -50.0 | 0.00 | no value | 2.7 | 245.3 / 208.2 / 37.1 | 1.39e-05 / 9.41e-06 |
-| ss_1v0_125 | n.r. / n.r. / n.r. / n.r. | 50.0 | 0.00 | no value | 9.0 | 280.9 / 237.4 / 43.5 | 0.00244 / 0.00963 |
-| ff_1v4_m40 | 1.48 / 1.48 / 1.50 / 1.50 | 0.0 | -0.02 | 0.565 ± 0.046 | 17.5 | 273.8 / 232.5 / 41.3 | 2.35e-05 / 8e-05 |
-| ff_1v4_125 | 1.82 / 1.77 / 1.84 / 1.79 | 0.0 | -0.02 | 0.922 ± 0.076 | 22.5 | 340.4 / 292.4 / 48.1 | 0.0463 / 0.456 |
-| sf_1v0_m40 | n.r. / n.r. / n.r. / n.r. | 50.0 | 0.00 | no value | 5.1 | 231.5 / 195.0 / 36.5 | 1.41e-05 / 1.18e-05 |
-| fs_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -50.0 | 0.00 | no value | 2.4 | 291.1 / 249.1 / 42.0 | 3.5e-05 / 0.000668 |
-| sf_1v4_125 | 1.94 / 1.89 / 2.30 / 2.13 | 0.4 | 3.98 | 1.336 ± 0.119 | 22.7 | 284.6 / 241.5 / 43.1 | 0.00219 / 0.00476 |
-| fs_1v4_125 | 2.11 / 2.02 / 2.16 / 2.05 | 0.2 | -0.02 | 0.778 ± 0.062 | 19.8 | 353.8 / 305.1 / 48.7 | 0.117 / 0.973 |
+| tt | 1.76 / 1.90 / 1.86 / 1.90 | -0.21 | -0.02 | 0.308 ± 0.023 | 23.3 | 232.8 / 169.5 / 63.2 | 2.55e-05 / 0.000713 |
+| ss_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -0.21 | -0.02 | 0.266 ± 0.020 | 6.3 | 196.8 / 139.5 / 57.3 | 1.21e-05 / 3.39e-06 |
+| ss_1v0_125 | n.r. / n.r. / 4.33 / 4.34 | -0.59 | 0.78 | 0.373 ± 0.027 | 17.7 | 257.4 / 192.4 / 65.0 | 0.0015 / 0.0128 |
+| ff_1v4_m40 | 0.87 / 0.96 / 0.90 / 0.95 | -0.21 | -0.02 | 0.306 ± 0.024 | 30.4 | 218.1 / 155.4 / 62.7 | 1.94e-05 / 6.66e-05 |
+| ff_1v4_125 | 1.11 / 1.23 / 1.15 / 1.21 | -0.41 | -0.02 | 0.529 ± 0.042 | 40.5 | 285.1 / 215.0 / 70.1 | 0.00265 / 0.387 |
+| sf_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -0.39 | 0.58 | 0.206 ± 0.015 | 12.9 | 211.1 / 152.2 / 58.9 | 1.34e-05 / 4.26e-06 |
+| fs_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -0.41 | -0.02 | 0.319 ± 0.024 | 5.7 | 202.2 / 140.6 / 61.6 | 1.19e-05 / 0.000371 |
+| sf_1v4_125 | 1.23 / 1.45 / 1.26 / 1.38 | -0.41 | -0.02 | 0.547 ± 0.044 | 41.0 | 270.3 / 204.0 / 66.3 | 0.00308 / 0.00614 |
+| fs_1v4_125 | 1.31 / 1.41 / 1.38 / 1.41 | -0.21 | -0.02 | 0.543 ± 0.044 | 35.1 | 273.9 / 205.2 / 68.7 | 0.00144 / 0.835 |
 
-With mismatch, the offset sigma of 40 samples is 7.60 mV at tt and 19.76 mV at fs_1v0_m40, against 4 mV. At fs_1v0_m40 35 of the 40 samples find no trip point.
+With mismatch, the offset sigma of 40 samples is 2.29 mV at tt and 2.49 mV at fs_1v0_m40, against 4 mV.
 
-At the four 1.0 V corners the extracted latch does not decide within the 5 ns half period, so the offset ramps find no trip point, the bench prints the edge of the span, and the noise bench stops for want of a trip point. The extraction is slower than the schematic at every corner, 2.62 ns against 1.80 ns steady at tt (the schematic's figure from `signoff sim signoff/comparator.toml delay --schematic --samples 0`, run on the tree of commit 221a2ac, whose schematic and delay bench commit ce7a447 keeps). Most of the difference is the wire capacitance of latchp and latchn, about 5.9 fF each against a few fF of their devices: the tt deck of the run above, with the two nodes' wire capacitors taken out and run with ngspice outside the project, decided in 1.93 ns and 1.96 ns steady. The rows that these figures leave unmet stand in `signoff/pending`.
+Every binding row but delay_1mv holds at every corner. Each judged cycle followed a cycle that decided the other sign at 50 mV (`opposite = 1`), except at ss_1v0_m40 and fs_1v0_m40, where the 50 mV cycle itself does not decide within the half period. The outputs reset at every corner, so the offset ramps find both trip points everywhere and the hysteresis is at most 0.78 mV, at ss_1v0_125. At ss_1v0_125 the steady cycle after an opposite decision does not decide within 5 ns, where the latch of 1.5/0.7 um reset devices, which kept part of its last decision, had read 1.42 ns with the input sign held. The delay row is out of reach (Delay row, attempts 1 to 4) and stands in `signoff/pending` with these figures. The kickback row, a stretch row, is missed at every corner, by up to 41.0 mV at sf_1v4_125.
 
-## Systematic offset after extraction
+### Systematic offset after extraction
 
-The common-centroid array, the mirrored latch and the clock tracks placed alike on either side of the latch tracks are there to keep the systematic offset of the extraction at that of the schematic. The offset bench without mismatch was run at the nine corners on both views at commit ce7a447, with `signoff sim signoff/comparator.toml offset --samples 0 -j 2` and the same with `--schematic`.
+The common-centroid array, the mirrored latch and the clock wire on the centre line are there to keep the systematic offset of the extraction near that of the schematic. The extraction reads -0.21 mV to -0.59 mV at the nine corners, against 0.01 mV at every corner on the schematic of the same sizes, with no hysteresis (`signoff sim signoff/comparator.toml offset delay energy leakage --schematic --samples 0` on the tree of commit c6e706e). At tt, -0.21 mV is one step of the 0.2 mV ramp. The same schematic run draws 257.5 fJ at ff_1v4_125, so the extraction adds 27.6 fJ there, most of it on x, y and tail (Layout, Wire capacitance).
 
-| Corner | Extracted offset (mV) | Extracted hysteresis (mV) | Schematic offset (mV) | Schematic hysteresis (mV) |
-|---|---|---|---|---|
-| tt | 0.0 | 0.78 | 0.0 | -0.02 |
-| ss_1v0_m40 | no trip point (-50) | 0.00 | 0.0 | 0.78 |
-| ss_1v0_125 | no trip point (+50) | 0.00 | 0.1 | 7.78 |
-| ff_1v4_m40 | 0.0 | -0.02 | 0.0 | -0.02 |
-| ff_1v4_125 | 0.0 | -0.02 | 0.0 | -0.02 |
-| sf_1v0_m40 | no trip point (+50) | 0.00 | 0.1 | 2.98 |
-| fs_1v0_m40 | no trip point (-50) | 0.00 | 0.0 | -0.02 |
-| sf_1v4_125 | 0.4 | 3.98 | 0.0 | 0.38 |
-| fs_1v4_125 | 0.2 | -0.02 | 0.0 | -0.02 |
-
-Where the extracted latch decides, its offset is within 0.4 mV of the schematic's, at the 0.2 mV resolution of the ramp. At the four 1.0 V corners it does not decide within the half period, so no offset is measured there. Earlier forms of the layout, which were not committed, read 1.4 mV to 6.1 mV at tt and the 1.4 V corners, from clock tracks that coupled a few tens of aF more into one latch node than into the other, and from input units whose drains saw different neighbours (Layout of the double-tail latch).
-
-## Figures of the conventional latch
+## Earlier figures of the conventional latch
 
 The figures below are those of `signoff run signoff/comparator.toml` at commit 53da2f8, on the extracted layout of the conventional latch with the 12 um tail, when it was `[vars] top`. Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
 
@@ -145,3 +131,41 @@ The noise sources flow only while the clock is high, as in the other topologies,
 | energy, leakage, kickback | 9 corners each | 4 s to 9 s each |
 
 A noise run took 130 s to 206 s. On the start sizes the fall of fn and fp ended the integration at six corners, between 0.31 ns and 1.52 ns after the clock edge. At ss_1v0_125 the latch started first (1.24 ns), and at ss_1v0_m40 and fs_1v0_m40, where fn and fp never fell to half the supply, the latch started 4.89 ns and 4.31 ns after the edge.
+
+### Figures of the double-tail latch at the nine corners
+
+The figures below are those of `signoff run signoff/comparator.toml` at commit ce7a447, on the extracted layout of the double-tail latch (Layout of the double-tail latch). Delays are steady positive, steady negative, after the stop positive and after the stop negative, and n.r. marks a cycle that did not decide within 5 ns. Kickback is the largest of the four held nodes. Energy is the total, the supply share and the clock share, at 1.2 V. The clock-stopped current is with the clock low and with it high.
+
+| Corner | Delay (ns) | Offset (mV) | Hysteresis (mV) | Noise (mV) | Kickback (mV) | Energy (fJ) | Clock-stopped current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.63 / 2.62 / 2.81 / 2.79 | 0.0 | 0.78 | 0.614 ± 0.049 | 13.3 | 282.9 / 241.0 / 41.9 | 8.12e-05 / 0.000589 |
+| ss_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -50.0 | 0.00 | no value | 2.7 | 245.3 / 208.2 / 37.1 | 1.39e-05 / 9.41e-06 |
+| ss_1v0_125 | n.r. / n.r. / n.r. / n.r. | 50.0 | 0.00 | no value | 9.0 | 280.9 / 237.4 / 43.5 | 0.00244 / 0.00963 |
+| ff_1v4_m40 | 1.48 / 1.48 / 1.50 / 1.50 | 0.0 | -0.02 | 0.565 ± 0.046 | 17.5 | 273.8 / 232.5 / 41.3 | 2.35e-05 / 8e-05 |
+| ff_1v4_125 | 1.82 / 1.77 / 1.84 / 1.79 | 0.0 | -0.02 | 0.922 ± 0.076 | 22.5 | 340.4 / 292.4 / 48.1 | 0.0463 / 0.456 |
+| sf_1v0_m40 | n.r. / n.r. / n.r. / n.r. | 50.0 | 0.00 | no value | 5.1 | 231.5 / 195.0 / 36.5 | 1.41e-05 / 1.18e-05 |
+| fs_1v0_m40 | n.r. / n.r. / n.r. / n.r. | -50.0 | 0.00 | no value | 2.4 | 291.1 / 249.1 / 42.0 | 3.5e-05 / 0.000668 |
+| sf_1v4_125 | 1.94 / 1.89 / 2.30 / 2.13 | 0.4 | 3.98 | 1.336 ± 0.119 | 22.7 | 284.6 / 241.5 / 43.1 | 0.00219 / 0.00476 |
+| fs_1v4_125 | 2.11 / 2.02 / 2.16 / 2.05 | 0.2 | -0.02 | 0.778 ± 0.062 | 19.8 | 353.8 / 305.1 / 48.7 | 0.117 / 0.973 |
+
+With mismatch, the offset sigma of 40 samples is 7.60 mV at tt and 19.76 mV at fs_1v0_m40, against 4 mV. At fs_1v0_m40 35 of the 40 samples find no trip point.
+
+At the four 1.0 V corners the extracted latch does not decide within the 5 ns half period, so the offset ramps find no trip point, the bench prints the edge of the span, and the noise bench stops for want of a trip point. The extraction is slower than the schematic at every corner, 2.62 ns against 1.80 ns steady at tt (the schematic's figure from `signoff sim signoff/comparator.toml delay --schematic --samples 0`, run on the tree of commit 221a2ac, whose schematic and delay bench commit ce7a447 keeps). Most of the difference is the wire capacitance of latchp and latchn, about 5.9 fF each against a few fF of their devices: the tt deck of the run above, with the two nodes' wire capacitors taken out and run with ngspice outside the project, decided in 1.93 ns and 1.96 ns steady. The rows that these figures leave unmet stand in `signoff/pending`.
+
+### Systematic offset of the double-tail after extraction
+
+The common-centroid array, the mirrored latch and the clock tracks placed alike on either side of the latch tracks are there to keep the systematic offset of the extraction at that of the schematic. The offset bench without mismatch was run at the nine corners on both views at commit ce7a447, with `signoff sim signoff/comparator.toml offset --samples 0 -j 2` and the same with `--schematic`.
+
+| Corner | Extracted offset (mV) | Extracted hysteresis (mV) | Schematic offset (mV) | Schematic hysteresis (mV) |
+|---|---|---|---|---|
+| tt | 0.0 | 0.78 | 0.0 | -0.02 |
+| ss_1v0_m40 | no trip point (-50) | 0.00 | 0.0 | 0.78 |
+| ss_1v0_125 | no trip point (+50) | 0.00 | 0.1 | 7.78 |
+| ff_1v4_m40 | 0.0 | -0.02 | 0.0 | -0.02 |
+| ff_1v4_125 | 0.0 | -0.02 | 0.0 | -0.02 |
+| sf_1v0_m40 | no trip point (+50) | 0.00 | 0.1 | 2.98 |
+| fs_1v0_m40 | no trip point (-50) | 0.00 | 0.0 | -0.02 |
+| sf_1v4_125 | 0.4 | 3.98 | 0.0 | 0.38 |
+| fs_1v4_125 | 0.2 | -0.02 | 0.0 | -0.02 |
+
+Where the extracted latch decides, its offset is within 0.4 mV of the schematic's, at the 0.2 mV resolution of the ramp. At the four 1.0 V corners it does not decide within the half period, so no offset is measured there. Earlier forms of the layout, which were not committed, read 1.4 mV to 6.1 mV at tt and the 1.4 V corners, from clock tracks that coupled a few tens of aF more into one latch node than into the other, and from input units whose drains saw different neighbours (Layout of the double-tail latch).

@@ -53,7 +53,7 @@ Which diffusion of a device carries its drain is read from the topology table (`
 
 ### Wire capacitance
 
-The figures below are from `signoff run signoff/comparator.toml --only drc,lvs,pex` and `signoff extract signoff/comparator.toml comparator_conventional`, run on the uncommitted tree of 26 December 2026, whose sizes file gives M1 and M2 20 um in four fingers and M7 and M8 2.0/0.5 um. Drc, lvs and pex passed. The block covers 416.25 um2 (`comparator_conventional.area_um2`), and its wires add 37.87 fF (`comparator_conventional.wiring_fF`). Each net's figure is the sum of its capacitors in the extracted netlist.
+The figures below are from `signoff run signoff/comparator.toml --only drc,lvs,pex` and `signoff extract signoff/comparator.toml comparator_conventional`, run on the tree of commit c6e706e, whose sizes file gives M1 and M2 20 um in four fingers and M7 and M8 2.0/0.5 um. The whole `signoff run` of that commit gave the same area and energy. Drc, lvs and pex passed. The block covers 416.25 um2 (`comparator_conventional.area_um2`), and its wires add 37.87 fF (`comparator_conventional.wiring_fF`). Each net's figure is the sum of its capacitors in the extracted netlist.
 
 | Net | Wire capacitance (fF) |
 |---|---|

@@ -1,6 +1,6 @@
 # Sizing study
 
-The three topologies were sized by the search against the same limits file, from their hand-written starts in `sizes/start/`: the conventional latch (`comparator_conventional`), the dual-foot variant (`comparator_dualfoot`) and the double-tail latch (`comparator_doubletail`). Every figure in this study is that of the topology's schematic netlist in the benches of `signoff`, without wiring, so that the three are compared on equal terms. The conventional latch also has a layout, whose extracted figures are given in Benches of comparator_conventional. The runs are listed at the end.
+The three topologies were sized by the search against the same limits file, from their hand-written starts in `sizes/start/`: the conventional latch (`comparator_conventional`), the dual-foot variant (`comparator_dualfoot`) and the double-tail latch (`comparator_doubletail`). Every figure in this study is that of the topology's schematic netlist in the benches of `signoff`, without wiring, so that the three are compared on equal terms. The conventional latch and the double-tail latch also have layouts, whose extracted figures are given in Benches of the comparator. The runs are listed at the end.
 
 ## Binding rows
 
@@ -19,11 +19,26 @@ No topology meets the delay row at its searched sizes, and none decides within 5
 
 The cause of the double-tail's noise misses at ss_1v0_125, ff_1v4_125 and sf_1v4_125 has not been traced. The model, which refers the latch's noise through the first stage's gain, predicts 0.38 mV to 0.67 mV there. The conventional latch's and the variant's noise runs find no trip point, or no level that gives both outcomes, wherever their outputs are not reset within the low phase.
 
-## Choice of topology
+## Choice of topology for the layout
 
 The double-tail latch is chosen for the layout. It is the only topology of which a sizing decides within the half period at every corner, and the only one whose delay at ss_1v0_m40 can be brought to the row's 1.5 ns at all, so the row that decides whether the comparator works at the end of the battery's life is within reach of it alone. At its searched sizes it meets the energy, clock-stopped current and systematic offset rows, and it misses the offset sigma and noise rows by less than a factor of two. The conventional latch misses the systematic offset row at two corners and the variant at four. The conventional latch meets the offset sigma row and has a layout, but its latch cannot decide at the cold 1.0 V corners at any size, and neither can the variant's. `[vars] top` stays `comparator_conventional` until the double-tail has a layout.
 
 The double-tail's offset sigma at fs_1v0_m40 and its delay at ss_1v0_m40 trade against each other and against the stopped current through the same devices, as the trade-off tables of attempt 4 show. Its layout is therefore drawn from `sizes/doubletail.tcl` as searched, and the next change to the circuit is a first stage with gain within a few hundred picoseconds at the cold corners.
+
+## Choice of the signed-off topology
+
+With the delay row out of reach (Delay row, attempts 1 to 4), the block that is signed off is the topology that meets the most binding rows other than delay after extraction, and between equals the one with the least shortfall on the others. Both topologies that have a layout were measured by `signoff run signoff/comparator.toml` with each as `[vars] top`: the double-tail latch at commit ce7a447, and the conventional latch at commit c6e706e, with its common-centroid layout, M1 and M2 at 20 um and M7 and M8 at 2.0/0.5 um (Benches of the comparator, Figures at the nine corners). The delay bench of the second run judges each cycle after an opposite decision, and its offset bench takes the trip point farther from zero.
+
+| Row | Limit | Conventional, extracted | Double-tail, extracted |
+|---|---|---|---|
+| delay_1mv | 1.5 ns | not resolved at ss_1v0_m40, sf_1v0_m40, fs_1v0_m40 and steady at ss_1v0_125; 1.90 ns at tt | not resolved at ss_1v0_m40, sf_1v0_m40, fs_1v0_m40 and steady at ss_1v0_125; 2.81 ns at tt |
+| offset_sigma | 4 mV at tt and fs_1v0_m40 | met, 2.29 mV and 2.49 mV | 7.60 mV and 19.76 mV |
+| offset_systematic | ±4 mV | met, -0.59 mV at its worst | no trip point at the four 1.0 V corners |
+| noise_rms | 1 mV | met, 0.547 mV at its worst | no value at the four 1.0 V corners, 1.336 mV at sf_1v4_125 |
+| energy_1v2 | 300 fJ | met, 285.07 fJ at ff_1v4_125 | 340.4 fJ and 353.8 fJ at ff_1v4_125 and fs_1v4_125 |
+| idd_stopped | 1 uA | met, 0.835 uA at fs_1v4_125 | met, 0.973 uA at fs_1v4_125 |
+
+The conventional latch meets the five binding rows other than delay and the double-tail one, so the conventional latch is `[vars] top`. The double-tail keeps its sizes, schematic, layout script and documents as a studied topology, and the choice of topology above records why it was laid out.
 
 ## Model against simulation
 
