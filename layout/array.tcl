@@ -133,3 +133,47 @@ proc ::comparator::array::tie_dummy {name y_pad x_ring} {
     rect li [- [min {*}$xs] $half] [- $y_pad $half] [+ [max {*}$xs] $half] [+ $bottom [rule li_end]]
     horizontal li [lindex $xs 0] $x_ring $y_pad [rule contact]
 }
+
+# The rows from the block's bottom bar to the top bar of the input ring: the
+# tail named tail on the centre line, the ring, the input tracks, the array
+# and its drain bars. The units stand on one line, so their gate rows are in
+# line whatever their widths. The drain bars cross the middle of the lowest
+# unit, far from the tail bar below and the bar above, either of which would
+# couple more to the nearer bar. Returns the plan with these rows added.
+proc ::comparator::array::plan_rows {plan tail} {
+    variable ::comparator::devices
+    set tap_half [/ [rule tap] 2.0]
+
+    # tail over the bottom bar
+    set clock_pad [max [+ [/ [rule rail] 2.0] [rule m1_space] [/ [rule via_pad] 2.0]] \
+        [+ $tap_half [rule contact_tap_space] [/ [rule contact] 2.0]]]
+    dict set plan $tail [+ $clock_pad [dimension $tail pad]]
+    set tail_top [+ [dict get $plan $tail] [dimension $tail half_height]]
+
+    # input ring and its tracks
+    set y_ring [+ $tail_top [rule tap_clearance] $tap_half]
+    dict set plan ring_bottom $y_ring
+    set y_inn [+ $y_ring $tap_half [rule tap_clearance] [/ [rule track] 2.0]]
+    set y_inp [+ $y_inn [rule track_pitch]]
+    dict set plan track,[net M2 g] $y_inn
+    dict set plan track,[net M1 g] $y_inp
+    set y_pad [+ $y_inp [rule track_pitch]]
+    dict set plan pad_row $y_pad
+
+    # array and drain bars
+    set array_bottom [+ $y_pad [dict get $::comparator::pad_offset n]]
+    dict set plan array $array_bottom
+    set units [concat [dict keys $devices M1_*] [dict keys $devices M2_*]]
+    set lowest [dimension M1_0 half_height]
+    set highest 0
+    foreach name $units {
+        set lowest [min $lowest [dimension $name half_height]]
+        set highest [max $highest [dimension $name half_height]]
+    }
+    dict set plan bar,[net M2 d] [- [+ $array_bottom $lowest] [/ [rule drain_bar_gap] 2.0]]
+    dict set plan bar,[net M1 d] [+ $array_bottom $lowest [/ [rule drain_bar_gap] 2.0]]
+    set array_top [+ $array_bottom [* 2 $highest]]
+    dict set plan ring_top [+ $array_top [max [rule tap_clearance] \
+        [+ [dict get $sky130::ruleset gate_extension] [rule poly_tap_space]]] $tap_half]
+    return $plan
+}
