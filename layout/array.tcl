@@ -177,3 +177,67 @@ proc ::comparator::array::plan_rows {plan tail} {
         [+ [dict get $sky130::ruleset gate_extension] [rule poly_tap_space]]] $tap_half]
     return $plan
 }
+
+# The input ring's and the block's sides round the placed array, whose half
+# width is array_half, the rows above it, whose half width is rows_half, and
+# the n-well; the block's top over the well. Draws a closed ring of
+# substrate tap round the input array, with its top bar run out to the
+# block's sides, and the block's ring round everything. Returns the plan
+# with the sides added, and the x of the input ports beyond the block.
+proc ::comparator::array::rings {plan array_half rows_half well_right well_top} {
+    set tap_half [/ [rule tap] 2.0]
+    set x_input [+ $array_half [rule tap_clearance] $tap_half]
+    dict set plan input_side $x_input
+    set x_block [+ [max [+ $x_input $tap_half [rule tap_clearance]] \
+        [+ $rows_half [rule tap_clearance]] [+ $well_right [rule tap_clearance]]] $tap_half]
+    dict set plan block_side $x_block
+    dict set plan block_top [+ $well_top [rule tap_clearance] $tap_half]
+    dict set plan input_edge [+ $x_block $tap_half [rule port_overhang]]
+    set y_bottom [dict get $plan ring_bottom]
+    set y_top [dict get $plan ring_top]
+    set gap [* 2 [rule contact]]
+
+    # input ring
+    tap_bar psd psc [- $x_input] $y_bottom $x_input $y_bottom
+    tap_bar psd psc [- $x_block] $y_top $x_block $y_top
+    foreach x [list [- $x_input] $x_input] {
+        tap_bar psd psc $x $y_bottom $x $y_top [list [+ $y_bottom $gap] [- $y_top $gap]]
+    }
+
+    # block ring
+    tap_ring [- $x_block] 0 $x_block [dict get $plan block_top]
+    rail [- $x_block] $x_block 0
+    return $plan
+}
+
+# The array's gates, sources and drains routed, the dummies tied to the
+# sides of the input ring, and the input tracks run out to the block's
+# sides. Returns the units of the input pair, without the dummies.
+proc ::comparator::array::draw {row plan} {
+    route $row $plan
+    set x_input [dict get $plan input_side]
+    foreach name {dummy_0 dummy_1} side {-1 1} {
+        tie_dummy $name [dict get $plan pad_row] [* $side $x_input]
+    }
+
+    # input tracks
+    set units [lrange $row 1 end-1]
+    set x_edge [dict get $plan input_edge]
+    foreach name $units {
+        lappend gates([table_name $name]) [lindex [gate $name] 0]
+    }
+    horizontal m2 [- $x_edge] [max {*}$gates(M1)] [dict get $plan track,[net M1 g]] [rule track]
+    horizontal m2 [min {*}$gates(M2)] $x_edge [dict get $plan track,[net M2 g]] [rule track]
+    return $units
+}
+
+# the largest distance of a drain of the units from the centre line
+proc ::comparator::array::drain_reach {units} {
+    set reach 0
+    foreach name $units {
+        foreach x [terminal $name d] {
+            set reach [max $reach [abs $x]]
+        }
+    }
+    return $reach
+}

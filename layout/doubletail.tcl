@@ -147,30 +147,6 @@ proc ::comparator::doubletail::place_devices {plan} {
     }
 }
 
-# A closed ring of substrate tap round the input array, and the block's
-# ring round everything. The input ring's top bar runs out to the block's
-# sides and carries the vss rail of the n row.
-proc ::comparator::doubletail::rings {plan} {
-    set tap_half [/ [rule tap] 2.0]
-    set x_block [dict get $plan block_side]
-    set x_input [dict get $plan input_side]
-    set y_bottom [dict get $plan ring_bottom]
-    set y_top [dict get $plan ring_top]
-    set gap [* 2 [rule contact]]
-
-    # input ring
-    tap_bar psd psc [- $x_input] $y_bottom $x_input $y_bottom
-    tap_bar psd psc [- $x_block] $y_top $x_block $y_top
-    foreach x [list [- $x_input] $x_input] {
-        tap_bar psd psc $x $y_bottom $x $y_top [list [+ $y_bottom $gap] [- $y_top $gap]]
-    }
-    rail [- $x_block] $x_block $y_top
-
-    # block ring
-    tap_ring [- $x_block] 0 $x_block [dict get $plan block_top]
-    rail [- $x_block] $x_block 0
-}
-
 # n-well over the p row, with its tap bar and the vdd rail on top
 proc ::comparator::doubletail::well {plan} {
     variable ::comparator::devices
@@ -344,45 +320,22 @@ proc ::comparator::doubletail::build {sizes} {
     set array_half [array::place_row $row [dict get $plan array]]
     place_devices $plan
 
-    # outline
-    set tap_half [/ [rule tap] 2.0]
-    set x_input [+ $array_half [rule tap_clearance] $tap_half]
-    dict set plan input_side $x_input
+    # outline and input array, the vss rail of the n row on the input ring's top bar
     lassign [well $plan] well_left well_bottom well_right well_top
-    set x_block [+ [max [+ $x_input $tap_half [rule tap_clearance]] \
-        [+ [dict get $plan half_width] [rule tap_clearance]] [+ $well_right [rule tap_clearance]]] $tap_half]
-    dict set plan block_side $x_block
-    dict set plan block_top [+ $well_top [rule tap_clearance] $tap_half]
-    rings $plan
-
-    # input array
-    array::route $row $plan
-    foreach name {dummy_0 dummy_1} side {-1 1} {
-        array::tie_dummy $name [dict get $plan pad_row] [* $side $x_input]
-    }
+    set plan [array::rings $plan $array_half [dict get $plan half_width] $well_right $well_top]
+    set x_block [dict get $plan block_side]
+    rail [- $x_block] $x_block [dict get $plan ring_top]
+    set units [array::draw $row $plan]
+    set x_edge [dict get $plan input_edge]
 
     # The fn bar runs from the fn wire on the left over every drain of the
     # array, and the fp bar is its mirror image, so neither bar crosses the
     # other's wire.
     set x_fn [dict get $plan fn]
-    set reach 0
-    set units [lrange $row 1 end-1]
-    foreach name $units {
-        foreach x [terminal $name d] {
-            set reach [max $reach [abs $x]]
-        }
-    }
+    set reach [array::drain_reach $units]
     set end [+ [/ [rule via_pad] 2.0] 0.02]
     horizontal m2 [- $x_fn $end] [+ $reach $end] [dict get $plan bar,[net M1 d]] [rule track]
     horizontal m2 [- [- $reach] $end] [+ [- $x_fn] $end] [dict get $plan bar,[net M2 d]] [rule track]
-
-    # input tracks out to the block's sides
-    set x_edge [+ $x_block $tap_half [rule port_overhang]]
-    foreach name $units {
-        lappend gates([table_name $name]) [lindex [gate $name] 0]
-    }
-    horizontal m2 [- $x_edge] [max {*}$gates(M1)] [dict get $plan track,[net M1 g]] [rule track]
-    horizontal m2 [min {*}$gates(M2)] $x_edge [dict get $plan track,[net M2 g]] [rule track]
 
     # supplies and the first-stage tail
     route_ground $plan
