@@ -1,5 +1,9 @@
 namespace eval ::comparator::array {
     namespace path {::comparator ::tcl::mathop ::tcl::mathfunc}
+
+    # A unit's gate contact lies on met1 between the vias of its source and
+    # drain, which leave it no room below this length in um.
+    variable shortest 0.64
 }
 
 # The input pair as one row of single-finger units, ABBA repeated, with a
@@ -14,6 +18,10 @@ proc ::comparator::array::units {sizes a b} {
         if {[dict get $first $key] != [dict get $second $key]} {
             error "layout: $a and $b differ in $key, the common-centroid array needs equal devices"
         }
+    }
+    variable shortest
+    if {[dict get $first l] < $shortest} {
+        error "layout: $a has l [dict get $first l], the input array needs at least $shortest"
     }
     set nf [dict get $first nf]
     if {$nf % 2 != 0} {

@@ -13,25 +13,14 @@ namespace eval ::comparator::conventional {
     # Diffusion 0 of these devices is the inner end, not the outer one, so
     # that a reset device of odd nf has its drain next to the latch device.
     variable inner_first {M7 M8}
-
-    # An input unit's gate contact lies on met1 between the vias of its
-    # source and drain, which leave it no room below this length in um.
-    variable shortest_input 0.64
 }
 
 proc ::comparator::conventional::check_floorplan {sizes} {
     if {[dict get $sizes topology] ne "conventional"} {
         error "layout: only the conventional topology is drawn, not [dict get $sizes topology]"
     }
-    variable shortest_input
     refuse_options $sizes
     refuse_odd_tail $sizes Mtail
-    foreach name {M1 M2} {
-        set l [dict get $sizes devices $name l]
-        if {$l < $shortest_input} {
-            error "layout: $name has l $l, the input array needs at least $shortest_input"
-        }
-    }
 }
 
 # the larger of the two devices of a latch pair

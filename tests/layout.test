@@ -127,4 +127,9 @@ test layout-3.8 {the layout script refuses an odd finger count in Mtail1} -body 
     run_layout tests/cases/layout_doubletail_tail_three.tcl {*layout: Mtail1 has nf 3*} comparator_doubletail
 } -result {1 1 1}
 
+test layout-3.9 {the layout script refuses double-tail input devices shorter than the array's 0.64 um} -body {
+    run_layout tests/cases/layout_doubletail_short_input.tcl {*layout: M1 has l 0.5, the input array needs at least 0.64*} \
+        comparator_doubletail
+} -result {1 1 1}
+
 cleanupTests

@@ -33,7 +33,7 @@ The x wire rises on met3 from the x bar in the gap of the array left of the midd
 
 ### Input array
 
-The array is that of the double-tail latch (Double-tail latch, Input array): single-finger units with a diffusion each, a dummy, ABBA repeated nf / 2 times and a dummy, the drains of each pair facing each other. The input devices must have equal sizes, an even finger count and a length of at least 0.64 um. A shorter gate leaves its contact on met1 too close to the vias of the unit's source and drain. Mtail must have an even finger count, so that its middle diffusion, its drain, lies on the centre line. The latch and reset devices may have any finger count. The script stops with a message for any other form, and for the options `series_p` and `reset_xy`.
+The tail row, the input ring, the array with its routes, dummies and input tracks, and the block's ring are planned and drawn by the array part (`array.tcl`) for both floorplans. The array is that of the double-tail latch (Double-tail latch, Input array): single-finger units with a diffusion each, a dummy, ABBA repeated nf / 2 times and a dummy, the drains of each pair facing each other. The input devices must have equal sizes, an even finger count and a length of at least 0.64 um. A shorter gate leaves its contact on met1 too close to the vias of the unit's source and drain. Mtail must have an even finger count, so that its middle diffusion, its drain, lies on the centre line. The latch and reset devices may have any finger count. The script stops with a message for any other form, and for the options `series_p` and `reset_xy`.
 
 ### Drains and sources
 
@@ -83,7 +83,7 @@ The systematic offset of the extraction, from `signoff sim signoff/comparator.to
 
 ### Layout faults
 
-Each fault is a patch in `tests/faults/`, applied to a copy of the tree.
+Each fault is a patch in `tests/faults/`, applied to a copy of the tree. In `signoff run signoff/comparator.toml` at commit c6e706e every fault below was caught but `tail_quarter_width`, whose row, delay_1mv, already fails without it at ss_1v0_m40. That fault and its figures stand in `signoff/pending`.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -91,8 +91,8 @@ Each fault is a patch in `tests/faults/`, applied to a copy of the tree.
 | input_half_width_offset | the same patch | spec:offset_systematic |
 | latch_output_open | no via between the outp track and the gate link of M3 and M5 | lvs |
 | poly_spacing_cut | the left dummy's gate pad drawn on poly to 0.19 um from M1's gate, 20 nm under the 0.21 um rule | drc |
-| guard_ring_removed | the input ring drawn with its top bar only | the guard ring check (`shares the ring of`) |
-| tail_quarter_width | Mtail at a quarter of its width in the sizes file, so in the netlist and the layout | spec:delay_1mv |
+| guard_ring_removed | the input ring drawn with its top bar only, in the array part that both floorplans use | the guard ring check (`shares the ring of`) |
+| tail_quarter_width | Mtail at a quarter of its width in the sizes file, so in the netlist and the layout | spec:delay_1mv, not caught |
 
 ## Guard ring check
 
@@ -131,7 +131,7 @@ Each finger of M1 and M2 is a unit of its own, with its own diffusion, placed 0.
 
 The units stand on one line, so their gate rows are in line whatever their widths. Each gate drops from its contact row to the inp or inn track, each source to the tail1 bar on met2 under the row, which Mtail1's drain reaches on the centre line, and each drain to the fn or fp bar, which cross the middle of the row 0.5 um apart, away from the tail1 bar and the vss rail. The fn and fp bars run out to two wires on met3, one at each side, which take fn up to M9's gate and M3's drain and fp to M10 and M4. The fn bar runs from its wire on the left over every drain of the array, and the fp bar is its mirror image.
 
-A dummy has the size of a unit. Its gate, source and drain are tied together on li and to the side of the input ring, so it is a shorted device that lvs leaves out. The input devices must have equal sizes and an even finger count. Mtail1 must have an even finger count, so that its middle diffusion, its drain, lies on the centre line. The latch devices are drawn with one finger each. The script stops with a message for any other form, and for the options `series_p` and `boost`.
+A dummy has the size of a unit. Its gate, source and drain are tied together on li and to the side of the input ring, so it is a shorted device that lvs leaves out. The input devices must have equal sizes, an even finger count and a length of at least 0.64 um, as in the conventional latch. Mtail1 must have an even finger count, so that its middle diffusion, its drain, lies on the centre line. The latch devices are drawn with one finger each. The script stops with a message for any other form, and for the options `series_p` and `boost`.
 
 ### Drains and sources
 
