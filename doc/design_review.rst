@@ -44,7 +44,7 @@ First review
      - No size of the conventional latch meets both the ss_1v0_125 delay and the hot 1.2 V energy
      - high
      - None in the plan, the conventional latch is the reference topology
-     - Measured at every corner by ``signoff run``. With the clock share counted, the searched conventional latch drew 308.8 fJ at ff_1v4_125 after extraction and missed the energy row (``signoff sim signoff/comparator.toml energy`` with the bench of commit ef42808 on the layout of commit 4222224). With its tail narrowed from 15 um to 12 um it draws 295.7 fJ there (225.9 fJ from the supply and 69.8 fJ from the clock) and keeps the steady delay at ss_1v0_125 within the row (1.43 ns), but takes 4.26 ns at ss_1v0_125 after a stopped clock (``signoff run signoff/comparator.toml`` at commit 53da2f8, Benches of comparator_conventional). The delay row stays in ``comparator:spec:delay_1mv*``, and the Sizing study and the three attempts at the delay row give the analysis
+     - Measured at every corner by ``signoff run``. With the clock share counted, the searched conventional latch drew 308.8 fJ at ff_1v4_125 after extraction and missed the energy row (``signoff sim signoff/comparator.toml energy`` with the bench of commit ef42808 on the layout of commit 4222224). With its tail narrowed from 15 um to 12 um it draws 295.7 fJ there (225.9 fJ from the supply and 69.8 fJ from the clock) and keeps the steady delay at ss_1v0_125 within the row (1.43 ns), but takes 4.26 ns at ss_1v0_125 after a stopped clock (``signoff run signoff/comparator.toml`` at commit 53da2f8, Benches of the comparator, Earlier figures of the conventional latch). The delay row stays in ``comparator:spec:delay_1mv*``, and the Sizing study and the three attempts at the delay row give the analysis
    * - 7
      - An undecided cycle prints no delay, so an out-of-reach row has no value
      - medium
@@ -110,7 +110,7 @@ The three cases were found by reading the plan. Each was checked with the shorte
    * - 3
      - The trnoise sources of the noise bench are sized from a static state in which the variant's input pair does not integrate
      - fixed in the bench
-     - The noise bench freezes every transistor alone at the node voltages of the middle of the integration, with the clock high and a delayed clock low where there is one, reads its drain current noise with ``.noise``, and injects a random current of that density between its drain and source while the clock is high. With sources on the input devices only it gave 0.309 ± 0.024 mV at tt against the input pair's estimate of 0.256 mV (Benches of comparator_conventional, Checks of the benches). The block's noise row stands in ``comparator:spec:noise_rms*`` for the two corners without a value
+     - The noise bench freezes every transistor alone at the node voltages of the middle of the integration, with the clock high and a delayed clock low where there is one, reads its drain current noise with ``.noise``, and injects a random current of that density between its drain and source while the clock is high. With sources on the input devices only it gave 0.309 ± 0.024 mV at tt against the input pair's estimate of 0.256 mV (Benches of the comparator, Checks of the benches). The block's noise row stands in ``comparator:spec:noise_rms*`` for the two corners without a value
 
 Review of the double-tail change
 --------------------------------

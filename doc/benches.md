@@ -34,7 +34,7 @@ The input-referred noise is fitted to decisions at several input levels, with th
 3. Each transistor of the netlist is copied alone with its four terminals held at those voltages, so that it is frozen with the clock high, a delayed clock low and the internal nodes at their transient values. An ngspice `.noise` run of each copy reads its drain current noise through a unit current-controlled source at 1 MHz and at 1/(2 T), where T is the integration time. The density at 1/(2 T) sizes its source.
 4. The input pair's noise over the integration, referred to the input as sqrt(S / (2 gm^2 T)), gives the first spacing of the levels (`noise_estimate_mv`).
 5. A copy of the block gets one random current between the drain and the source of every transistor. Each is a Gaussian value held for a step of T/5, at most 100 ps and a divisor of 5 ns, with an rms of sqrt(S / (2 step)), and flows only while the clock is high. The density is that of the integration, and during reset the tail is off and the input pair carries no current, so a source left on through reset would add a random walk on x and y that the circuit does not have.
-6. Decisions are taken in pairs of cycles. A preset cycle with an input 20 mV beyond both trip points sets the latch's memory, and the next cycle is measured. The latch remembers its last decision because x and y are not reset, and the offset ramps show it as a hysteresis of 1.18 mV at tt and 62.98 mV at ss_1v0_125 (Figures at the nine corners), so a measured decision that followed another measured decision would mix that memory into the noise. Group below follows a preset below and has its levels about the upward trip point, and group above the reverse. The levels are -2, -1, -0.5, 0, 0.5, 1 and 2 times the spacing, 20 decisions each.
+6. Decisions are taken in pairs of cycles. A preset cycle with an input 20 mV beyond both trip points sets the latch's memory, and the next cycle is measured. A latch whose x and y are not reset remembers its last decision, as the conventional latch with 1.5/0.7 um reset devices did (62.98 mV of hysteresis at ss_1v0_125 in Earlier figures of the conventional latch), so a measured decision that followed another measured decision would mix that memory into the noise. The present block resets at every corner (at most 0.78 mV of hysteresis), and the presets stay so that a latch whose memory returns is measured the same way. Group below follows a preset below and has its levels about the upward trip point, and group above the reverse. The levels are -2, -1, -0.5, 0, 0.5, 1 and 2 times the spacing, 20 decisions each.
 7. A probit fit with one mean for each group and one sigma for both gives `noise_mv`, the trip points with noise (`noise_trip_up_mv`, `noise_trip_down_mv`) and the standard error of the sigma (`noise_error_mv`) from the inverse of the information matrix. A further pass recentres the levels on the fitted means with the fitted sigma as spacing while the standard error exceeds 10% of the sigma, and the passes are pooled, up to three. Levels that all give one outcome are narrowed by four, and levels that lie wholly on one side are moved and widened by four.
 
 A fit needs two levels or more with both outcomes in each group and levels on both sides of each trip point. Otherwise the decisions are a failed measure, the command exits with an error, and the row has no value at that corner.
