@@ -77,3 +77,17 @@ The double-tail latch is `[vars] top` from here on, so `signoff run` extracts it
 | signoff: seven fault runs | 681 s (11.4 min) |
 
 On the conventional latch the specification took 790 s at commit 901c55c and 1174 s at commit 15766e5, on a host whose speed varied between those runs, so the double-tail's extraction, with 20 devices and the wire capacitors of about 20 nets, costs little more. The whole run leaves about 20 minutes of the 60-minute bound, and the benches' `minutes` are unchanged.
+
+## After the return to the conventional latch
+
+The conventional latch is `[vars] top` again, with its common-centroid layout, so `signoff run` extracts that layout and runs every bench on it at the nine corners, with the 40 offset samples. The delay bench runs two more cycles and the 50 mV cycles before each judged one, and `make test` adds the bench tests of the memory and hysteresis stand-ins, the deck tests and the layout tests of the conventional floorplan. The seven faults are those of the double-tail, planted in the conventional floorplan, and `tail_quarter_width` runs the delay row at the nine corners on a faulted copy.
+
+`taskset -c 0,1 .ci/run` with HOME set to a new empty folder took 47 min 13 s (2833 s) on a fresh clone of commit 324137c and exited 0 in SIGNOFF OPEN, with `make test` at 650 passed, 0 failed and three listed misses (layout-3.7, models-4.1, models-7.15). Nothing else ran on the machine's other six cores for most of that time.
+
+| Step | Time |
+|---|---|
+| Table build, tcltest files, `make guard-ring`, `make netlist layout benches`, lock, drc, lvs and pex | 668 s (11.1 min) |
+| signoff: specification over nine corners and 80 offset samples | 1366 s (22.8 min) |
+| signoff: seven fault runs | 799 s (13.3 min) |
+
+The whole run leaves about 13 minutes of the 60-minute bound. The specification took 1262 s on the extracted double-tail at commit 91d3f02 and 1366 s here, mostly from the longer delay deck and the noise bench on a block that now decides at every corner, so each noise run fits its passes. The benches' `minutes` are unchanged.
