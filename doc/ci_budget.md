@@ -82,7 +82,7 @@ On the conventional latch the specification took 790 s at commit 901c55c and 117
 
 The conventional latch is `[vars] top` again, with its common-centroid layout, so `signoff run` extracts that layout and runs every bench on it at the nine corners, with the 40 offset samples. The delay bench runs two more cycles and the 50 mV cycles before each judged one, and `make test` adds the bench tests of the memory and hysteresis stand-ins, the deck tests and the layout tests of the conventional floorplan. The seven faults are those of the double-tail, planted in the conventional floorplan, and `tail_quarter_width` runs the delay row at the nine corners on a faulted copy.
 
-`taskset -c 0,1 .ci/run` with HOME set to a new empty folder took 47 min 13 s (2833 s) on a fresh clone of commit 324137c and exited 0 in SIGNOFF OPEN, with `make test` at 650 passed, 0 failed and three listed misses (layout-3.7, models-4.1, models-7.15). Nothing else ran on the machine's other six cores for most of that time.
+`taskset -c 0,1 .ci/run` with HOME set to a new empty folder took 47 min 13 s (2833 s) on a fresh clone of commit 324137c and exited 0 in SIGNOFF OPEN, with `make test` at 650 passed, 0 failed and three listed misses (layout-3.7, models-4.1, models-7.15). Nothing else ran on the machine's other six cores.
 
 | Step | Time |
 |---|---|
@@ -90,4 +90,4 @@ The conventional latch is `[vars] top` again, with its common-centroid layout, s
 | signoff: specification over nine corners and 80 offset samples | 1366 s (22.8 min) |
 | signoff: seven fault runs | 799 s (13.3 min) |
 
-The whole run leaves about 13 minutes of the 60-minute bound. The specification took 1262 s on the extracted double-tail at commit 91d3f02 and 1366 s here, mostly from the longer delay deck and the noise bench on a block that now decides at every corner, so each noise run fits its passes. The benches' `minutes` are unchanged.
+The whole run leaves about 13 minutes of the 60-minute bound. The specification took 1262 s on the extracted double-tail at commit 91d3f02 and 1366 s here. The noise bench now finds its trip points at all nine corners and runs its passes at each, where on the double-tail it stopped after the offset ramps at the four 1.0 V corners, and the delay deck runs two more cycles. The benches' `minutes` are unchanged.
