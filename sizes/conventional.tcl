@@ -6,16 +6,17 @@
 # common-centroid array in energy.
 #
 # On the tool netlist of each reset size, with the 24 um input pair (signoff sim of offset, energy, leakage and
-# delay with --schematic --samples 0, the delay bench judging each cycle after an opposite decision), the
+# delay with --schematic --samples 0 and the benches of commit 1e46502, run before it was made), the
 # hysteresis at ss_1v0_125 and sf_1v0_m40, the energy at ff_1v4_125 at 1.2 V, the current with the clock
 # stopped high at fs_1v4_125 and the steady delay at ss_1v0_125 were:
-#   1.5/0.7 um   52.0 mV and no trip point   270.7 fJ  0.526 uA  1.42 ns, as the latch kept its last decision
+#   1.5/0.7 um   52.0 mV and no trip point   270.7 fJ  0.526 uA  1.42 ns
 #   1.5/0.5 um   2.78 mV and 0.38 mV         266.9 fJ  0.793 uA  no decision
 #   1.75/0.5 um  0.38 mV and 0.02 mV         271.0 fJ  0.813 uA  3.81 ns
 #   2.0/0.5 um   0.02 mV and 0.02 mV         274.9 fJ  0.834 uA  3.46 ns
 #   2.5/0.7 um   0.78 mV and 0.38 mV         291.2 fJ  0.549 uA  4.04 ns
 # On the extraction of the common-centroid layout (signoff sim of offset, energy and leakage with --samples 0
-# on layouts drawn from edited copies of this file), 1.75/0.5 um left 6.78 mV and 4.58 mV of hysteresis and
+# on layouts drawn from edited copies of this file by the layout script as it was being written, before
+# commit c6e706e), 1.75/0.5 um left 6.78 mV and 4.58 mV of hysteresis and
 # drew 299.9 fJ, and 2.0/0.5 um left 2.38 mV and 2.58 mV and drew 304.1 fJ. With 20 um input devices and
 # 2.0/0.5 um the hysteresis was 0.78 mV and 0.58 mV and the energy 285.1 fJ at 0.835 uA; a 10 um tail with the
 # 24 um pair gave 1.98 mV, 2.18 mV and 292.9 fJ.
