@@ -1,8 +1,16 @@
 # searchsizer
 
-searchsizer sizes clocked regenerative comparators for the SkyWater sky130 process. It is proved on a comparator for a 1.2 V SAR front end that must hold its figures from 1.0 V to 1.4 V and from -40 C to 125 C. Three topologies are sized against the same specification: `comparator_conventional`, a dynamic latch, `comparator_dualfoot`, the same latch with two clocked feet on x and y driven by a delayed clock made inside the block, and `comparator_doubletail`, a double-tail latch whose latch has its own clocked p tail and starts from ground. Each is drawn as an xschem schematic from a sizes file written by the tool. The conventional latch is the signed-off topology, `[vars] top` of `signoff/comparator.toml`, because after extraction it meets every binding row but the delay row, which no sizing of the three topologies meets (doc/sizing_study.md, Choice of the signed-off topology). It is laid out by a Magic script with a common-centroid input pair in a guard ring of its own, extracted, and simulated at the nine corners of the specification by the sign-off command `signoff`, a tool that the project needs. The Magic script also draws the double-tail latch, which keeps its sizes, schematic and documents as a studied topology.
+searchsizer sizes clocked regenerative comparators for the SkyWater sky130 process. It is proved on a comparator for a 1.2 V SAR front end that must hold its figures from 1.0 V to 1.4 V and from -40 C to 125 C. Three topologies are sized against the same specification: `comparator_conventional`, a dynamic latch, `comparator_dualfoot`, the same latch with two clocked feet on x and y driven by a delayed clock made inside the block, and `comparator_doubletail`, a double-tail latch whose latch has its own clocked p tail and starts from ground. Each is drawn as an xschem schematic from a sizes file written by the tool. The conventional latch is the signed-off topology, `[vars] top` of `signoff/comparator.toml`, because after extraction it meets every binding row but the delay row, which no sizing of the three topologies meets (Sizing study, Choice of the signed-off topology). At ss_1v0_m40 and fs_1v0_m40 it decides no input up to 50 mV within the 5 ns evaluation phase (Benches of the comparator, Figures at the nine corners), so its offset and noise figures there are read from an undecided output difference. It is laid out by a Magic script with a common-centroid input pair in a guard ring of its own, extracted, and simulated at the nine corners of the specification by the sign-off command `signoff`, a tool that the project needs. The Magic script also draws the double-tail latch, which keeps its sizes, schematic and documents as a studied topology.
 
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+## Conditions of use
+
+The figures of the block hold under the conditions of its benches (Benches of the comparator) and under three more:
+
+- The input must have settled by 1 ns after the clock falls, as in the delay bench. The input pair conducts while the clock is low, so a later move leaves part of the earlier input in the next decision.
+- The two outputs are the latch nodes and must carry equal loads, because a difference between them is an input offset.
+- The figures after a stop hold when the input of the first decision is applied while the clock is stopped, as in the delay bench. Another input held during the stop moves the trip point of the first decision toward it, past the offset limit at some corners.
 
 ## Commands
 
@@ -13,9 +21,9 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 The benches in `benches/` name the cell under test `@TOP@`. `make benches` writes each into `build/benches/` with the cell of `[vars] top` in its place, and `signoff` runs those copies, so the top is named once, in `signoff/comparator.toml`. `make` and `make test` write them first.
 
-`make delay-sweep` runs the delay bench on the extracted block at the nine corners at inputs of 0.5, 1, 2, 5, 10 and 50 mV and writes `doc/delay_sweep.md`. The benches and their checks are described in `doc/benches.md`.
+`make delay-sweep` runs the delay bench on the extracted block at the nine corners at inputs of 0.5, 1, 2, 5, 10 and 50 mV and writes `doc/delay_sweep.md`. The benches and their checks are described in Benches of the comparator.
 
-Other targets: `make schematic` writes the xschem schematic of the topology of `[vars] top` from its sizes file (`TOPOLOGY=conventional` or `TOPOLOGY=dualfoot` for the others), `make netlist` netlists it into `build/netlist/`, `make views` writes the schematic and the tool's SPICE netlist of every sizes file into `cells/`, `make layout` draws the layout into `build/layout/` (the floorplan is described in `doc/layout.md`), `make guard-ring` runs the guard ring check on it, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
+Other targets: `make schematic` writes the xschem schematic of the topology of `[vars] top` from its sizes file (`TOPOLOGY=conventional` or `TOPOLOGY=dualfoot` for the others), `make netlist` netlists it into `build/netlist/`, `make views` writes the schematic and the tool's SPICE netlist of every sizes file into `cells/`, `make layout` draws the layout into `build/layout/` (the floorplan is described in Layout), `make guard-ring` runs the guard ring check on it, `make hand-sizing`, `make p-leakage` and `make finger-study` repeat the runs behind the hand sizing, and `make lock` copies the locked limits again.
 
 | Sizing target | What it does |
 |---|---|

@@ -87,7 +87,7 @@ The figures below are those of `signoff run signoff/comparator.toml` at commit c
 
 With mismatch, the offset sigma of 40 samples is 2.29 mV at tt and 2.49 mV at fs_1v0_m40, against 4 mV.
 
-Every binding row but delay_1mv holds at every corner. Each judged cycle followed a cycle that decided the other sign at 50 mV (`opposite = 1`), except at ss_1v0_m40 and fs_1v0_m40, where the 50 mV cycle itself does not decide within the half period. The outputs reset at every corner, so the offset ramps find both trip points everywhere and the hysteresis is at most 0.78 mV, at ss_1v0_125. At ss_1v0_125 the steady cycle after an opposite decision does not decide within 5 ns. The latch with 1.5/0.7 um reset devices read 1.42 ns there, with the input sign held in `signoff run` at commit 53da2f8 and after an opposite decision on its schematic (the runs in the header of sizes/conventional.tcl), because its reset was incomplete. The delay row is out of reach (Delay row, attempts 1 to 4) and stands in `signoff/pending` with these figures. The kickback row, a stretch row, is missed at every corner, by up to 41.0 mV at sf_1v4_125.
+Every binding row but delay_1mv holds at every corner. At ss_1v0_m40 and fs_1v0_m40 the block decides no input up to 50 mV within the 5 ns evaluation phase, so its offset and noise figures there are read from an undecided output difference. At the seven other corners each judged cycle followed a cycle that decided the other sign at 50 mV (`opposite = 1`). The outputs reset at every corner, so the offset ramps find both trip points everywhere and the hysteresis is at most 0.78 mV, at ss_1v0_125. At ss_1v0_125 the steady cycle after an opposite decision does not decide within 5 ns. The latch with 1.5/0.7 um reset devices read 1.42 ns there, with the input sign held in `signoff run` at commit 53da2f8 and after an opposite decision on its schematic (the runs in the header of sizes/conventional.tcl), because its reset was incomplete. The figures after a stop hold when the input of the first decision is applied while the clock is stopped, as in the delay bench. Another input held during the stop moves the trip point of the first decision toward it, past the offset limit at some corners. The delay row is out of reach (Delay row, attempts 1 to 4) and stands in `signoff/pending` with these figures. The kickback row, a stretch row, is missed at every corner, by up to 41.0 mV at sf_1v4_125.
 
 ### Systematic offset after extraction
 

@@ -1,8 +1,8 @@
 # Delay sweep
 
-The tables give the delay of comparator_conventional, extracted from its layout, at differential inputs from 0.5 mV to 50 mV. The delay is timed from the clock crossing half the supply to the output difference reaching half the supply with the sign of the input. Each input is applied with both signs (positive when inp is above inn) in steady clocking and in the first evaluation after the clock was stopped low for 10 us. A cycle that does not decide within the 5 ns half period is shown as not resolved.
+The tables give the delay of comparator_conventional, extracted from its layout, at differential inputs from 0.5 mV to 50 mV. The delay is timed from the clock crossing half the supply to the output difference reaching half the supply with the sign of the input. Each input is applied with both signs (positive when inp is above inn) in steady clocking and in the first evaluation after the clock was stopped low for 10 us. A cycle that does not decide within the 5 ns half period is shown as not resolved. The tables are of the earlier sizes of commit 8224f97 (M1 and M2 at 24 um, M7 and M8 at 1.5/0.7 um), with an input of one sign on every cycle, and are not those of the present block.
 
-The runs are those of signoff sim signoff/comparator.toml delay --at vin=0.5m,1m,2m,5m,10m,50m -j 2 --out build/delay_sweep at commit 8224f97. This file is written from their logs by `make delay-sweep` (`tclsh benches/delay_sweep.tcl`).
+The runs are those of signoff sim signoff/comparator.toml delay --at vin=0.5m,1m,2m,5m,10m,50m -j 2 --out build/delay_sweep at commit 8224f97. The tables are written from their logs by `make delay-sweep` (`tclsh benches/delay_sweep.tcl`), which writes the whole file again from a new run.
 
 ## tt (1.2 V, 27 C)
 
